@@ -1,0 +1,39 @@
+* Trim search at DC: MSB first, keep a bit while COMP is high
+* Shell variables carry the code, because every op starts a new plot.
+set vdd_level = "$&v(vsrc)"
+set code = 0
+foreach bitweight 16 8 4 2 1
+  let trial = $code + $bitweight
+  set trialcode = "$&trial"
+  let level4 = floor(trial/16)*$vdd_level
+  let level3 = (floor(trial/8) - 2*floor(trial/16))*$vdd_level
+  let level2 = (floor(trial/4) - 2*floor(trial/8))*$vdd_level
+  let level1 = (floor(trial/2) - 2*floor(trial/4))*$vdd_level
+  let level0 = (trial - 2*floor(trial/2))*$vdd_level
+  alter vtrim4 dc = $&level4
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  op
+  if v(comp) > 0.5*$vdd_level
+    set code = $trialcode
+  end
+end
+
+* Apply the code found
+let final = $code
+let level4 = floor(final/16)*$vdd_level
+let level3 = (floor(final/8) - 2*floor(final/16))*$vdd_level
+let level2 = (floor(final/4) - 2*floor(final/8))*$vdd_level
+let level1 = (floor(final/2) - 2*floor(final/4))*$vdd_level
+let level0 = (final - 2*floor(final/2))*$vdd_level
+alter vtrim4 dc = $&level4
+alter vtrim3 dc = $&level3
+alter vtrim2 dc = $&level2
+alter vtrim1 dc = $&level1
+alter vtrim0 dc = $&level0
+op
+let code = $code
+let ic1_ma = -1000*i(l.xdut.xlc1.l1)
+print code ic1_ma

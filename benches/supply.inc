@@ -1,0 +1,12 @@
+* Supply through a bond wire from a ramped source, tester reference and static trim pins
+vsupply vsrc 0 dc {vdd} pwl(0 0 200n {vdd})
+lbond vsrc vbond 0.5n
+rbond vbond VCC 0.2
+iref 0 IREF dc 100u
+vtrim4 TRIM4 0 dc {vdd}
+vtrim3 TRIM3 0 dc 0
+vtrim2 TRIM2 0 dc 0
+vtrim1 TRIM1 0 dc 0
+vtrim0 TRIM0 0 dc 0
+ccomp COMP 0 10f
+xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# Figures from the benches' S-parameter files
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+import rf  # noqa: E402
+
+BAND = (57e9, 64e9)
+CENTRE = 60e9
+
+
+def sparam_figures(net):
+    """S21 at 60 GHz, its largest departure across the band, and the worst S11 in the band."""
+    centre = rf.at(net, CENTRE)
+    low, high = rf.at(net, BAND[0]), rf.at(net, BAND[1])
+    s21 = rf.db20(net.s[:, 1, 0])
+    s11 = rf.db20(net.s[:, 0, 0])
+    return {
+        "s21_60g_db": s21[centre],
+        "s21_dev_db": float(np.max(np.abs(s21[low:high + 1] - s21[centre]))),
+        "s11_max_db": float(np.max(s11[low:high + 1])),
+    }
+
+
+def stability_figures(net):
+    """Least Rollett k and largest |delta| over the whole sweep."""
+    k, delta = rf.rollett(net)
+    return {"k_min": float(np.min(k)), "delta_max": float(np.max(delta))}
+
+
+def loop_figure(node, array):
+    """Largest |T| of a shared ground: T = 1 - Z_array / Z_node, from the two driving-point impedances."""
+    node, array = np.asarray(node, complex), np.asarray(array, complex)
+    if node.shape != array.shape or node.size == 0:
+        raise ValueError("the node and array impedances must be sweeps of the same length")
+    if not (np.all(np.isfinite(node)) and np.all(np.isfinite(array))) or np.any(node == 0):
+        raise ValueError("an impedance is not finite or is zero")
+    return float(np.max(np.abs(1 - array / node)))
+
+
+def read_impedances(path):
+    """Frequency and complex columns of a wrdata file (one pair a vector)."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] % 3 or data.shape[0] < 2:
+        raise ValueError(f"{path}: not a wrdata file of complex vectors")
+    return data[:, 0], [data[:, k + 1] + 1j * data[:, k + 2] for k in range(0, data.shape[1], 3)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["sparam", "stab"])
+    parser.add_argument("folder", help="the run's folder ($SIGNOFF_DIR)")
+    args = parser.parse_args()
+    folder = Path(args.folder)
+    if args.kind == "sparam":
+        frequency, s = kit.read_sparams(folder / "sparam.txt")
+        figures = sparam_figures(rf.network(frequency, s))
+    else:
+        frequency, s = kit.read_sparams(folder / "stab.txt")
+        figures = stability_figures(rf.network(frequency, s))
+        _, (node_b, node_c, array_b, array_c) = read_impedances(folder / "loop.txt")
+        figures["loop_t_agb23"] = loop_figure(node_b, array_b)
+        figures["loop_t_agc23"] = loop_figure(node_c, array_c)
+        figures["loop_t_max"] = max(figures["loop_t_agb23"], figures["loop_t_agc23"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
