@@ -11,7 +11,7 @@ rload RFOUT 0 50 noisy=0
 op
 .include search.inc
 noise v(RFOUT) vsource lin 1 60e9 60e9
-let nf_60g_db = 10*log10(inoise_spectrum[0]^2/(4*1.380649e-23*290*50))
+let nf_60g_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_60g_db
 .endc
 .end

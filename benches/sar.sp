@@ -28,12 +28,16 @@ if t_done lt 0
   echo "sar: trim_done never rose"
   quit 1
 end
-meas tran ic1_done find i(l.xdut.xlc1.l1) at=$&t_done
-meas tran bit4 find v(TRIM4) at=$&t_done
-meas tran bit3 find v(TRIM3) at=$&t_done
-meas tran bit2 find v(TRIM2) at=$&t_done
-meas tran bit1 find v(TRIM1) at=$&t_done
-meas tran bit0 find v(TRIM0) at=$&t_done
+* The last bit settles on the same clock edge as trim_done, so the code is read 10 ns later
+* and the held current 400 ns later, once the bias loop has settled.
+let t_code = t_done + 10n
+let t_held = t_done + 400n
+meas tran ic1_done find i(l.xdut.xlc1.l1) at=$&t_held
+meas tran bit4 find v(TRIM4) at=$&t_code
+meas tran bit3 find v(TRIM3) at=$&t_code
+meas tran bit2 find v(TRIM2) at=$&t_code
+meas tran bit1 find v(TRIM1) at=$&t_code
+meas tran bit0 find v(TRIM0) at=$&t_code
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let ic1_ma = -ic1_done*1000
 let ic1_err_pct = abs(ic1_ma - 2.7)/2.7*100

@@ -6,17 +6,21 @@ gemshunt stability and shared-ground loop gain
 vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier built from its blocks, so that the shared grounds AGB23 and AGC23 can be driven
-xcore RFIN_B RFOUT_B VCC 0 VB1_B VB23_B VREFD_B AGC1_B B1_B C1_B B2_B C2_B B3_B C3_B AGB1_B AGB23_B AGC23_B gemshunt_core
+* The same amplifier built from its blocks on its own supply, so that the shared grounds AGB23
+* and AGC23 can be driven
+xcore RFIN_B RFOUT_B VCC_B 0 VB1_B VB23_B VREFD_B AGC1_B B1_B C1_B B2_B C2_B B3_B C3_B AGB1_B AGB23_B AGC23_B gemshunt_core
 xlb1 B1_B AGB1_B ind_q12 l=80.6p
 xlc1 C1_B AGC1_B ind_q12 l=134.7p
 xlb2 B2_B AGB23_B ind_q12 l=252p
 xlc2 C2_B AGC23_B ind_q12 l=287p
 xlb3 B3_B AGB23_B ind_q12 l=71.2p
 xlc3 C3_B AGC23_B ind_q12 l=36.2p
-xbias IREF_B VREFD_B VB1_B VB23_B NBIAS_B VCC 0 bias_mirror
-xdac VB1_B NBIAS_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC 0 trim_dac
-xcomp AGC1_B VREFD_B COMP_B NBIAS_B VCC 0 trim_comp
+xbias IREF_B VREFD_B VB1_B VB23_B NBIAS_B VCC_B 0 bias_mirror
+xdac VB1_B NBIAS_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC_B 0 trim_dac
+xcomp AGC1_B VREFD_B COMP_B NBIAS_B VCC_B 0 trim_comp
+vsupply_b vsrc_b 0 dc {vdd}
+lbond_b vsrc_b vbond_b 0.5n
+rbond_b vbond_b VCC_B 0.2
 iref_b 0 IREF_B dc 100u
 ccomp_b COMP_B 0 10f
 rin_b RFIN_B 0 50
@@ -25,7 +29,9 @@ iagb23 0 AGB23_B dc 0 ac 0
 iagc23 0 AGC23_B dc 0 ac 0
 
 * An unpowered core alone gives the arrays' own impedance; every other port but VCC is grounded,
-* and VCC is left on the sense resistors as the bond wire leaves it at 60 GHz
+* and VCC returns through its own bond wire as in the amplifier
+lbond_a VCC_A vbond_a 0.5n
+rbond_a vbond_a 0 0.2
 xarray 0 0 VCC_A 0 0 0 0 0 0 0 0 0 0 0 0 AGB23_A AGC23_A gemshunt_core
 iagb23_a 0 AGB23_A dc 0 ac 1
 iagc23_a 0 AGC23_A dc 0 ac 1
@@ -37,13 +43,10 @@ sp dec 40 1e9 200e9 0
 wrdata stab.txt s_1_1 s_2_1 s_1_2 s_2_2
 alter iagb23 ac = 1
 ac dec 40 1e9 200e9
+wrdata loop_agb23.txt v(AGB23_B) v(AGB23_A)
 alter iagb23 ac = 0
 alter iagc23 ac = 1
 ac dec 40 1e9 200e9
-let z_agb23 = ac1.v(AGB23_B)
-let z_agc23 = v(AGC23_B)
-let z_agb23_array = v(AGB23_A)
-let z_agc23_array = v(AGC23_A)
-wrdata loop.txt z_agb23 z_agc23 z_agb23_array z_agc23_array
+wrdata loop_agc23.txt v(AGC23_B) v(AGC23_A)
 .endc
 .end

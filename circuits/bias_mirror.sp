@@ -2,22 +2,24 @@
 
 .subckt bias_mirror IREF IREFC VB1 VB23 NBIAS VCC GND
 
-* Reference diode and NBIAS filter
-XMREF IREF IREF GND GND sg13_lv_nmos w=20u l=2u ng=4 $ fixed reference, 5u fingers
+* Sink Iref in the reference diode and filter NBIAS
+* The RC sits outside the diode loop because the tester capacitance on IREF
+* together with an RC inside the loop could make the reference ring.
+XMREF IREF IREF GND GND sg13_lv_nmos w=20u l=2u ng=4 $ project reference, 5u fingers
 + as=6p ad=6p ps=40.6u pd=40.6u
 XRFLT IREF NBIAS GND rppd w=1u l=19u $ about 5 kohm
-XCFLT NBIAS GND cap_cmim w=20u l=20u $ about 0.6 pF, corner near 10 MHz with the gate load
+XCFLT NBIAS GND cap_cmim w=20u l=20u $ 0.6 pF, with the NBIAS gate load the corner is near 10 MHz
 
-* Copy Iref into the Rref chain
+* Copy Iref into the Rref chain through a cascode
 XMCPY NCPY NBIAS GND GND sg13_lv_nmos w=20u l=2u ng=4 $ same device as the reference
 + as=6p ad=6p ps=40.6u pd=40.6u
-XMCAS IREFC VCAS NCPY GND sg13_lv_nmos w=160u l=1u ng=8 $ wide so VCAS fits under VCC at slow_cold
+XMCAS IREFC VCAS NCPY GND sg13_lv_nmos w=160u l=1u ng=8 $ W/L of 160 keeps VCAS under VCC at slow_cold
 + as=48p ad=48p ps=320.6u pd=320.6u
 
-* Bias the cascode so the copy sees the reference drain voltage
+* Bias the cascodes so the copies see the reference drain voltage
 XMSTB NSTK NSTK GND GND sg13_lv_nmos w=5u l=2u ng=1 $ quarter of MREF at 25 uA
 + as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XMSTT VCAS VCAS NSTK GND sg13_lv_nmos w=44u l=1u ng=2 $ quarter of MCAS plus 10% for its lower drain voltage
+XMSTT VCAS VCAS NSTK GND sg13_lv_nmos w=44u l=1u ng=2 $ quarter of MCAS, 10% wider to offset its lower drain voltage
 + as=13.2p ad=13.2p ps=88.6u pd=88.6u
 XMPSTK VCAS PG VCC VCC sg13_lv_pmos w=20u l=1u ng=2 $ half of MPD, 25 uA
 + as=6p ad=6p ps=40.6u pd=40.6u
@@ -38,9 +40,9 @@ XMPF23 VB23 PG VCC VCC sg13_lv_pmos w=840u l=1u ng=84 $ 1.02 mA, D23 at 1.0 mA a
 
 * Build D1 with its three-unit base resistor
 XRD1A VB1 ND1A GND rppd w=1u l=3.6u $ base-feed unit
-XRD1B ND1A ND1B GND rppd w=1u l=3.6u $ base-feed unit
-XRD1C ND1B BD1 GND rppd w=1u l=3.6u $ base-feed unit
-XQD1A VB1 BD1 GND GND npn13G2 Nx=1 $ 4 emitters, a third of Q1
+XRD1B ND1A ND1B GND rppd w=1u l=3.6u
+XRD1C ND1B BD1 GND rppd w=1u l=3.6u
+XQD1A VB1 BD1 GND GND npn13G2 Nx=1 $ 4 emitters against 12 in Q1
 XQD1B VB1 BD1 GND GND npn13G2 Nx=1
 XQD1C VB1 BD1 GND GND npn13G2 Nx=1
 XQD1D VB1 BD1 GND GND npn13G2 Nx=1

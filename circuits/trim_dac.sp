@@ -3,7 +3,7 @@
 .subckt trim_dac IDAC NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC GND
 
 * Invert the trim bits for the IDAC switches
-XMPI0 TRIMB0 TRIM0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMPI0 TRIMB0 TRIM0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ near minimum, still far faster than the ns trim edges
 XMNI0 TRIMB0 TRIM0 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPI1 TRIMB1 TRIM1 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMNI1 TRIMB1 TRIM1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -27,7 +27,9 @@ XMM4 X4 NBIAS GND GND sg13_lv_nmos w=68.8u l=2u ng=16 $ 16 units
 + as=20.64p ad=20.64p ps=138.2u pd=138.2u
 
 * Steer each leg to IDAC while its bit is low, else to VCC
-XMON0 IDAC TRIMB0 X0 GND sg13_lv_nmos w=2u l=0.13u ng=1 $ one switch unit per current unit
+* The two switches of a leg are alike, so the X node settles back to the same
+* voltage after the leg changes side and only dips during the gate crossover.
+XMON0 IDAC TRIMB0 X0 GND sg13_lv_nmos w=2u l=0.13u ng=1 $ 2u per current unit, the same density in every leg
 + as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMOFF0 VCC TRIM0 X0 GND sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.6p ad=0.6p ps=4.6u pd=4.6u

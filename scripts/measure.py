@@ -33,9 +33,14 @@ def stability_figures(net):
     return {"k_min": float(np.min(k)), "delta_max": float(np.max(delta))}
 
 
-def loop_figure(node, array):
+def loop_figure(node, array, frequency=None, band=None):
     """Largest |T| of a shared ground: T = 1 - Z_array / Z_node, from the two driving-point impedances."""
     node, array = np.asarray(node, complex), np.asarray(array, complex)
+    if band is not None:
+        inside = (np.asarray(frequency) >= band[0]) & (np.asarray(frequency) <= band[1])
+        if not inside.any():
+            raise ValueError("the sweep has no point in the band")
+        node, array = node[inside], array[inside]
     if node.shape != array.shape or node.size == 0:
         raise ValueError("the node and array impedances must be sweeps of the same length")
     if not (np.all(np.isfinite(node)) and np.all(np.isfinite(array))) or np.any(node == 0):
@@ -63,9 +68,10 @@ def main():
     else:
         frequency, s = kit.read_sparams(folder / "stab.txt")
         figures = stability_figures(rf.network(frequency, s))
-        _, (node_b, node_c, array_b, array_c) = read_impedances(folder / "loop.txt")
-        figures["loop_t_agb23"] = loop_figure(node_b, array_b)
-        figures["loop_t_agc23"] = loop_figure(node_c, array_c)
+        for name in ("agb23", "agc23"):
+            frequency, (node, array) = read_impedances(folder / f"loop_{name}.txt")
+            figures[f"loop_t_{name}"] = loop_figure(node, array)
+            figures[f"loop_t_band_{name}"] = loop_figure(node, array, frequency, BAND)
         figures["loop_t_max"] = max(figures["loop_t_agb23"], figures["loop_t_agc23"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,12 +1,13 @@
 * Trim comparator bench
+
 .option method=gear reltol=1e-4
 
-* supply and bias
+* set up supply and bias
 VCC vcc 0 {vdd}
 IREF 0 nbias 100u
 XREF nbias nbias 0 0 sg13_lv_nmos w=20u l=2u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 
-* inputs about the VCC - 0.25 V common mode
+* drive the inputs 0.25 V below VCC
 VREFD vrefd 0 {vdd-0.25}
 VOFFSET centre vrefd 0
 VSTEP agc1 centre PWL(0 -60m 2u -60m 2.001u 2m 4u 2m 4.001u 60m 6u 60m 6.001u -2m 8u -2m)
@@ -30,7 +31,7 @@ dc VSTEP 10m -10m -0.01m
 let half = v(vcc)[0] / 2
 meas dc trip_fall_v when v(comp)=half cross=1
 
-* report offset, hysteresis and static supply current
+* report offset, hysteresis and supply current
 let trip_rise_v = {$rise_plot}.trip_rise_v
 let offset_mv = 500 * (trip_rise_v + trip_fall_v)
 let hysteresis_mv = 1000 * abs(trip_rise_v - trip_fall_v)
@@ -38,7 +39,7 @@ let supply_current_ma = 1000 * max({$rise_plot}.supply_low_a, {$rise_plot}.suppl
 print offset_mv hysteresis_mv supply_current_ma
 
 * time the 2 mV overdrive steps
-* The steps are centred on the measured trip point, so a mismatch sample still sees exactly 2 mV.
+* The steps are centered on the measured trip point, so a mismatch sample sees exactly 2 mV.
 echo "trim_comp: stepping 60 mV to 2 mV overdrive"
 alter VOFFSET dc = offset_mv / 1000
 tran 1n 8u
