@@ -34,6 +34,8 @@ tables:
 # What CI runs
 test: rtl logic-test
 	$(PYTHON) -m pytest -q tests
+	@echo "== Pending rows (unmet or not built)"
+	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 	signoff run $(CONFIG)
 
 derive:

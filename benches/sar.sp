@@ -19,8 +19,10 @@ rin RFIN 0 50
 rout RFOUT 0 50
 
 .control
-save v(trim_done) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(COMP) v(vsrc) i(l.xdut.xlc1.l1)
+save v(trim_done) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(COMP) v(vsrc)
+save @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xq1_5.qnpn13g2[ic] @q.xdut.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xq1_7.qnpn13g2[ic] @q.xdut.xcore.xq1_8.qnpn13g2[ic]
 tran 1n 4.4u 0 2n
+let ic1 = @q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xq1_8.qnpn13g2[ic]
 let half = v(vsrc)[length(v(vsrc))-1]/2
 let t_done = -1
 meas tran t_done when v(trim_done)=$&half rise=1
@@ -32,14 +34,14 @@ end
 * and the held current 400 ns later, once the bias loop has settled.
 let t_code = t_done + 10n
 let t_held = t_done + 400n
-meas tran ic1_done find i(l.xdut.xlc1.l1) at=$&t_held
+meas tran ic1_done find ic1 at=$&t_held
 meas tran bit4 find v(TRIM4) at=$&t_code
 meas tran bit3 find v(TRIM3) at=$&t_code
 meas tran bit2 find v(TRIM2) at=$&t_code
 meas tran bit1 find v(TRIM1) at=$&t_code
 meas tran bit0 find v(TRIM0) at=$&t_code
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-let ic1_ma = -ic1_done*1000
+let ic1_ma = ic1_done*1000
 let ic1_err_pct = abs(ic1_ma - 2.7)/2.7*100
 let t_done_us = t_done*1e6
 print code ic1_ma ic1_err_pct t_done_us

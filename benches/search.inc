@@ -35,5 +35,5 @@ alter vtrim1 dc = $&level1
 alter vtrim0 dc = $&level0
 op
 let code = $code
-let ic1_ma = -1000*i(l.xdut.xlc1.l1)
+let ic1_ma = 1000*(@q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xq1_8.qnpn13g2[ic])
 print code ic1_ma

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Trim bench: code sweep at the test condition, search rule, code held at the corner
+import argparse
 import os
 import re
 import subprocess
@@ -59,12 +60,15 @@ def run(text, folder, name):
     return output
 
 
+TOP = ROOT / "circuits" / "gemshunt.sp"
+
+
 def deck(env, vdd, temp, control):
     return "\n".join([
         "gemshunt trim",
         header_at(env["SIGNOFF_HEADER"], vdd, temp),
         f'.include "{env["SIGNOFF_NETLIST"]}"',
-        f'.include "{ROOT / "circuits" / "gemshunt.sp"}"',
+        f'.include "{TOP}"',
         stimulus(vdd),
         ".control",
         control,
@@ -74,17 +78,23 @@ def deck(env, vdd, temp, control):
     ])
 
 
+Q1 = [f"@q.xdut.xcore.xq1_{k}.qnpn13g2[ic]" for k in range(1, 9)]
+STAGE_ONE = " + ".join(Q1)
+
+
 def sweep(env, folder):
-    """COMP and Ic1 for every code at the test condition."""
+    """COMP and Ic1 (the sum of Q1's collector currents) for every code at the test condition."""
     control = "\n".join([
+        "save v(comp) " + " ".join(Q1),
         "dc vcode 0 31 1",
-        "wrdata sweep.txt v(comp) i(l.xdut.xlc1.l1)",
+        f"let ic1 = {STAGE_ONE}",
+        "wrdata sweep.txt v(comp) ic1",
     ])
     run(deck(env, TEST_VDD, TEST_TEMP, control), folder, "sweep")
     data = np.loadtxt(folder / "sweep.txt", ndmin=2)
     if data.shape != (32, 4):
         raise SystemExit(f"trim: the code sweep gave {data.shape[0]} rows, not 32")
-    return data[:, 1], -data[:, 3] * 1e3
+    return data[:, 1], data[:, 3] * 1e3
 
 
 def search(comp, vdd):
@@ -97,19 +107,23 @@ def search(comp, vdd):
 
 
 def hold(env, folder, codes):
-    """Ic1 (into the collector, through LC1) with each code held at the corner's supply and temperature."""
+    """Ic1 with each code held at the corner's supply and temperature."""
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     lines = []
     for code in codes:
-        lines += [f"alter vcode dc = {code}", "op", f"echo held{code} = $&i(l.xdut.xlc1.l1)"]
+        lines += [f"alter vcode dc = {code}", "op", f"let ic1 = {STAGE_ONE}", f"echo held{code} = $&ic1"]
     output = run(deck(env, vdd, temp, "\n".join(lines)), folder, "hold")
     found = dict(re.findall(r"(?m)^held(\d+) = (\S+)$", output))
     if set(found) != {str(code) for code in codes}:
         raise SystemExit(f"trim: the held runs gave {sorted(found)} for codes {codes}")
-    return {int(code): -float(value) * 1e3 for code, value in found.items()}
+    return {int(code): float(value) * 1e3 for code, value in found.items()}
 
 
 def main():
+    global TOP
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", type=Path, default=TOP, help="another top level, for studies")
+    TOP = parser.parse_args().top.resolve()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     print("trim: sweeping 32 codes at 1.2 V and 27 C", flush=True)

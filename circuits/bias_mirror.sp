@@ -21,8 +21,7 @@ XMSTB NSTK NSTK GND GND sg13_lv_nmos w=5u l=2u ng=1 $ quarter of MREF at 25 uA
 + as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMSTT VCAS VCAS NSTK GND sg13_lv_nmos w=44u l=1u ng=2 $ quarter of MCAS, 10% wider to offset its lower drain voltage
 + as=13.2p ad=13.2p ps=88.6u pd=88.6u
-XMPSTK VCAS PG VCC VCC sg13_lv_pmos w=20u l=1u ng=2 $ half of MPD, 25 uA
-+ as=6p ad=6p ps=40.6u pd=40.6u
+XRSTK VCC VCAS GND rppd w=1u l=54u $ 14 kohm, 25 uA at typ; a resistor, not a mirror of PG, so the bias cannot rest at zero
 
 * Mirror NBIAS into the PMOS gate line
 XMNLEG NLEG NBIAS GND GND sg13_lv_nmos w=10u l=2u ng=2 $ half of MREF, 50 uA
@@ -33,32 +32,25 @@ XMPD PG PG VCC VCC sg13_lv_pmos w=40u l=1u ng=4 $ same finger and density as the
 + as=12p ad=12p ps=80.6u pd=80.6u
 
 * Feed VB1 and VB23
-XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=1355u l=1u ng=134 $ 1.66 mA, code 15.5 gives Ic1 = 4.0 mA at typ
-+ as=406.5p ad=406.5p ps=2710.6u pd=2710.6u
-XMPF23 VB23 PG VCC VCC sg13_lv_pmos w=840u l=1u ng=84 $ 1.02 mA, D23 at 1.0 mA at typ
-+ as=252p ad=252p ps=1680.6u pd=1680.6u
+XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=1375u l=1u ng=136 $ 1.68 mA, code 15.5 gives Ic1 = 2.7 mA at typ
++ as=412.5p ad=412.5p ps=2750.6u pd=2750.6u
+XMPF23 VB23 PG VCC VCC sg13_lv_pmos w=1800u l=1u ng=180 $ 2.2 mA, D23 at the density of Q2 and Q3
++ as=540p ad=540p ps=3600.6u pd=3600.6u
 
-* Build D1 with its three-unit base resistor
+* Build D1 with its two-unit base resistor
 XRD1A VB1 ND1A GND rppd w=1u l=3.6u $ base-feed unit
-XRD1B ND1A ND1B GND rppd w=1u l=3.6u
-XRD1C ND1B BD1 GND rppd w=1u l=3.6u
-XQD1A VB1 BD1 GND GND npn13G2 Nx=1 $ 4 emitters against 12 in Q1
+XRD1B ND1A BD1 GND rppd w=1u l=3.6u
+XQD1A VB1 BD1 GND GND npn13G2 Nx=1 $ 4 emitters against 8 in Q1
 XQD1B VB1 BD1 GND GND npn13G2 Nx=1
 XQD1C VB1 BD1 GND GND npn13G2 Nx=1
 XQD1D VB1 BD1 GND GND npn13G2 Nx=1
 
-* Build D23 with its eleven-unit base resistor
+* Build D23 with its five-unit base resistor
 XRD23A VB23 ND23A GND rppd w=1u l=3.6u $ base-feed unit
 XRD23B ND23A ND23B GND rppd w=1u l=3.6u
 XRD23C ND23B ND23C GND rppd w=1u l=3.6u
 XRD23D ND23C ND23D GND rppd w=1u l=3.6u
-XRD23E ND23D ND23E GND rppd w=1u l=3.6u
-XRD23F ND23E ND23F GND rppd w=1u l=3.6u
-XRD23G ND23F ND23G GND rppd w=1u l=3.6u
-XRD23H ND23G ND23H GND rppd w=1u l=3.6u
-XRD23I ND23H ND23I GND rppd w=1u l=3.6u
-XRD23J ND23I ND23J GND rppd w=1u l=3.6u
-XRD23K ND23J BD23 GND rppd w=1u l=3.6u
-XQD23 VB23 BD23 GND GND npn13G2 Nx=1 $ 1 emitter against 11 in Q2 and Q3
+XRD23E ND23D BD23 GND rppd w=1u l=3.6u
+XQD23 VB23 BD23 GND GND npn13G2 Nx=1 $ 1 emitter against 5 in Q2 and Q3
 
 .ends bias_mirror

@@ -12,18 +12,12 @@ xq1_6 c1d b1d GND GND npn13G2 Nx=1
 xq1_7 c1d b1d GND GND npn13G2 Nx=1
 xq1_8 c1d b1d GND GND npn13G2 Nx=1
 
-* stages two and three at 1 mA per emitter
+* stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
 xq2_1 c2d b2d GND GND npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
 xq2_2 c2d b2d GND GND npn13G2 Nx=1
-xq2_3 c2d b2d GND GND npn13G2 Nx=1
-xq2_4 c2d b2d GND GND npn13G2 Nx=1
-xq2_5 c2d b2d GND GND npn13G2 Nx=1
 xq3_1 c3d b3d GND GND npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
 xq3_2 c3d b3d GND GND npn13G2 Nx=1
 xq3_3 c3d b3d GND GND npn13G2 Nx=1
-xq3_4 c3d b3d GND GND npn13G2 Nx=1
-xq3_5 c3d b3d GND GND npn13G2 Nx=1
-xq3_6 c3d b3d GND GND npn13G2 Nx=1
 
 * RF wiring from the device rows to the inductor pins (estimate)
 rwb1 b1d B1 0.4
@@ -47,11 +41,11 @@ xcc2 C1 B2 cap_cmim w=25u l=25u
 xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=25u l=25u
 
-* de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k above 1.5
-xrc1 C1 AGC1 GND rppd w=1u l=1.08u  $ 347 ohm
-xrb2 B2 AGB23 GND rppd w=2u l=0.55u  $ 106 ohm, the main stabilising load
-xrc2 C2 AGC23 GND rppd w=1u l=1.64u  $ 491 ohm
-xrb3 B3 AGB23 GND rppd w=2u l=0.67u  $ 121 ohm
+* de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
+xrc1 C1 AGC1 GND rppd w=2u l=1.26u  $ 198 ohm
+xrb2 B2 AGB23 GND rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
+xrc2 C2 AGC23 GND rppd w=1u l=2.13u  $ 617 ohm
+xrb3 B3 AGB23 GND rppd w=1u l=1.04u  $ 338 ohm
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
 xrf1 AGB1 VB1 GND rppd w=1u l=3.6u
@@ -91,13 +85,18 @@ xrh14 vrefd_top VREFD GND rppd w=4u l=3.6u
 rfeed VCC AGC23 0.5
 
 * AC grounds: cap_cmim arrays behind their lumped R_GND (array plus wiring at 60 GHz sheet resistance)
-* R_GND of AGB1 and AGC1 from Q_eff >= 10 (R_GND <= wL/60), of AGB23 and AGC23 from the loop-gain budget
-rgb1 AGB1 agb1p 0.15
+* R_GND of AGB1 and AGC1 from Q_eff >= 10 (R_GND <= wL/60), of AGB23 and AGC23 from the loop-gain budget.
+* Each array also has 1 pH of common return inductance, an estimate until the layout gives its own.
+lgb1 AGB1 agb1l 1p
+rgb1 agb1l agb1p 0.15
 xagb1 agb1p GND cap_cmim w=25u l=25u m=24
-rgc1 AGC1 agc1p 0.15
+lgc1 AGC1 agc1l 1p
+rgc1 agc1l agc1p 0.15
 xagc1 agc1p GND cap_cmim w=25u l=25u m=24
-rgb23 AGB23 agb23p 0.05
+lgb23 AGB23 agb23l 1p
+rgb23 agb23l agb23p 0.05
 xagb23 agb23p GND cap_cmim w=25u l=25u m=56
-rgc23 AGC23 agc23p 0.05
+lgc23 AGC23 agc23l 1p
+rgc23 agc23l agc23p 0.05
 xagc23 agc23p GND cap_cmim w=25u l=25u m=56
 .ends gemshunt_core

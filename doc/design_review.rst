@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases
+through it by hand and reported only faults that they could show. Each finding below was fixed in
+the plan before the first circuit was drawn, and is covered by the test or run named in the last
+column. A second review of the revised plan found four more cases, listed after the first eleven.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 1
+     - A replica of stage one cannot track it. The kit gives every npn13G2 instance its own 10%
+       area error, so a 2-instance replica beside Q1 leaves 10 to 20% after trim in 20 samples.
+     - serious
+     - Stage one senses its own collector current through Rsense (AGC1), compared with Iref
+       through the matched Rref. Both are built from one rppd unit.
+     - ``trim`` (row ic1_trim, 20 seeds, four corners); the replica study
+       (``scripts/replica_study.py``) over the same 20 seeds at typ, recorded in
+       ``doc/failures.md``
+   * - 2
+     - Shared arrays close loops that k cannot see, because S12 through Q1 and Q3 stays near
+       -50 dB.
+     - serious
+     - AGB23 closes a loop around stage two only, AGC23 around stage three only. Each shared array
+       has an estimated common inductance of 1 pH besides its R_GND.
+     - ``stab`` and ``stab_schematic`` print loop_t_max (and the in-band figure) beside k and
+       delta; ``scripts/derive_gain.py`` prints each array's cross-term loop gain
+   * - 3
+     - The 50 ohm rule must hold for the loaded input. Unloaded, it needs 40 to 47 emitters; loaded,
+       the Miller conductance takes the input to a few ohm.
+     - serious
+     - Q1 was sized on the whole amplifier for S11 and NF together: 8 emitters at 0.34 mA.
+     - ``make tables`` prints the loaded input resistance; ``sparam`` (row s11_band)
+   * - 4
+     - Equation 2 of the shunt-tuned amplifier reference assumes y12 = 0 and predicts near 70 dB.
+     - serious
+     - The derivation uses each stage's real terminations, keeps y12, the Q_L and R_GND terms and
+       the cross term of each shared array.
+     - ``make derive`` against ngspice at typ (0.04 dB on the first circuit); other corners not
+       yet run
+   * - 5
+     - slow_hot takes 3.4 to 5 dB of gain, and fast_cold adds 4 to 6.5 dB.
+     - serious
+     - Typical S21 budget of 19 dB or more. The tables run at slow_hot and fast_cold.
+     - ``make tables``; ``sparam`` at slow_hot and ``stab`` at fast_cold in every CI run
+   * - 6
+     - A DAC that sinks while its bit is high makes code 31 the least current, and the search ends at
+       11111.
+     - serious
+     - Leg k sinks while TRIMk is low, so the sink is (31 - code) LSB.
+     - ``trim`` prints falling_steps, held to zero by the project's row trim_monotonic; ``sar``
+   * - 7
+     - The MSB-first search truncates, so the error is up to 1 LSB.
+     - moderate
+     - A half-LSB offset makes the search round. It is placed in the reference, as 14 Rref units in
+       parallel under Rref, because an offset that is always present in the DAC moves the held
+       current with the compared one and cannot round.
+     - ``trim``
+   * - 8
+     - Nothing hands the code over from the search to the static pins.
+     - moderate
+     - The logic will select the search code while trim_start is high and trim_static while it is
+       low.
+     - logic bench: not built yet (listed in ``signoff/pending``)
+   * - 9
+     - A search stuck at its reset code passes the sar row on the nominal sample.
+     - moderate
+     - Reset code 00000 (-25%). The sar figure is taken after the rising edge of trim_done, so a run
+       without that edge gives no value, and the code is printed beside the DC bench's.
+     - ``sar`` at every corner
+   * - 10
+     - R_GND from the DC sheet resistance is 2.5 to 5 times low at 60 GHz.
+     - moderate
+     - The layout script will use each layer's 60 GHz sheet resistance.
+     - tests of the layout script: not built yet
+   * - 11
+     - The bias line was short of current.
+     - moderate
+     - Bias budget raised. D23 now runs at the density of Q2 and Q3, so the bias takes 3.6 mA.
+     - ``power`` (row power)
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 1
+     - The k and delta rows can pass while an inner stage oscillates, because an S-parameter run
+       linearises about the operating point whatever its poles.
+     - serious
+     - Every stage is loaded for stability on its own (de-Q resistors), and the shared arrays'
+       loop gain is printed. A pole check at each transistor is still to be built.
+     - not built yet (listed in ``signoff/pending``)
+   * - 2
+     - The inductance of a shared array is not modelled, and 1 pH is 0.38 ohm at 60 GHz.
+     - serious
+     - Each array has a lumped 1 pH estimate in the schematic now; the layout script will lump the
+       self and mutual inductance of the arrays and returns.
+     - ``stab`` (loop_t_max with the estimate); layout script not built yet
+   * - 3
+     - R_GND lives in the schematic while the binding rows run on the extracted netlist, which has
+       none.
+     - serious
+     - The layout step inserts the script's resistances and inductances into the extracted netlist,
+       and LVS runs on a schematic view without them.
+     - not built yet (listed in ``signoff/pending``)
+   * - 4
+     - No trim clock limit ties the logic to the settling of the analog loop.
+     - moderate
+     - The trim clock is at most 10 MHz with 4 cycles per bit (WAIT_CYCLES), 200 ns from a bit
+       change to the first synchroniser sample. By hand, the bias loop (RF1 into AGB1, 23 ns) needs
+       about 95 ns to settle within half an LSB after the MSB step, and the comparator under 80 ns.
+     - ``sar`` runs the logic at 10 MHz at every corner; the flow constraint and datasheet are not
+       built yet

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# Gain of the shunt-tuned chain at 60 GHz, derived from its terminations and AC grounds
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+import rf  # noqa: E402
+import tables  # noqa: E402
+
+ROOT = kit.ROOT
+FREQUENCY = 60e9
+OMEGA = 2 * np.pi * FREQUENCY
+Q_INDUCTOR = 12.0
+CAP_AREA = 1.5e-15      # cap_cmim F/um2 at typ
+CAP_EDGE = 40e-18       # cap_cmim F/um of perimeter
+Z0 = 50.0
+
+
+def netlist_values():
+    """Element values of the core and the top, read from the circuit files."""
+    core = (ROOT / "circuits" / "gemshunt_core.sp").read_text()
+    top = (ROOT / "circuits" / "gemshunt.sp").read_text()
+    values = {"emitters": {k: len(re.findall(rf"(?m)^xq{k}_\d+ ", core)) for k in (1, 2, 3)}}
+    values["inductors"] = {name.upper(): float(value) * 1e-12
+                           for name, value in re.findall(r"(?m)^x(l[bc]\d) \S+ \S+ ind_q12 l=([\d.]+)p", top)}
+    values["wires"] = {name: float(value) for name, value in re.findall(r"(?m)^(rw[bc]\d) \S+ \S+ ([\d.]+)$", core)}
+    values["wire_caps"] = {name: float(value) * 1e-15 for name, value in re.findall(r"(?m)^(cw\w+) \S+ \S+ ([\d.]+)f", core)}
+    grounds = {}
+    for node in ("agb1", "agc1", "agb23", "agc23"):
+        resistance = float(re.search(rf"(?m)^rg{node[2:]} \S+ \S+ ([\d.]+)", core)[1])
+        inductance = re.search(rf"(?m)^lg{node[2:]} \S+ \S+ ([\d.]+)p", core)
+        w, l, m = re.search(rf"(?m)^x{node} \S+ GND cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
+        capacitance = int(m) * (float(w) * float(l) * CAP_AREA + 2 * (float(w) + float(l)) * CAP_EDGE)
+        grounds[node.upper()] = {"r": resistance, "l": float(inductance[1]) * 1e-12 if inductance else 0.0, "c": capacitance}
+    values["grounds"] = grounds
+    w, l = re.search(r"(?m)^xcc2 \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u", core).groups()
+    values["coupling"] = float(w) * float(l) * CAP_AREA + 2 * (float(w) + float(l)) * CAP_EDGE
+    values["deq"] = {name: (w, l) for name, w, l in re.findall(r"(?m)^x(r[bc]\d) \S+ \S+ GND rppd w=([\d.]+u) l=([\d.]+u)", core)}
+    return values
+
+
+def amplifier_run(folder):
+    """ngspice at typ after the trim search: stage currents, collector voltages and S21 at 60 GHz."""
+    corner = kit.corners()["typ"]
+    search = (ROOT / "benches" / "search.inc").read_text()
+    supply = (ROOT / "benches" / "supply.inc").read_text()
+    cells = "\n".join(f'.include "{ROOT / "circuits" / name}.sp"' for name in
+                      ("gemshunt_core", "ind_q12", "bias_mirror", "trim_dac", "trim_comp", "gemshunt"))
+    deck = "\n".join([
+        "gemshunt derivation reference", kit.header(corner), cells, supply,
+        "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control", "op", search,
+        "echo ic1 = $&i(l.xdut.xlc1.l1)", "echo ic2 = $&i(l.xdut.xlc2.l1)", "echo ic3 = $&i(l.xdut.xlc3.l1)",
+        "echo vc1 = $&v(xdut.c1)", "echo vc2 = $&v(xdut.c2)", "echo vc3 = $&v(xdut.c3)",
+        f"sp lin 3 {FREQUENCY - 1e9} {FREQUENCY + 1e9} 0", "wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2",
+        ".endc", ".end", ""])
+    found = kit.values(kit.run(deck, folder))
+    frequency, s = kit.read_sparams(Path(folder) / "sparam.txt")
+    return found, s[1]
+
+
+def rppd_resistances(values, folder):
+    corner = kit.corners()["typ"]
+    lines = ["rppd values", kit.header(corner)]
+    for k, (name, (w, l)) in enumerate(values["deq"].items()):
+        lines += [f"v{k} n{k} 0 dc 1", f"x{name} n{k} 0 0 rppd w={w} l={l}"]
+    lines += [".control", "op"] + [f"echo {name} = $&i(v{k})" for k, name in enumerate(values["deq"])] + [".endc", ".end", ""]
+    found = kit.values(kit.run("\n".join(lines), folder))
+    return {name: -1 / found[name] for name in values["deq"]}
+
+
+def stage_y(current, vce, emitters, base_r, collector_r, folder):
+    """Y of one stage: one emitter at its share of the current, times the count, behind its wiring."""
+    text = tables.sparam_deck(kit.corners()["typ"], current / emitters * 1e3, 1e5).replace(f"vcc vc 0 dc {tables.VCE}", f"vcc vc 0 dc {vce}")
+    kit.run(text, folder)
+    frequency, s = kit.read_sparams(Path(folder) / "s_high.txt")
+    y = rf.s_to_y(s[-1:])[0] * emitters
+    z = np.linalg.inv(y)
+    z[0, 0] += base_r
+    z[1, 1] += collector_r
+    return np.linalg.inv(z)
+
+
+def ground_impedance(ground):
+    return ground["r"] + 1j * OMEGA * ground["l"] + 1 / (1j * OMEGA * ground["c"])
+
+
+def branch(inductance):
+    """An inductor of Q = 12 at 60 GHz."""
+    return 1j * OMEGA * inductance * (1 - 1j / Q_INDUCTOR)
+
+
+def q_effective(inductance, ground):
+    """1/Q_eff = 1/Q_L + R_GND/(wL)."""
+    return 1 / (1 / Q_INDUCTOR + ground["r"] / (OMEGA * inductance))
+
+
+def series(y_shunt_after, coupling):
+    """Admittance seen through a coupling capacitor into a shunt admittance."""
+    return 1 / (1 / (1j * OMEGA * coupling) + 1 / y_shunt_after)
+
+
+def predict(values, y_stage, deq, cross=True, ideal_ground=False):
+    """Cascade from the load back to the source with each stage's real terminations."""
+    grounds = {name: dict(g, r=0.0, l=0.0) if ideal_ground else g for name, g in values["grounds"].items()}
+    caps = values["wire_caps"]
+    inductors = values["inductors"]
+    coupling = values["coupling"]
+    z_g = {name: ground_impedance(g) for name, g in grounds.items()}
+
+    # shunt branches returning to each ground, without the ground
+    y_lb1 = 1 / branch(inductors["LB1"])
+    y_lc1 = 1 / branch(inductors["LC1"]) + 1 / deq["rc1"]
+    y_b2 = 1 / branch(inductors["LB2"]) + 1 / deq["rb2"]
+    y_b3 = 1 / branch(inductors["LB3"]) + 1 / deq["rb3"]
+    y_c2 = 1 / branch(inductors["LC2"]) + 1 / deq["rc2"]
+    y_c3 = 1 / branch(inductors["LC3"])
+
+    # a lone ground in series with its branch
+    alone = lambda y, z: y / (1 + z * y)
+    # a shared ground: each branch sees the ground in series, plus a current from the other node
+    shared = lambda y_self, y_other, z: (y_self * (1 + z * y_other) / (1 + z * (y_self + y_other)),
+                                         y_self * z * y_other / (1 + z * (y_self + y_other)))
+    self_b2, cross_b = shared(y_b2, y_b3, z_g["AGB23"])
+    self_b3, _ = shared(y_b3, y_b2, z_g["AGB23"])
+    self_c2, cross_c = shared(y_c2, y_c3, z_g["AGC23"])
+    self_c3, _ = shared(y_c3, y_c2, z_g["AGC23"])
+    if not cross:
+        cross_b = cross_c = 0.0
+
+    jw = 1j * OMEGA
+    y1, y2, y3 = y_stage
+
+    # stage three into the 50 ohm load through Cout
+    y_node_c3 = self_c3 + jw * (caps["cwc3"] + caps["cwout"]) + series(1 / Z0, coupling)
+    gain3 = -y3[1, 0] / (y3[1, 1] + y_node_c3)
+    y_in3 = y3[0, 0] + y3[0, 1] * gain3
+
+    # node C2/B3, with the AGC23 cross term: a current cross_c * V_C3 into C2 (V_C3 = gain3 * V_B3)
+    y_node_b3 = self_b3 + jw * caps["cwb3"] + y_in3
+    y_c2_load = series(y_node_b3, coupling)
+    divider_23 = y_c2_load / y_node_b3
+    y_node_c2 = self_c2 + jw * caps["cwc2"] + y_c2_load - cross_c * gain3 * divider_23
+    gain2 = -y2[1, 0] / (y2[1, 1] + y_node_c2)
+    y_in2 = y2[0, 0] + y2[0, 1] * gain2
+
+    # node B2, with the AGB23 cross term: a current cross_b * V_B3 into B2 (V_B3 = gain2 * divider * V_B2)
+    y_node_b2 = self_b2 + jw * caps["cwb2"] + y_in2 - cross_b * gain2 * divider_23
+    y_c1_load = series(y_node_b2, coupling)
+    divider_12 = y_c1_load / y_node_b2
+    y_node_c1 = alone(y_lc1, z_g["AGC1"]) + jw * caps["cwc1"] + y_c1_load
+    gain1 = -y1[1, 0] / (y1[1, 1] + y_node_c1)
+    y_in1 = y1[0, 0] + y1[0, 1] * gain1
+
+    # input: source through Cin onto node B1
+    y_node_b1 = alone(y_lb1, z_g["AGB1"]) + jw * caps["cwb1"] + y_in1
+    y_port = series(y_node_b1, coupling) + jw * caps["cwin"]
+    v_port = 2 / (1 + Z0 * y_port)           # per volt of the 2 V open-circuit source behind 50 ohm, S21 = 2 Vout / Vs
+    v_b1 = v_port * series(y_node_b1, coupling) / y_node_b1
+    v_out = v_b1 * gain1 * divider_12 * gain2 * divider_23 * gain3 * (series(1 / Z0, coupling) * Z0)
+    s11 = (1 - Z0 * y_port) / (1 + Z0 * y_port)
+    return {"s21": v_out, "s11": s11, "gains": (gain1, gain2 * divider_23, gain3),
+            "cross": (abs(cross_b * gain2 * divider_23 / y_node_b2), abs(cross_c * gain3 * divider_23 / y_node_c2))}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default="build/derive")
+    args = parser.parse_args()
+    work = Path(args.work)
+    values = netlist_values()
+    print("derive: running the amplifier at typ after trim", flush=True)
+    found, s_spice = amplifier_run(work / "amplifier")
+    deq = rppd_resistances(values, work / "rppd")
+    currents = [-found[f"ic{k}"] for k in (1, 2, 3)]
+    collectors = [found[f"vc{k}"] for k in (1, 2, 3)]
+    y_stage = []
+    for k in (1, 2, 3):
+        print(f"derive: stage {k} at {currents[k - 1] * 1e3:.3f} mA, VCE {collectors[k - 1]:.3f} V", flush=True)
+        y_stage.append(stage_y(currents[k - 1], collectors[k - 1], values["emitters"][k],
+                               values["wires"][f"rwb{k}"], values["wires"][f"rwc{k}"], work / f"stage{k}"))
+
+    print()
+    print("node  L (pH)  ground  R_GND (ohm)  Q_eff  R_p (ohm)")
+    pairs = [("LB1", "AGB1"), ("LC1", "AGC1"), ("LB2", "AGB23"), ("LC2", "AGC23"), ("LB3", "AGB23"), ("LC3", "AGC23")]
+    for inductor, ground in pairs:
+        g = values["grounds"][ground]
+        q = q_effective(values["inductors"][inductor], g)
+        print(f"{inductor:<5} {values['inductors'][inductor] * 1e12:6.1f}  {ground:<6} {g['r']:11.3f}  {q:5.2f}  {q * OMEGA * values['inductors'][inductor]:9.1f}")
+    full = predict(values, y_stage, deq)
+    no_cross = predict(values, y_stage, deq, cross=False)
+    ideal = predict(values, y_stage, deq, ideal_ground=True)
+    spice_db = rf.db20(s_spice[1, 0])
+    print()
+    print("stage voltage gains (dB): " + ", ".join(f"{rf.db20(g):.2f}" for g in full["gains"]))
+    print(f"cross-term loop gain of AGB23 {full['cross'][0]:.4f}, of AGC23 {full['cross'][1]:.4f}")
+    print(f"predicted S21 with ideal grounds  = {rf.db20(ideal['s21']):.2f} dB")
+    print(f"predicted S21 without cross terms = {rf.db20(no_cross['s21']):.2f} dB")
+    print(f"s21_predicted_db = {rf.db20(full['s21']):.4f}")
+    print(f"s21_ngspice_db = {spice_db:.4f}")
+    print(f"s21_difference_db = {rf.db20(full['s21']) - spice_db:.4f}")
+    print(f"s11_predicted_db = {rf.db20(full['s11']):.4f}")
+    print(f"s11_ngspice_db = {rf.db20(s_spice[0, 0]):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry gives what failed, why, and what fixed it. Figures are from ngspice on the schematic at
+the corner named.
+
+## Amplifier chain
+
+**Negative input resistance and 40 dB of gain (first chain, typ).** The first chain had Q1 of 12
+emitters, Q2 and Q3 at 1 mA per emitter and no loading but the Q = 12 inductors. S21 at 60 GHz was
+40.5 dB, S11 was +8 dB and Rollett k fell below zero. Each common-emitter stage alone has k near
+0.3 at 60 GHz, and a tuned collector that is inductive just below its resonance returns a negative
+Miller conductance through Cbc to the base. The fix was rppd de-Q loads across the interstage tanks
+(C1, B2, C2 and B3 to their AC grounds), which set the interstage gain, and fewer emitters in Q1.
+
+**S11 and NF would not meet together with 12 emitters in Q1 (typ).** With 12 emitters the best
+S11 found was -8 dB at 4.9 dB NF; 16 and 20 emitters were worse. With 8 emitters at the same
+density the loaded input sits near 50 ohm and both meet (-12 dB, 4.2 dB). Stage one's target
+current fell from 4.0 to 2.7 mA with it, and Rsense, Rref and the D1 base resistor were rescaled.
+
+**Unstable at fast_cold after moving Q2 and Q3 to the density of highest gain.** With Q2 and Q3
+at 2.2 mA per emitter (2 and 3 emitters), the chain tuned at typ had k = 7 there but k = -8 and
+S11 = +1.8 dB near 40 GHz at fast_cold, where gm is higher and the interstage node C1/B2 is still
+inductive. The inductors and de-Q loads were retuned with fast_cold and slow_hot in the
+objective.
+
+**Stage-one current read 3% low (typ).** The first inductor model had its 60 GHz series loss at DC
+too (9 ohm in LC1), so 3% of Q1's collector current flowed through the de-Q resistor rc1 instead of
+LC1, where the bench measured it. The inductor model now keeps a tenth of its loss at DC, as skin
+effect does, and the benches sum Q1's collector currents instead.
+
+## Benches
+
+**Loop gain of AGC23 read 0.7 at 2.5 GHz.** The copy of the amplifier that the loop measurement
+drives shared its supply node with the amplifier under test, so the other amplifier's AGC23 array
+sat in parallel through the feed. The copy now has its own bond wire and source.
+
+**The DC search lost its code after every operating point.** Each `op` in an ngspice control block
+starts a new plot, so vectors set before it are out of reach. The search keeps its code in shell
+variables.
+
+**sar read bit 0 half-way through its edge.** The last bit settles on the clock edge that raises
+trim_done, so reading the code at that instant gave 0.6 V on TRIM0. The code is read 10 ns after
+the edge and the current 400 ns after it.
+
+**Device-table operating points failed at a few densities.** The collector-current servo started
+far from its solution and the HBT's self-heating ran away. The servo is clamped to 0.5 to 1.05 V,
+starts from a node set, and retries with a softer loop gain.
