@@ -1,45 +1,65 @@
 # gemshunt
 
-PYTHON ?= python3
 CONFIG := signoff/gemshunt.toml
 SEED ?= 1
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all typ corners trim tables test layout model datasheet derive clean
+# The benches' measurement scripts run as python3, so the project's environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+
+.PHONY: all setup typ corners trim tables test layout model datasheet derive replica-study clean
 
 all: rtl
 
 include rtl/rules.mk
 
+# Python packages that the scripts import
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/installed rtl
+
 # Whole amplifier at the typical corner
-typ: rtl
+typ: setup
 	signoff sim $(CONFIG) sparam --corner typ
 	signoff sim $(CONFIG) noise --corner typ
 	signoff sim $(CONFIG) stab --corner typ
 	signoff sim $(CONFIG) power --corner typ
+	signoff sim $(CONFIG) startup --corner typ
 	signoff sim $(CONFIG) sar --corner typ
 	$(PYTHON) scripts/derive_gain.py
 
 # Every bench at every corner, with the mismatch samples of the trim rows
-corners: rtl
+corners: setup
 	signoff run $(CONFIG)
 
 # Trim search on transistors for one mismatch sample
-trim: rtl
-	SEED=$(SEED) $(PYTHON) scripts/trim_sample.py --seed $(SEED)
+trim: setup
+	$(PYTHON) scripts/trim_sample.py --seed $(SEED)
 
 # npn13G2 sweeps against current density
-tables:
+tables: setup
 	$(PYTHON) scripts/tables.py --work build/tables
 
 # What CI runs
-test: rtl logic-test
+test: setup logic-test
 	$(PYTHON) -m pytest -q tests
 	@echo "== Pending rows (unmet or not built)"
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 	signoff run $(CONFIG)
 
-derive:
-	$(PYTHON) scripts/derive_gain.py
+# Gain derivation against ngspice at every corner
+derive: setup
+	for corner in typ slow_cold slow_hot fast_cold; do $(PYTHON) scripts/derive_gain.py --corner $$corner || exit 1; done
+
+# Replica study: trim through a two-emitter replica, 20 samples at typ
+replica-study: setup
+	$(PYTHON) scripts/replica_study.py
 
 layout model datasheet:
 	@echo "$@: not built yet" >&2

@@ -23,19 +23,28 @@ XMSTT VCAS VCAS NSTK GND sg13_lv_nmos w=44u l=1u ng=2 $ quarter of MCAS, 10% wid
 + as=13.2p ad=13.2p ps=88.6u pd=88.6u
 XRSTK VCC VCAS GND rppd w=1u l=54u $ 14 kohm, 25 uA at typ; a resistor, not a mirror of PG, so the bias cannot rest at zero
 
-* Mirror NBIAS into the PMOS gate line
+* Mirror NBIAS into the two PMOS gate lines
+* VB1's line uses long devices for output resistance, because the code is found at 1.2 V and 27 C and
+* then held across the corners; VB23's line uses short ones for headroom, because D23 at 2.2 mA sits
+* within 0.15 V of VCC at slow_cold.
 XMNLEG NLEG NBIAS GND GND sg13_lv_nmos w=10u l=2u ng=2 $ half of MREF, 50 uA
 + as=3p ad=3p ps=20.6u pd=20.6u
 XMNCAS PG VCAS NLEG GND sg13_lv_nmos w=80u l=1u ng=4 $ half of MCAS, holds NLEG near the reference drain voltage
 + as=24p ad=24p ps=160.6u pd=160.6u
-XMPD PG PG VCC VCC sg13_lv_pmos w=40u l=1u ng=4 $ same finger and density as the feeds
-+ as=12p ad=12p ps=80.6u pd=80.6u
+XMPD PG PG VCC VCC sg13_lv_pmos w=80u l=2u ng=8 $ same finger and length as the VB1 feed
++ as=24p ad=24p ps=160.6u pd=160.6u
+XMNLEG23 NLEG23 NBIAS GND GND sg13_lv_nmos w=10u l=2u ng=2 $ as XMNLEG, 50 uA
++ as=3p ad=3p ps=20.6u pd=20.6u
+XMNCAS23 PG23 VCAS NLEG23 GND sg13_lv_nmos w=80u l=1u ng=4 $ as XMNCAS
++ as=24p ad=24p ps=160.6u pd=160.6u
+XMPD23 PG23 PG23 VCC VCC sg13_lv_pmos w=80u l=0.5u ng=8 $ same finger and length as the VB23 feed
++ as=24p ad=24p ps=160.6u pd=160.6u
 
 * Feed VB1 and VB23
-XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=1375u l=1u ng=136 $ 1.68 mA, code 15.5 gives Ic1 = 2.7 mA at typ
-+ as=412.5p ad=412.5p ps=2750.6u pd=2750.6u
-XMPF23 VB23 PG VCC VCC sg13_lv_pmos w=1800u l=1u ng=180 $ 2.2 mA, D23 at the density of Q2 and Q3
-+ as=540p ad=540p ps=3600.6u pd=3600.6u
+XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=2690u l=2u ng=266 $ 1.65 mA, code 15.5 gives Ic1 = 2.7 mA at typ
++ as=807p ad=807p ps=5380.6u pd=5380.6u
+XMPF23 VB23 PG23 VCC VCC sg13_lv_pmos w=3600u l=0.5u ng=360 $ 2.2 mA, D23 at the density of Q2 and Q3
++ as=1080p ad=1080p ps=7200.6u pd=7200.6u
 
 * Build D1 with its two-unit base resistor
 XRD1A VB1 ND1A GND rppd w=1u l=3.6u $ base-feed unit

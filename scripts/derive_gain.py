@@ -16,15 +16,16 @@ ROOT = kit.ROOT
 FREQUENCY = 60e9
 OMEGA = 2 * np.pi * FREQUENCY
 Q_INDUCTOR = 12.0
-CAP_AREA = 1.5e-15      # cap_cmim F/um2 at typ
+CAP_AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}   # cap_cmim F/um2 by corner
 CAP_EDGE = 40e-18       # cap_cmim F/um of perimeter
 Z0 = 50.0
 
 
-def netlist_values():
+def netlist_values(corner):
     """Element values of the core and the top, read from the circuit files."""
     core = (ROOT / "circuits" / "gemshunt_core.sp").read_text()
     top = (ROOT / "circuits" / "gemshunt.sp").read_text()
+    area = CAP_AREA[corner.get("cap", "typ")]
     values = {"emitters": {k: len(re.findall(rf"(?m)^xq{k}_\d+ ", core)) for k in (1, 2, 3)}}
     values["inductors"] = {name.upper(): float(value) * 1e-12
                            for name, value in re.findall(r"(?m)^x(l[bc]\d) \S+ \S+ ind_q12 l=([\d.]+)p", top)}
@@ -35,18 +36,17 @@ def netlist_values():
         resistance = float(re.search(rf"(?m)^rg{node[2:]} \S+ \S+ ([\d.]+)", core)[1])
         inductance = re.search(rf"(?m)^lg{node[2:]} \S+ \S+ ([\d.]+)p", core)
         w, l, m = re.search(rf"(?m)^x{node} \S+ GND cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
-        capacitance = int(m) * (float(w) * float(l) * CAP_AREA + 2 * (float(w) + float(l)) * CAP_EDGE)
+        capacitance = int(m) * (float(w) * float(l) * area + 2 * (float(w) + float(l)) * CAP_EDGE)
         grounds[node.upper()] = {"r": resistance, "l": float(inductance[1]) * 1e-12 if inductance else 0.0, "c": capacitance}
     values["grounds"] = grounds
     w, l = re.search(r"(?m)^xcc2 \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u", core).groups()
-    values["coupling"] = float(w) * float(l) * CAP_AREA + 2 * (float(w) + float(l)) * CAP_EDGE
+    values["coupling"] = float(w) * float(l) * area + 2 * (float(w) + float(l)) * CAP_EDGE
     values["deq"] = {name: (w, l) for name, w, l in re.findall(r"(?m)^x(r[bc]\d) \S+ \S+ GND rppd w=([\d.]+u) l=([\d.]+u)", core)}
     return values
 
 
-def amplifier_run(folder):
-    """ngspice at typ after the trim search: stage currents, collector voltages and S21 at 60 GHz."""
-    corner = kit.corners()["typ"]
+def amplifier_run(corner, folder):
+    """ngspice after the trim search: stage currents, collector voltages and S21 at 60 GHz."""
     search = (ROOT / "benches" / "search.inc").read_text()
     supply = (ROOT / "benches" / "supply.inc").read_text()
     cells = "\n".join(f'.include "{ROOT / "circuits" / name}.sp"' for name in
@@ -64,8 +64,7 @@ def amplifier_run(folder):
     return found, s[1]
 
 
-def rppd_resistances(values, folder):
-    corner = kit.corners()["typ"]
+def rppd_resistances(values, corner, folder):
     lines = ["rppd values", kit.header(corner)]
     for k, (name, (w, l)) in enumerate(values["deq"].items()):
         lines += [f"v{k} n{k} 0 dc 1", f"x{name} n{k} 0 0 rppd w={w} l={l}"]
@@ -74,9 +73,9 @@ def rppd_resistances(values, folder):
     return {name: -1 / found[name] for name in values["deq"]}
 
 
-def stage_y(current, vce, emitters, base_r, collector_r, folder):
+def stage_y(corner, current, vce, emitters, base_r, collector_r, folder):
     """Y of one stage: one emitter at its share of the current, times the count, behind its wiring."""
-    text = tables.sparam_deck(kit.corners()["typ"], current / emitters * 1e3, 1e5).replace(f"vcc vc 0 dc {tables.VCE}", f"vcc vc 0 dc {vce}")
+    text = tables.sparam_deck(corner, current / emitters * 1e3, 1e5).replace(f"vcc vc 0 dc {tables.VCE}", f"vcc vc 0 dc {vce}")
     kit.run(text, folder)
     frequency, s = kit.read_sparams(Path(folder) / "s_high.txt")
     y = rf.s_to_y(s[-1:])[0] * emitters
@@ -164,25 +163,27 @@ def predict(values, y_stage, deq, cross=True, ideal_ground=False):
     v_b1 = v_port * series(y_node_b1, coupling) / y_node_b1
     v_out = v_b1 * gain1 * divider_12 * gain2 * divider_23 * gain3 * (series(1 / Z0, coupling) * Z0)
     s11 = (1 - Z0 * y_port) / (1 + Z0 * y_port)
-    return {"s21": v_out, "s11": s11, "gains": (gain1, gain2 * divider_23, gain3),
+    return {"s21": v_out, "s11": s11, "gains": (gain1, gain2 * divider_23, gain3), "load1": 1 / y_node_c1.real,
             "cross": (abs(cross_b * gain2 * divider_23 / y_node_b2), abs(cross_c * gain3 * divider_23 / y_node_c2))}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/derive")
+    parser.add_argument("--corner", default="typ")
     args = parser.parse_args()
-    work = Path(args.work)
-    values = netlist_values()
-    print("derive: running the amplifier at typ after trim", flush=True)
-    found, s_spice = amplifier_run(work / "amplifier")
-    deq = rppd_resistances(values, work / "rppd")
+    corner = kit.corners()[args.corner]
+    work = Path(args.work) / args.corner
+    values = netlist_values(corner)
+    print(f"derive: running the amplifier at {args.corner} after trim", flush=True)
+    found, s_spice = amplifier_run(corner, work / "amplifier")
+    deq = rppd_resistances(values, corner, work / "rppd")
     currents = [-found[f"ic{k}"] for k in (1, 2, 3)]
     collectors = [found[f"vc{k}"] for k in (1, 2, 3)]
     y_stage = []
     for k in (1, 2, 3):
         print(f"derive: stage {k} at {currents[k - 1] * 1e3:.3f} mA, VCE {collectors[k - 1]:.3f} V", flush=True)
-        y_stage.append(stage_y(currents[k - 1], collectors[k - 1], values["emitters"][k],
+        y_stage.append(stage_y(corner, currents[k - 1], collectors[k - 1], values["emitters"][k],
                                values["wires"][f"rwb{k}"], values["wires"][f"rwc{k}"], work / f"stage{k}"))
 
     print()
@@ -198,6 +199,7 @@ def main():
     spice_db = rf.db20(s_spice[1, 0])
     print()
     print("stage voltage gains (dB): " + ", ".join(f"{rf.db20(g):.2f}" for g in full["gains"]))
+    print(f"stage-one collector load {full['load1']:.1f} ohm (real part, at 60 GHz)")
     print(f"cross-term loop gain of AGB23 {full['cross'][0]:.4f}, of AGC23 {full['cross'][1]:.4f}")
     print(f"predicted S21 with ideal grounds  = {rf.db20(ideal['s21']):.2f} dB")
     print(f"predicted S21 without cross terms = {rf.db20(no_cross['s21']):.2f} dB")

@@ -90,3 +90,18 @@ def read_sparams(path):
     for k, (i, j) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
         s[:, i, j] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
     return frequency, s
+
+
+CELLS = ("gemshunt_core", "ind_q12", "bias_mirror", "trim_dac", "trim_comp")
+
+
+def command_environment(folder, corner, seed=None):
+    """What the sign-off tool gives a command bench, for running one by hand: header, netlist, folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "header.spice").write_text(header(corner, seed))
+    (folder / "cells.spice").write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    return os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                         "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"]),
+                         "SIGNOFF_SEED": str(seed or ""), "SPICE_USERINIT_DIR": str(folder)}

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Study: trim with a two-emitter replica in place of stage one's own current
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -11,8 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 ROOT = kit.ROOT
-CELLS = ("gemshunt_core", "ind_q12", "bias_mirror", "trim_dac", "trim_comp")
-
 
 def replica_top():
     """The top with the comparator on a replica: 2 emitters beside Q1 (8), base and collector loads scaled by 4."""
@@ -37,18 +34,10 @@ def main():
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / "top.sp").write_text(replica_top())
-    netlist = work / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
     corner = kit.corners()[args.corner]
     errors = []
     for seed in range(1, args.seeds + 1):
-        folder = work / f"seed{seed}"
-        folder.mkdir(exist_ok=True)
-        kit.spiceinit(folder)
-        (folder / "header.spice").write_text(kit.header(corner, seed))
-        env = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
-                            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corner["vdd"]),
-                            "SIGNOFF_TEMP": str(corner["temp"]), "SPICE_USERINIT_DIR": str(folder)}
+        env = kit.command_environment(work / f"seed{seed}", corner, seed)
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), "--top", str(work / "top.sp")],
                               env=env, capture_output=True, text=True, check=True)
         error = float(re.search(r"(?m)^ic1_err_pct = (\S+)", done.stdout)[1])

@@ -17,9 +17,9 @@ VCE = 1.0
 DENSITIES_MA = [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.3, 1.7, 2.2, 2.8, 3.5, 4.5]
 # Source impedances for the noise-parameter fit (ohm); any four distinct ones fix the four parameters
 SOURCES = [50, 200, 800, 200 + 400j, 200 - 400j, 800 + 800j, 400 - 1200j]
-# Q1 as built and the conductance of its tuned collector load (see circuits/gemshunt_core.sp)
-Q1_EMITTERS = 12
-Q1_LOAD_OHM = 150.0
+# Q1 as built, and the real part of its collector load at 60 GHz from make derive at typ
+Q1_EMITTERS = 8
+Q1_LOAD_OHM = 65.0
 
 
 def deck(corner, current_ma, gain):

@@ -67,3 +67,14 @@ def test_noise_parameter_fit_recovers_known_values():
     # A susceptance of the wrong sign is not the same device
     assert abs(tables.noise_parameters(sources, [f_min + rn / (1 / z).real * abs(1 / z - y_opt.conjugate()) ** 2
                                                   for z in sources])[2] - y_opt) > 1e-3
+
+
+def test_effective_q_of_an_inductor_on_a_resistive_ground():
+    import derive_gain
+    omega_l = derive_gain.OMEGA * 100e-12
+    ground = {"r": omega_l / 60, "l": 0.0, "c": 1.0}
+    # 1/Q_eff = 1/12 + 1/60 = 1/10
+    assert derive_gain.q_effective(100e-12, ground) == pytest.approx(10.0)
+    assert derive_gain.q_effective(100e-12, dict(ground, r=0.0)) == pytest.approx(12.0)
+    branch = derive_gain.branch(100e-12)
+    assert branch.imag / branch.real == pytest.approx(12.0)

@@ -11,7 +11,7 @@ VDAC VCC VCC_DAC 0
 IIREF 0 IREF 100u
 
 * Load IREFC with Rref
-RREF VCC NRREF 2.5k
+RREF VCC NRREF 2268
 VIREFC NRREF IREFC 0
 
 * Place the blocks
@@ -28,7 +28,7 @@ VT0 TRIM0 0 dc {vdd} pulse({vdd} 0 100n 1n 1n 1 2)
 
 * Load VB1 with stage one
 VSENSE VCC NSENSE 0
-RSENSE NSENSE AGC1 62.5
+RSENSE NSENSE AGC1 83.33
 XRF1 VB1 BQ1 0 rppd w=1u l=3.6u
 XQ1A AGC1 BQ1 0 0 npn13G2 Nx=1
 XQ1B AGC1 BQ1 0 0 npn13G2 Nx=1
@@ -38,24 +38,14 @@ XQ1E AGC1 BQ1 0 0 npn13G2 Nx=1
 XQ1F AGC1 BQ1 0 0 npn13G2 Nx=1
 XQ1G AGC1 BQ1 0 0 npn13G2 Nx=1
 XQ1H AGC1 BQ1 0 0 npn13G2 Nx=1
-XQ1I AGC1 BQ1 0 0 npn13G2 Nx=1
-XQ1J AGC1 BQ1 0 0 npn13G2 Nx=1
-XQ1K AGC1 BQ1 0 0 npn13G2 Nx=1
-XQ1L AGC1 BQ1 0 0 npn13G2 Nx=1
 
 * Load VB23 with stages two and three
 XRF23 VB23 BQ23 0 rppd w=1u l=3.6u
 XQ2A VCC BQ23 0 0 npn13G2 Nx=1
 XQ2B VCC BQ23 0 0 npn13G2 Nx=1
-XQ2C VCC BQ23 0 0 npn13G2 Nx=1
-XQ2D VCC BQ23 0 0 npn13G2 Nx=1
-XQ2E VCC BQ23 0 0 npn13G2 Nx=1
 XQ3A VCC BQ23 0 0 npn13G2 Nx=1
 XQ3B VCC BQ23 0 0 npn13G2 Nx=1
 XQ3C VCC BQ23 0 0 npn13G2 Nx=1
-XQ3D VCC BQ23 0 0 npn13G2 Nx=1
-XQ3E VCC BQ23 0 0 npn13G2 Nx=1
-XQ3F VCC BQ23 0 0 npn13G2 Nx=1
 
 .control
 option method=gear reltol=1e-4
@@ -102,7 +92,7 @@ while code < 32
 end
 
 * Reduce the sweep
-let steps = (ic1[1,31] - ic1[0,30])/4e-3*100
+let steps = (ic1[1,31] - ic1[0,30])/2.7e-3*100
 let step_max = vecmax(steps)
 let step_min = vecmin(steps)
 let ic1_0 = ic1[0]*1e3
@@ -132,6 +122,10 @@ echo "vb1_headroom_v = $&head1_min"
 echo "vb1_feed_vdsat_v = $&vdsat1_max"
 echo "vb23_headroom_v = $&head23_min"
 echo "vb23_feed_vdsat_v = $&vdsat23_max"
+let margin1 = head1_min - vdsat1_max
+let margin23 = head23_min - vdsat23_max
+echo "vb1_margin_v = $&margin1"
+echo "vb23_margin_v = $&margin23"
 echo "ivcc_pin_ma = $&ivcc_pin"
 echo "isupply_ma = $&isupply"
 
