@@ -1,23 +1,14 @@
 gemshunt stability and shared-ground loop gain
 .include ../circuits/gemshunt.sp
 .include supply.inc
+.include exposed.inc
 
 * 50 ohm ports on the amplifier
 vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier built from its blocks on its own supply, so that the shared grounds AGB23
-* and AGC23 can be driven
-xcore RFIN_B RFOUT_B VCC_B 0 VB1_B VB23_B VREFD_B AGC1_B B1_B C1_B B2_B C2_B B3_B C3_B AGB1_B AGB23_B AGC23_B gemshunt_core
-xlb1 B1_B AGB1_B ind_q12 l=88.5p
-xlc1 C1_B AGC1_B ind_q12 l=296.4p
-xlb2 B2_B AGB23_B ind_q12 l=296.3p
-xlc2 C2_B AGC23_B ind_q12 l=267.4p
-xlb3 B3_B AGB23_B ind_q12 l=176.7p
-xlc3 C3_B AGC23_B ind_q12 l=49.5p
-xbias IREF_B VREFD_B VB1_B VB23_B NBIAS_B VCC_B 0 bias_mirror
-xdac VB1_B NBIAS_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC_B 0 trim_dac
-xcomp AGC1_B VREFD_B COMP_B NBIAS_B VCC_B 0 trim_comp
+* The same amplifier on its own supply, with the shared grounds AGB23 and AGC23 brought out
+xamp RFIN_B RFOUT_B VCC_B 0 IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB23_B AGC23_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2

@@ -21,9 +21,8 @@ column. A second review of the revised plan found four more cases, listed after 
      - serious
      - Stage one senses its own collector current through Rsense (AGC1), compared with Iref
        through the matched Rref. Both are built from one rppd unit.
-     - ``trim`` (row ic1_trim, 20 seeds, four corners); the replica study
-       (``scripts/replica_study.py``) over the same 20 seeds at typ, recorded in
-       ``doc/failures.md``
+     - ``trim`` (row ic1_trim, 20 seeds, four corners): worst 4.95%; the replica study
+       (``make replica-study``) over the same 20 seeds at typ: worst 8.63% against 2.72% as built
    * - 2
      - Shared arrays close loops that k cannot see, because S12 through Q1 and Q3 stays near
        -50 dB.
@@ -84,7 +83,7 @@ column. A second review of the revised plan found four more cases, listed after 
      - The bias line was short of current.
      - moderate
      - Bias budget raised. D23 now runs at the density of Q2 and Q3, so the bias takes 3.6 mA.
-     - ``power`` (row power)
+     - ``power`` (row power): 21.8 mW at typ; ``bias`` (rows bias_feed_vb1 and bias_feed_vb23)
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -99,9 +98,12 @@ column. A second review of the revised plan found four more cases, listed after 
      - The k and delta rows can pass while an inner stage oscillates, because an S-parameter run
        linearises about the operating point whatever its poles.
      - serious
-     - Every stage is loaded for stability on its own (de-Q resistors), and the shared arrays'
-       loop gain is printed. A pole check at each transistor is still to be built.
-     - not built yet (listed in ``signoff/pending``)
+     - Each interstage tank is loaded for stability (de-Q resistors), and a transient check now
+       stands beside k and delta: every inner RF node is kicked with a 2 ps current pulse, and the
+       ringing after 1.6 ns must be 40 dB below the ringing in the first 400 ps. The case held for
+       the first chain: with the de-Q loads removed, the ringing at fast_cold does not decay
+       (+0.5 dB).
+     - ``ring`` (project row ring_down, every corner): -74 dB at typ, -77 dB at fast_cold
    * - 2
      - The inductance of a shared array is not modelled, and 1 pH is 0.38 ohm at 60 GHz.
      - serious

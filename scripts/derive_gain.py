@@ -75,7 +75,7 @@ def rppd_resistances(values, corner, folder):
 
 def stage_y(corner, current, vce, emitters, base_r, collector_r, folder):
     """Y of one stage: one emitter at its share of the current, times the count, behind its wiring."""
-    text = tables.sparam_deck(corner, current / emitters * 1e3, 1e5).replace(f"vcc vc 0 dc {tables.VCE}", f"vcc vc 0 dc {vce}")
+    text = tables.sparam_deck(corner, current / emitters * 1e3, 1e5, vce)
     kit.run(text, folder)
     frequency, s = kit.read_sparams(Path(folder) / "s_high.txt")
     y = rf.s_to_y(s[-1:])[0] * emitters

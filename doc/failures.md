@@ -28,6 +28,32 @@ too (9 ohm in LC1), so 3% of Q1's collector current flowed through the de-Q resi
 LC1, where the bench measured it. The inductor model now keeps a tenth of its loss at DC, as skin
 effect does, and the benches sum Q1's collector currents instead.
 
+## Bias and trim
+
+**A replica does not track stage one (typ, 20 samples).** The replica scheme of the first plan was
+run once as a study (`make replica-study`): a 2-emitter replica beside Q1's 8 emitters, with its base
+and collector loads scaled by 4, under the same search and the same seeds 1 to 20. Its worst
+stage-one error after trim was 8.63% (15.0% with the chain's earlier bias), against 2.72% for the
+scheme as built, which senses Q1's own collector current. The kit gives every npn13G2 instance its
+own area error, so the replica and Q1 differ by about 8% sigma whatever the trim does.
+
+**Stage one took 2.3 us to start at slow_cold.** The cascode bias of the first bias_mirror was fed
+by a PMOS mirrored from the PMOS gate line, whose current needs the cascode bias in turn, so the
+block had a rest state at zero current. At -40 C leakage alone pulled it out, 2.3 us after the supply
+ramp, and the search ran on a stage that was still off (code 24, +8.6% after the SAR transient). The
+cascode bias is now fed from VCC through a 14 kohm rppd, and the project row startup holds the
+start-up time at every corner.
+
+**The VB23 feed left saturation at slow_cold.** With D23 at 2.2 mA (the density of Q2 and Q3), VB23
+sits 0.13 V below VCC at 1.14 V and -40 C, and the feed's margin was -24 mV. The VB23 line now has
+its own PMOS diode and feed at l = 0.5 um; the margin is +21 mV at slow_cold and +20 mV at slow_hot.
+
+**The code drifted 5.8% between the test condition and slow_cold.** The code is found at 1.2 V and
+27 C and held at -40 C and 1.14 V, where VB1 rises and the feed's drain voltage falls by 0.14 V. With
+a 0.5 um feed the held current fell 5.8% at the nominal sample and one sample reached 7.3%. The VB1
+feed and its diode now use l = 2 um, which leaves 2.9% of drift and a worst sample of 4.95% over
+every corner.
+
 ## Benches
 
 **Loop gain of AGC23 read 0.7 at 2.5 GHz.** The copy of the amplifier that the loop measurement

@@ -1,0 +1,140 @@
+# gemshunt
+
+gemshunt is a 57 to 64 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a
+radio chip. Three common-emitter npn13G2 stages are tuned only by shunt inductors returned to
+cap_cmim AC grounds, and the resistance of those grounds sets the loaded Q of every inductor, and
+with it the gain (1/Q_eff = 1/Q_L + R_GND/(wL)). Stage one's bias current is set at test by a 5-bit
+current DAC, a comparator and a SystemVerilog successive-approximation search, which compare the
+drop of stage one's own collector current across Rsense with the drop of the reference current
+across a matched Rref.
+
+The circuits are hand-written ngspice netlists in `circuits/`, the benches are ngspice decks in
+`benches/`, the trim search is SystemVerilog in `rtl/`, and the scripts are Python.
+
+## Block diagram
+
+```
+RFIN -Cin-+- Q1 -+-Cc2-+- Q2 -+-Cc3-+- Q3 -+-Cout- RFOUT
+          |  8   |     |  2   |     |  3   |          emitters (npn13G2, Nx=1)
+         LB1    LC1   LB2    LC2   LB3    LC3          inductors, Q = 12, outside the core
+          |      |     |      |     |      |
+        AGB1   AGC1  AGB23  AGC23 AGB23  AGC23         cap_cmim arrays behind R_GND to GND
+          |      |     |      |
+         RF1   Rsense RF23   VCC                       rppd base feeds, sense resistor
+          |      |     |
+         VB1    VCC   VB23                             AGB23 and AGC23 are one node each
+
+IREF -> reference diode (NBIAS) -+-> Iref copy into Rref from VCC ----------> VREFD -+
+                                 +-> PMOS feed -> D1 (4 emitters) ---------> VB1     +-> comparator -> COMP
+                                 |               ^ DAC sinks (31 - code) LSB          |
+                                 +-> PMOS feed -> D23 (1 emitter) ---------> VB23    |
+AGC1 = VCC - Ic1 x Rsense -------------------------------------------------------------+
+COMP -> trim logic (clk, rst_n, trim_start) -> TRIM4..0, trim_done
+```
+
+Each de-Q rppd load (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain, because each
+common-emitter stage alone has a Rollett k near 0.3 at 60 GHz.
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/gemshunt.toml` (the last step of
+`make test`) on 2026-12-20, on the schematic netlists with estimated wire loads. No layout exists
+yet, so no figure is extracted. "Typical" is the typ corner (tt, 1.2 V, 27 C); "worst" is the worst
+of the four corners, and of the 20 mismatch samples where the row has them.
+
+| Row | Limit | Typical | Worst (where) | Met | Plan's typical budget |
+|---|---|---|---|---|---|
+| S21 at 60 GHz after trim | >= 12 dB | 25.3 dB | 18.3 dB (slow_hot) | yes | >= 19 dB |
+| S21 departure, 57 to 64 GHz | <= 3 dB | 0.30 dB | 0.55 dB (slow_hot) | yes | <= 1.5 dB |
+| S11, 57 to 64 GHz | <= -6 dB | -12.0 dB | -10.9 dB (fast_cold) | yes | <= -10 dB |
+| NF at 60 GHz (.noise) | <= 7.0 dB | 4.37 dB | 6.16 dB (slow_hot) | yes | <= 5.0 dB |
+| Rollett k, 1 to 200 GHz | > 1 | 5.53 | 2.19 (fast_cold) | yes | >= 1.2 |
+| abs(delta), 1 to 200 GHz | < 1 | 0.991 | 0.992 (fast_cold) | yes | <= 0.9 (not reached, see below) |
+| Stage-one current after trim, 20 samples | <= 8% | 2.72% (worst sample) | 4.95% (fast_cold) | yes | <= 6.5% |
+| Stage-one current before trim, 20 samples | printed | 10.5% (worst sample) | see the run | printed | <= 20% |
+| Stage-one current after the SAR transient | <= 8% | 0.70% | 1.24% (fast_cold) | yes | |
+| Supply power at 1.2 V, 27 C | <= 30 mW | 21.8 mW (18.2 mA) | typ only | yes | 18 mA |
+| NF, stretch | <= 5.5 dB | 4.37 dB | typ only | yes | |
+| Model agreement, input P1dB, logic bench, flow, core area | | not built yet | | pending | |
+
+The abs(delta) budget of 0.9 cannot hold at 1 GHz, where the shunt inductors short both ports and
+abs(delta) approaches abs(S11 S22) of two nearly lossless shorts. It stays below 1 because the
+amplifier is passive there.
+
+The project adds rows of its own, run at every corner by the same command: the code sweep is
+monotonic (no falling step in any sample), stage one reaches 90% of its current within 502 ns of the
+start of the supply ramp (the tester's reset ends at 1 us), the VB1 and VB23 feeds stay in saturation
+(least margins 82 mV and 20 mV), and the comparator has 1.54 mV of offset at 3 sigma over 20 samples
+and decides within 77 ns at 2 mV of overdrive.
+
+![S21 and S11 at every corner](doc/sparam_corners.png)
+
+The gain derivation (`make derive`) predicts S21 at 60 GHz from each stage's real terminations, the
+inductors' effective Q and the cross terms of the shared arrays. It agrees with ngspice within
+0.1 dB at all four corners (25.43 against 25.34 dB at typ, 18.34 against 18.24 dB at slow_hot),
+schematic, from the run of 2026-12-20.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine of this project's kind (they create a Python
+environment in `build/venv` from `requirements.txt` and build the logic with Icarus):
+
+```
+make typ    # the whole amplifier at typical: S-parameters, noise, stability, power, start-up, SAR, gain derivation
+make test   # what CI runs: unit tests, the logic's own bench, and signoff run on every corner
+```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make tables` | npn13G2 sweeps of fT, gm/IC, MSG and NFmin against current density at 60 GHz, at typ, slow_hot and fast_cold (`doc/device_tables.txt`, `doc/device_tables.png`) |
+| `make corners` | `signoff run` alone: every bench at every corner, with the mismatch samples |
+| `make trim SEED=3` | the trim search on transistors for one mismatch sample at typ; prints the code and currents |
+| `make derive` | the gain derivation against ngspice at every corner |
+| `make replica-study` | the trim through a two-emitter replica over 20 samples, kept as the reason for sensing stage one's own current |
+| `make layout`, `make model`, `make datasheet` | not built yet; they exit with an error |
+
+The tools come from the machine: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+
+## Sign-off
+
+The project needs the `signoff` command, the sign-off tool of this machine. `signoff run
+signoff/gemshunt.toml` runs every bench at the four locked corners and the mismatch samples and
+holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. The run now ends in SIGNOFF OPEN: every row on the transistors is met, and what fails is
+listed in `signoff/pending` (the Verilog-A model, the logic's select, bench and flow, the layout and
+the planted faults), which `make test` prints before the run. A whole run took 1 min 40 s on 8 cores.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN, RFOUT | RF | 50 ohm input and output, AC-coupled |
+| VCC, GND | supply | 1.14 to 1.26 V |
+| IREF | input | the tester sources 100 uA into this pin; it is the only reference |
+| TRIM4..TRIM0 | input | trim code, CMOS levels; code 0 gives -25% and code 31 +25% of the stage-one target |
+| COMP | output | high while stage one's current is below target (Ic1 x Rsense < Iref x Rref) |
+
+The stage-one target is 27 x Iref = 2.7 mA, fixed by the ratio of Rref to Rsense, which are built
+from one rppd unit. A half-LSB piece under Rref lifts the comparator threshold by half an LSB, so the
+MSB-first search rounds instead of truncating.
+
+The trim logic (`rtl/trim_search.sv`) takes clk, rst_n, trim_start and COMP, and drives TRIM4..0 and
+trim_done. It resets the code to 00000, starts on the rising edge of trim_start, spends 4 clock
+cycles on each bit and raises trim_done when the code is final. The trim clock must not exceed
+10 MHz, because the bias loop and the comparator need about 200 ns to settle within half an LSB
+after the largest step.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file: `gemshunt` (top), `gemshunt_core`, `ind_q12`, `bias_mirror`, `trim_dac`, `trim_comp` |
+| `benches/` | sign-off benches (`sparam`, `noise`, `stab`, `trim`, `sar`, `power`, `startup`) and the block benches in `blocks/` |
+| `rtl/`, `tb/` | the trim search and its self-checking Icarus bench |
+| `scripts/` | device tables, measurements (scikit-rf), gain derivation, plots, studies |
+| `signoff/` | the configuration, the project's copy of the locked limits, and the pending list |
+| `tests/` | unit tests of the measurement scripts and the trim rule |
+| `doc/` | device tables, design review, design failures, plots |
