@@ -29,21 +29,23 @@ column. A second review of the revised plan found four more cases, listed after 
      - serious
      - AGB23 closes a loop around stage two only, AGC23 around stage three only. Each shared array
        has an estimated common inductance of 1 pH besides its R_GND.
-     - ``stab`` and ``stab_schematic`` print loop_t_max (and the in-band figure) beside k and
-       delta; ``scripts/derive_gain.py`` prints each array's cross-term loop gain
+     - ``stab`` and ``stab_schematic`` print loop_t_max beside k and delta (0.41 at typ, at
+       1 GHz, where the shorted inductors load the array passively; 0.02 in the band);
+       ``make derive`` prints each array's cross-term loop gain (0.02 at 60 GHz)
    * - 3
      - The 50 ohm rule must hold for the loaded input. Unloaded, it needs 40 to 47 emitters; loaded,
        the Miller conductance takes the input to a few ohm.
      - serious
      - Q1 was sized on the whole amplifier for S11 and NF together: 8 emitters at 0.34 mA.
-     - ``make tables`` prints the loaded input resistance; ``sparam`` (row s11_band)
+     - ``make tables`` prints the loaded input resistance; ``sparam`` (row s11_band): -12.0 dB at
+       typ, -10.9 dB at fast_cold
    * - 4
      - Equation 2 of the shunt-tuned amplifier reference assumes y12 = 0 and predicts near 70 dB.
      - serious
      - The derivation uses each stage's real terminations, keeps y12, the Q_L and R_GND terms and
        the cross term of each shared array.
-     - ``make derive`` against ngspice at typ (0.04 dB on the first circuit); other corners not
-       yet run
+     - ``make derive`` against ngspice: within 0.1 dB at all four corners (schematic); no
+       tolerance gates CI yet
    * - 5
      - slow_hot takes 3.4 to 5 dB of gain, and fast_cold adds 4 to 6.5 dB.
      - serious

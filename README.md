@@ -35,6 +35,28 @@ COMP -> trim logic (clk, rst_n, trim_start) -> TRIM4..0, trim_done
 Each de-Q rppd load (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain, because each
 common-emitter stage alone has a Rollett k near 0.3 at 60 GHz.
 
+## Design choices
+
+The device tables (`make tables`, `doc/device_tables.txt`) set the densities. Stage one runs at
+0.34 mA per emitter, on the flat bottom of NFmin (1.87 dB at typ from 0.25 to 0.4 mA). Its emitter
+count was chosen on the whole amplifier, where its input is loaded by the first interstage node: 8
+emitters bring the loaded input near 50 ohm and meet S11 and NF together, where 12, 16 and 20 did
+not in the tuning runs.
+Stages two and three run at 2.2 mA per emitter, where fT peaks at slow_hot and MSG is within 0.4 dB
+of its peak at typ and within 0.2 dB at slow_hot (MSG rises by under 0.4 dB more up to 3.5 mA at
+typ, at a falling fT).
+
+Each common-emitter stage alone has k near 0.3 at 60 GHz. An rppd de-Q load across each interstage
+tank (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain and keeps k above 2 at
+fast_cold, where the chain has 8 dB more gain than at typ. The inductors (49 to 296 pH) were tuned
+together with these loads against the four corners.
+
+The AC grounds are cap_cmim arrays of 22.6 pF (AGB1, AGC1) and 52.7 pF (AGB23, AGC23), each behind
+an explicit R_GND (0.15 ohm for the stage-one grounds from Q_eff >= 10, 0.05 ohm for the shared ones
+from the loop-gain budget) and an estimated 1 pH of common inductance.
+
+![npn13G2 fT, NFmin and MSG against current density](doc/device_tables.png)
+
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/gemshunt.toml` (the last step of
@@ -61,7 +83,9 @@ The abs(delta) budget of 0.9 cannot hold at 1 GHz, where the shunt inductors sho
 abs(delta) approaches abs(S11 S22) of two nearly lossless shorts. It stays below 1 because the
 amplifier is passive there.
 
-The project adds rows of its own, run at every corner by the same command: the code sweep is
+The project adds rows of its own, run at every corner by the same command: every inner RF node
+rings down by at least 74 dB after a 2 ps kick (a check for unstable inner loops that port k and
+delta cannot see), the code sweep is
 monotonic (no falling step in any sample), stage one reaches 90% of its current within 502 ns of the
 start of the supply ramp (the tester's reset ends at 1 us), the VB1 and VB23 feeds stay in saturation
 (least margins 82 mV and 20 mV), and the comparator has 1.54 mV of offset at 3 sigma over 20 samples
