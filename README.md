@@ -73,7 +73,7 @@ of the four corners, and of the 20 mismatch samples where the row has them.
 | Rollett k, 1 to 200 GHz | > 1 | 5.53 | 2.19 (fast_cold) | yes | >= 1.2 |
 | abs(delta), 1 to 200 GHz | < 1 | 0.991 | 0.992 (fast_cold) | yes | <= 0.9 (not reached, see below) |
 | Stage-one current after trim, 20 samples | <= 8% | 2.72% (worst sample) | 4.95% (fast_cold) | yes | <= 6.5% |
-| Stage-one current before trim, 20 samples | printed | 10.5% (worst sample) | see the run | printed | <= 20% |
+| Stage-one current before trim, 20 samples | printed | 10.5% (worst sample) | 13.5% (fast_cold) | printed | <= 20% |
 | Stage-one current after the SAR transient | <= 8% | 0.70% | 1.24% (fast_cold) | yes | |
 | Supply power at 1.2 V, 27 C | <= 30 mW | 21.8 mW (18.2 mA) | typ only | yes | 18 mA |
 | NF, stretch | <= 5.5 dB | 4.37 dB | typ only | yes | |
@@ -84,9 +84,8 @@ abs(delta) approaches abs(S11 S22) of two nearly lossless shorts. It stays below
 amplifier is passive there.
 
 The project adds rows of its own, run at every corner by the same command: every inner RF node
-rings down by at least 74 dB after a 2 ps kick (a check for unstable inner loops that port k and
-delta cannot see), the code sweep is
-monotonic (no falling step in any sample), stage one reaches 90% of its current within 502 ns of the
+rings down by at least 72 dB after a 2 ps kick (a check for unstable inner loops that port k and
+delta cannot see), the code sweep is monotonic (no falling step in any sample), stage one reaches 90% of its current within 502 ns of the
 start of the supply ramp (the tester's reset ends at 1 us), the VB1 and VB23 feeds stay in saturation
 (least margins 82 mV and 20 mV), and the comparator has 1.54 mV of offset at 3 sigma over 20 samples
 and decides within 77 ns at 2 mV of overdrive.
@@ -95,8 +94,8 @@ and decides within 77 ns at 2 mV of overdrive.
 
 The gain derivation (`make derive`) predicts S21 at 60 GHz from each stage's real terminations, the
 inductors' effective Q and the cross terms of the shared arrays. It agrees with ngspice within
-0.1 dB at all four corners (25.43 against 25.34 dB at typ, 18.34 against 18.24 dB at slow_hot),
-schematic, from the run of 2026-12-20.
+0.1 dB at all four corners (25.41 against 25.32 dB at typ, 18.40 against 18.30 dB at slow_hot),
+schematic, from the runs of 2026-12-20.
 
 ## Getting started
 
@@ -129,7 +128,9 @@ signoff/gemshunt.toml` runs every bench at the four locked corners and the misma
 holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. The run now ends in SIGNOFF OPEN: every row on the transistors is met, and what fails is
 listed in `signoff/pending` (the Verilog-A model, the logic's select, bench and flow, the layout and
-the planted faults), which `make test` prints before the run. A whole run took 1 min 40 s on 8 cores.
+the planted faults), which `make test` prints before the run. On a clean clone with an empty HOME, the whole `.ci/run`
+(Python set-up, unit tests, the logic's bench and `signoff run`) took 2 min 16 s on 8 cores, of which
+the benches took 80 s.
 
 ## Ports
 
