@@ -55,7 +55,8 @@ test: setup logic-test
 
 # Gain derivation against ngspice at every corner
 derive: setup
-	for corner in typ slow_cold slow_hot fast_cold; do $(PYTHON) scripts/derive_gain.py --corner $$corner || exit 1; done
+	for corner in slow_cold slow_hot fast_cold; do $(PYTHON) scripts/derive_gain.py --corner $$corner || exit 1; done
+	$(PYTHON) scripts/derive_gain.py --corner typ --rgnd-scale 1,3,10,30,100
 
 # Replica study: trim through a two-emitter replica, 20 samples at typ
 replica-study: setup

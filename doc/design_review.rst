@@ -44,8 +44,8 @@ column. A second review of the revised plan found four more cases, listed after 
      - serious
      - The derivation uses each stage's real terminations, keeps y12, the Q_L and R_GND terms and
        the cross term of each shared array.
-     - ``make derive`` against ngspice: within 0.1 dB at all four corners (schematic); no
-       tolerance gates CI yet
+     - ``make derive`` against ngspice: within 0.1 dB at all four corners, and within 0.3 dB at
+       typ with every R_GND up to a hundredfold (schematic); no tolerance gates CI yet
    * - 5
      - slow_hot takes 3.4 to 5 dB of gain, and fast_cold adds 4 to 6.5 dB.
      - serious

@@ -45,12 +45,13 @@ def netlist_values(corner):
     return values
 
 
-def amplifier_run(corner, folder):
+def amplifier_run(corner, folder, core=None):
     """ngspice after the trim search: stage currents, collector voltages and S21 at 60 GHz."""
     search = (ROOT / "benches" / "search.inc").read_text()
     supply = (ROOT / "benches" / "supply.inc").read_text()
-    cells = "\n".join(f'.include "{ROOT / "circuits" / name}.sp"' for name in
-                      ("gemshunt_core", "ind_q12", "bias_mirror", "trim_dac", "trim_comp", "gemshunt"))
+    files = [core or ROOT / "circuits" / "gemshunt_core.sp"]
+    files += [ROOT / "circuits" / f"{name}.sp" for name in ("ind_q12", "bias_mirror", "trim_dac", "trim_comp", "gemshunt")]
+    cells = "\n".join(f'.include "{path}"' for path in files)
     deck = "\n".join([
         "gemshunt derivation reference", kit.header(corner), cells, supply,
         "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
@@ -62,6 +63,16 @@ def amplifier_run(corner, folder):
     found = kit.values(kit.run(deck, folder))
     frequency, s = kit.read_sparams(Path(folder) / "sparam.txt")
     return found, s[1]
+
+
+def scaled_core(scale, folder):
+    """A copy of the core with every R_GND multiplied by a factor."""
+    text = (ROOT / "circuits" / "gemshunt_core.sp").read_text()
+    text = re.sub(r"(?m)^(rg(?:b1|c1|b23|c23) \S+ \S+ )([\d.]+)", lambda match: f"{match[1]}{float(match[2]) * scale:g}", text)
+    path = Path(folder).resolve() / f"core_rgnd_x{scale:g}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def rppd_resistances(values, corner, folder):
@@ -171,6 +182,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default="build/derive")
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--rgnd-scale", default="", help="factors on every R_GND for a sweep against ngspice, as 1,10,30")
     args = parser.parse_args()
     corner = kit.corners()[args.corner]
     work = Path(args.work) / args.corner
@@ -208,6 +220,20 @@ def main():
     print(f"s21_difference_db = {rf.db20(full['s21']) - spice_db:.4f}")
     print(f"s11_predicted_db = {rf.db20(full['s11']):.4f}")
     print(f"s11_ngspice_db = {rf.db20(s_spice[0, 0]):.4f}")
+
+    # sweep R_GND with the stages' Y held, as the relation predicts, against ngspice
+    if args.rgnd_scale:
+        print()
+        print("R_GND x  Q_eff LB1  Q_eff LC3  predicted (dB)  ngspice (dB)  difference (dB)")
+        for scale in (float(word) for word in args.rgnd_scale.split(",")):
+            print(f"derive: R_GND times {scale:g}", flush=True)
+            scaled = dict(values, grounds={name: dict(g, r=g["r"] * scale) for name, g in values["grounds"].items()})
+            _, s_scaled = amplifier_run(corner, work / f"rgnd_x{scale:g}", scaled_core(scale, work / "cores"))
+            predicted = rf.db20(predict(scaled, y_stage, deq)["s21"])
+            measured = rf.db20(s_scaled[1, 0])
+            q_in = q_effective(values["inductors"]["LB1"], scaled["grounds"]["AGB1"])
+            q_out = q_effective(values["inductors"]["LC3"], scaled["grounds"]["AGC23"])
+            print(f"{scale:7g}  {q_in:9.2f}  {q_out:9.2f}  {predicted:14.2f}  {measured:12.2f}  {predicted - measured:15.2f}")
 
 
 if __name__ == "__main__":

@@ -95,7 +95,18 @@ and decides within 77 ns at 2 mV of overdrive.
 The gain derivation (`make derive`) predicts S21 at 60 GHz from each stage's real terminations, the
 inductors' effective Q and the cross terms of the shared arrays. It agrees with ngspice within
 0.1 dB at all four corners (25.41 against 25.32 dB at typ, 18.40 against 18.30 dB at slow_hot),
-schematic, from the runs of 2026-12-20.
+schematic, from the runs of 2026-12-20. The same command sweeps every R_GND at typ against ngspice:
+
+| R_GND times | Q_eff of LB1 | Q_eff of LC3 | S21 predicted | S21 from ngspice |
+|---|---|---|---|---|
+| 1 | 11.4 | 11.6 | 25.41 dB | 25.32 dB |
+| 10 | 7.8 | 9.1 | 25.07 dB | 25.03 dB |
+| 30 | 4.6 | 6.1 | 24.39 dB | 24.43 dB |
+| 100 | 1.9 | 2.9 | 22.74 dB | 23.02 dB |
+
+The inductors are large (49 to 296 pH, wL of 18 to 112 ohm), so the estimated R_GND of the arrays
+changes S21 by under 0.1 dB, and R_GND would have to grow more than thirtyfold before the gain fell
+by 1 dB.
 
 ## Getting started
 
