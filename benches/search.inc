@@ -2,7 +2,8 @@
 * Shell variables carry the code, because every op starts a new plot.
 set vdd_level = "$&v(vsrc)"
 set code = 0
-foreach bitweight 16 8 4 2 1
+* The last pass, of weight 0, applies the code found and leaves it unchanged.
+foreach bitweight 16 8 4 2 1 0
   let trial = $code + $bitweight
   set trialcode = "$&trial"
   let level4 = floor(trial/16)*$vdd_level
@@ -20,20 +21,6 @@ foreach bitweight 16 8 4 2 1
     set code = $trialcode
   end
 end
-
-* Apply the code found
-let final = $code
-let level4 = floor(final/16)*$vdd_level
-let level3 = (floor(final/8) - 2*floor(final/16))*$vdd_level
-let level2 = (floor(final/4) - 2*floor(final/8))*$vdd_level
-let level1 = (floor(final/2) - 2*floor(final/4))*$vdd_level
-let level0 = (final - 2*floor(final/2))*$vdd_level
-alter vtrim4 dc = $&level4
-alter vtrim3 dc = $&level3
-alter vtrim2 dc = $&level2
-alter vtrim1 dc = $&level1
-alter vtrim0 dc = $&level0
-op
 let code = $code
 let ic1_ma = 1000*(@q.xdut.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xq1_8.qnpn13g2[ic])
 print code ic1_ma

@@ -99,7 +99,7 @@ def robust(make, corner, current_ma, folder):
         try:
             return kit.run(make(corner, current_ma, gain), folder)
         except RuntimeError as error:
-            print(f"tables: retrying with servo gain below {gain:g}: {error}", flush=True)
+            print(f"tables: no operating point with servo gain {gain:g}, retrying softer: {error}", flush=True)
     raise RuntimeError(f"no operating point at {current_ma} mA in {folder}")
 
 
