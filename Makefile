@@ -11,7 +11,7 @@ LUMPED := build/layout/gemshunt_core_lumped.sp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
-.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study clean
+.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study flow clean
 
 all: rtl
 
@@ -84,6 +84,10 @@ schematic-figures: setup
 	sed 's/gemshunt_core_est/gemshunt_core/' circuits/gemshunt_core_est.sp > build/schematic/gemshunt_core.sp
 	signoff sim -j 3 benches/schematic.toml sparam noise stab_schematic trim power \
 	  --corner typ,slow_cold,slow_hot,fast_cold --samples 0
+
+# Trim logic through the kit's stock OpenROAD flow, with its figures
+flow:
+	python3 flow/run.py
 
 # The layout picture in doc/
 layout-png: setup
