@@ -4,8 +4,8 @@ export DESIGN_NAME     = trim_logic
 export DESIGN_NICKNAME = trim_logic
 export PLATFORM        = ihp-sg13g2
 
-export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export VERILOG_FILES = $(ROOT_DIR)/rtl/trim_search.sv $(ROOT_DIR)/rtl/trim_logic.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
@@ -19,6 +19,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # Both corners repaired in one session
 export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
 export CORE_UTILIZATION = 30
@@ -40,4 +42,5 @@ export HOLD_SLACK_MARGIN = 0.1
 # Decaps in the fill break the router's rules
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Repeatable detailed routing
 export OR_SEED = 1
