@@ -89,9 +89,13 @@ schematic-figures: setup
 layout-png: setup
 	$(PYTHON) layout/core.py --plot
 
-model datasheet:
+model:
 	@echo "$@: not built yet" >&2
 	@exit 1
+
+# Datasheet, its plots and the Touchstone files from the last sign-off run
+datasheet: $(VENV)/installed
+	$(PYTHON) scripts/datasheet.py --run build/signoff/gemshunt
 
 clean:
 	rm -rf build

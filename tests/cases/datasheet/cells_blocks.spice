@@ -1,0 +1,7 @@
+* The cells of bench bias
+* bias_mirror
+.subckt bias_mirror IREF VB1 VCC GND
+.ends bias_mirror
+* trim_dac
+.subckt trim_dac IDAC NBIAS GND
+.ends trim_dac

@@ -1,0 +1,186 @@
+# Tests of the datasheet's reading of a sign-off run
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+CORNERS = ["typ", "slow", "fast"]
+ROWS = [
+    {"name": "gain", "figure": "sparam.gain_db", "min": 12, "unit": "dB", "about": "gain at 60 GHz", "origin": "specification"},
+    {"name": "noise", "figure": "noise.nf_db", "max": 7, "unit": "dB", "about": "noise figure", "origin": "specification"},
+    {"name": "error", "figure": "trim.error_pct", "max": 8, "unit": "%", "about": "current error | after trim", "origin": "project"},
+    {"name": "before", "figure": "trim.before_pct", "stretch": True, "unit": "%", "about": "current error before trim",
+     "origin": "project"},
+    {"name": "area", "figure": "gemshunt_core.area_um2", "stretch": True, "unit": "um2", "about": "area", "origin": "specification"},
+    {"name": "model_fit", "figure": "model.err_db", "max": 1, "unit": "dB", "origin": "specification"},
+]
+CONFIG = {
+    "rows": ROWS,
+    "library": ["gemshunt_core", "ind_q12", "bias_mirror", "trim_dac"],
+    "cells": [{"name": "gemshunt_core", "netlist": "build/layout/gemshunt_core_lumped.sp"},
+              {"name": "gemshunt_core_est", "schematic": "circuits/gemshunt_core_est.sp"}],
+}
+
+
+def values(name="values.csv"):
+    return datasheet.read_values(CASES / name, ROWS, CORNERS)
+
+
+def places(found):
+    return [(datasheet.place_text(place), value) for place, value in found]
+
+
+def test_values_are_read_by_row_and_place():
+    print("datasheet: reading the case's values")
+    found = values()
+    assert places(found["gain"]) == [("typ", 20.5), ("slow", 14.25), ("fast", 27.0)]
+    assert places(found["error"])[4] == ("slow, sample 2", 4.75)
+    assert places(found["area"]) == [("the bounding box of core", 1000.0)]
+    assert "model_fit" not in found
+
+
+def test_worst_corner_of_the_case():
+    found = values()
+    assert places([datasheet.worst(found["gain"], low=12)]) == [("slow", 14.25)]
+    assert places([datasheet.worst(found["noise"], high=7)]) == [("slow", 6.25)]
+    assert places([datasheet.worst(found["error"], high=8)]) == [("slow, sample 2", 4.75)]
+    assert places([datasheet.worst(found["before"])]) == [("slow, sample 1", 12.0)]
+
+
+def test_worst_under_a_max_is_the_greatest_in_either_order():
+    for order in ([("a", 1.0), ("b", 3.0)], [("b", 3.0), ("a", 1.0)]):
+        assert datasheet.worst(order, high=5) == ("b", 3.0)
+
+
+def test_worst_under_a_min_is_the_least_in_either_order():
+    for order in ([("a", 13.0), ("b", 20.0)], [("b", 20.0), ("a", 13.0)]):
+        assert datasheet.worst(order, low=12) == ("a", 13.0)
+
+
+def test_worst_of_negative_values_keeps_the_sign():
+    # S11 at -9 dB is worse than at -12 dB under a max of -6 dB
+    for order in ([("a", -12.0), ("b", -9.0)], [("b", -9.0), ("a", -12.0)]):
+        assert datasheet.worst(order, high=-6) == ("b", -9.0)
+
+
+def test_worst_between_two_limits_is_nearest_either_limit():
+    for order in ([("low", 3.0), ("mid", 4.0), ("high", 5.4)], [("high", 5.4), ("mid", 4.0), ("low", 3.0)]):
+        assert datasheet.worst(order, low=2.7, high=5.6) == ("high", 5.4)
+    for order in ([("low", 2.8), ("high", 5.0)], [("high", 5.0), ("low", 2.8)]):
+        assert datasheet.worst(order, low=2.7, high=5.6) == ("low", 2.8)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.worst([], high=1)
+
+
+@pytest.mark.parametrize("name", ["values_garbled.csv", "values_unknown_corner.csv", "values_bad_place.csv",
+                                  "values_wrong_unit.csv", "values_wrong_header.csv", "values_short_line.csv",
+                                  "values_empty.csv", "values_missing.csv"])
+def test_garbled_or_missing_values_fail(name):
+    print(f"datasheet: {name} must fail")
+    with pytest.raises(DatasheetError):
+        values(name)
+
+
+def test_table_gives_every_row_its_status():
+    status = datasheet.read_table(CASES / "table.md", ROWS)
+    assert status == {"gain": "met", "noise": "met", "error": "met", "before": "measured", "area": "measured",
+                      "model_fit": "not measured"}
+
+
+@pytest.mark.parametrize("name", ["table_unknown_status.md", "table_missing_row.md", "table_short_row.md", "table_missing.md"])
+def test_garbled_or_missing_table_fails(name):
+    print(f"datasheet: {name} must fail")
+    with pytest.raises(DatasheetError):
+        datasheet.read_table(CASES / name, ROWS)
+
+
+@pytest.mark.parametrize("name", ["report_garbled.json", "report_missing_item.json", "report_missing.json"])
+def test_garbled_or_missing_report_fails(name):
+    with pytest.raises(DatasheetError):
+        datasheet.read_report(CASES / name, ROWS)
+
+
+def test_rows_carry_values_status_and_pending_reason(tmp_path):
+    print("datasheet: summarising the case")
+    report = datasheet.read_report(CASES / "report.json", ROWS)
+    status = datasheet.read_table(CASES / "table.md", ROWS)
+    pending = datasheet.read_pending(CASES / "pending")
+    lines, notes, _ = datasheet.summarise(CONFIG, values(), status, report, pending, tmp_path)
+    by_name = {line["row"]["name"]: line for line in lines}
+    assert (by_name["gain"]["typical"], by_name["gain"]["worst"], by_name["gain"]["place"]) == ("20.5", "14.25", "slow")
+    assert by_name["error"]["typical"] == "2 (worst of 3)"
+    assert by_name["error"]["status"] == "met"
+    assert by_name["before"]["status"] == "printed (stretch)"
+    assert by_name["area"]["source"] == "drawn layout"
+    assert by_name["model_fit"]["source"] == "model (Verilog-A)"
+    assert by_name["model_fit"]["status"] == "pending: not built yet: the model"
+    assert notes == []
+
+
+def test_a_value_that_the_table_calls_unmeasured_fails(tmp_path):
+    report = datasheet.read_report(CASES / "report.json", ROWS)
+    status = dict(datasheet.read_table(CASES / "table.md", ROWS), gain="not measured")
+    with pytest.raises(DatasheetError):
+        datasheet.summarise(CONFIG, values(), status, report, [], tmp_path)
+
+
+@pytest.mark.parametrize("name, source", [
+    ("cells_extracted.spice", "extracted core with wiring lumps, whole circuit"),
+    ("cells_schematic.spice", "schematic with estimated wiring, whole circuit"),
+    ("cells_blocks.spice", "schematic, bias_mirror and trim_dac alone"),
+])
+def test_source_comes_from_the_cells_of_the_run(name, source):
+    assert datasheet.cells_source((CASES / name).read_text(), CONFIG) == source
+
+
+def test_an_unconfigured_netlist_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.cells_source((CASES / "cells_unknown_include.spice").read_text(), CONFIG)
+
+
+def test_trim_timing_of_the_logic():
+    print("datasheet: reading the trim logic and its bench")
+    timing = datasheet.trim_timing()
+    assert timing == {"wait": 4, "bits": 5, "cycles": 23, "sync": 3, "select": 2}
+
+
+def test_trim_timing_without_the_bench_formula_fails(tmp_path):
+    shutil.copytree(datasheet.ROOT / "rtl", tmp_path / "rtl")
+    (tmp_path / "tb").mkdir()
+    text = (datasheet.ROOT / "tb" / "trim_search_tb.sv").read_text()
+    (tmp_path / "tb" / "trim_search_tb.sv").write_text(text.replace("SEARCH_CYCLES =", "SEARCH_LENGTH ="))
+    with pytest.raises(DatasheetError):
+        datasheet.trim_timing(tmp_path / "rtl", tmp_path / "tb")
+
+
+def test_pins_are_those_of_the_macro_and_the_logic(tmp_path):
+    widths = datasheet.check_pins()
+    assert widths["trim_static"] == "[4:0]" and widths["clk"] == ""
+    circuit = tmp_path / "gemshunt.sp"
+    circuit.write_text((datasheet.ROOT / "circuits" / "gemshunt.sp").read_text().replace(" COMP\n", " COMP TEST\n", 1))
+    with pytest.raises(DatasheetError):
+        datasheet.check_pins(circuit=circuit)
+
+
+def test_a_missing_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["datasheet.py", "--run", str(tmp_path / "none"), "--doc", str(tmp_path),
+                                      "--build", str(tmp_path)])
+    assert datasheet.main() == 1
+    assert "no sign-off run" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_band_peak_is_the_highest_point_in_either_order():
+    low = ([57e9, 60e9, 64e9], [4.0, 4.5, 4.8])
+    high = ([57e9, 60e9, 64e9], [6.5, 7.1, 6.9])
+    for curves in ({"typ": low, "hot": high}, {"hot": high, "typ": low}):
+        assert datasheet.band_peak(curves) == "7.1 dB (hot, 60 GHz)"
