@@ -1,21 +1,17 @@
 # Trim logic build
 
 IVERILOG ?= iverilog
-VVP      ?= vvp
 IVFLAGS  ?= -g2012 -Wall
 
 .PHONY: rtl logic-test
 
-rtl: build/rtl/trim_search.vvp
+rtl: build/rtl/trim_logic.vvp
 
-# Build the search alone, so that d_cosim finds it as the only top module
-build/rtl/trim_search.vvp: rtl/trim_search.sv
+# Build the whole logic with trim_logic as the only top module, as d_cosim needs
+build/rtl/trim_logic.vvp: rtl/trim_logic.sv rtl/trim_search.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s trim_search -o $@ $<
+	$(IVERILOG) $(IVFLAGS) -s trim_logic -o $@ $^
 
-build/tb/trim_search_tb.vvp: tb/trim_search_tb.sv rtl/trim_search.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s trim_search_tb -o $@ $^
-
-logic-test: build/tb/trim_search_tb.vvp
-	$(VVP) -n $<
+# Self-checking testbench and reset test; their figures are judged by signoff
+logic-test:
+	python3 benches/logic.py

@@ -15,29 +15,29 @@ module trim_logic #(
     output logic       trim_done
 );
 
-    logic [1:0] select_sync;
+    logic start_synced;
+    logic select_code;
 
     // Search for the code
     trim_search #(.WAIT_CYCLES(WAIT_CYCLES)) search (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .trim_start (trim_start),
-        .comp       (comp),
-        .trim       (trim_code),
-        .trim_done  (trim_done)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .trim_start   (trim_start),
+        .comp         (comp),
+        .trim         (trim_code),
+        .trim_done    (trim_done),
+        .start_synced (start_synced)
     );
 
-    // Synchronise the select
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            select_sync <= 2'b00;
-        else
-            select_sync <= {select_sync[0], trim_start};
-    end
+    // Select the search code while trim_start is high
+    // The select takes the search's own synchronised start, so the DAC takes the
+    // code on the same clock edge on which the search sees trim_start. It is
+    // gated with trim_start itself, so the DAC takes trim_static as soon as
+    // trim_start falls and, with trim_start low, whatever state the flops hold
+    // without a reset or a clock, as in the field.
+    assign select_code = trim_start & start_synced;
 
-    // Drive the DAC from the search or the static pins
-    // The static path has no register, so the DAC takes trim_static after
-    // reset with the trim clock stopped, as it is in the field.
-    assign trim = select_sync[1] ? trim_code : trim_static;
+    // Drive the DAC
+    assign trim = select_code ? trim_code : trim_static;
 
 endmodule

@@ -13,7 +13,8 @@ module trim_search #(
     input  logic       trim_start,
     input  logic       comp,
     output logic [4:0] trim,
-    output logic       trim_done
+    output logic       trim_done,
+    output logic       start_synced
 );
 
     localparam int COUNT_WIDTH = (WAIT_CYCLES > 1) ? $clog2(WAIT_CYCLES) : 1;
@@ -42,7 +43,8 @@ module trim_search #(
     end
 
     // Detect the start edge
-    assign start_rise = start_sync[1] & ~start_last;
+    assign start_rise   = start_sync[1] & ~start_last;
+    assign start_synced = start_sync[1];
 
     // Search MSB first
     always_ff @(posedge clk or negedge rst_n) begin
