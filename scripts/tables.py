@@ -43,7 +43,7 @@ def deck(corner, current_ma, gain, vce=VCE):
     omega = 2 * np.pi * FREQUENCY
     lines = biased_emitter("npn13G2 one emitter at 60 GHz", corner, current_ma, gain, vce) + [
         "vin s0 0 dc 0 ac 1",
-        "rs s0 s1 50 temp=16.85",
+        "rs s0 s1 50 noisy=0",
         "ls s1 s2 1f",
         "cs s2 b 1",
         ".control",
@@ -106,7 +106,7 @@ def robust(make, corner, current_ma, folder):
 def point(corner_name, corner, current_ma, folder):
     out = robust(deck, corner, current_ma, folder / "noise")
     found = kit.values(out)
-    factors = [found[f"noise{k}"] ** 2 / (4 * BOLTZMANN * T0 * z.real) for k, z in enumerate(SOURCES)]
+    factors = [1 + found[f"noise{k}"] ** 2 / (4 * BOLTZMANN * T0 * z.real) for k, z in enumerate(SOURCES)]
     f_min, rn, y_opt = noise_parameters(SOURCES, factors)
     sp_folder = folder / "sp"
     out = robust(sparam_deck, corner, current_ma, sp_folder)

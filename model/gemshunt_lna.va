@@ -1,0 +1,55 @@
+// gemshunt behavioural two-port
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gemshunt_lna(rfin, rfout, gnd);
+    inout rfin, rfout, gnd;
+    electrical rfin, rfout, gnd;
+    electrical tank, tank_l, in_l, out_l;
+
+    // Input port: Y11 = g_in + j*w*c_in + 1/(j*w*l_in)
+    parameter real g_in = 20m from [0:inf);     // S
+    parameter real c_in = 0 from [0:inf);       // F
+    parameter real l_in = 1 from (0:inf);       // H, 1 H is an open at 60 GHz
+
+    // Output port: Y22 = g_out + j*w*c_out + 1/(j*w*l_out)
+    parameter real g_out = 20m from [0:inf);    // S
+    parameter real c_out = 0 from [0:inf);      // F
+    parameter real l_out = 1 from (0:inf);      // H
+
+    // Gain: |Y21| = gm / sqrt(1 + q^2 (f/f0 - f0/f)^2)
+    parameter real gm = 0.1 from (0:inf);       // S, transadmittance at f0
+    parameter real f0 = 60G from (0:inf);       // Hz, centre of the gain
+    parameter real q = 2 from (0:inf);          // quality factor of the gain shape
+
+    // Compression: i_out = i_sat * tanh(gm * v_tank / i_sat)
+    parameter real i_sat = 10m from (0:inf);    // A, output current limit
+
+    // Noise: F = 1 + i_n^2 * 50 ohm / (4 k T0), from a noise current across the input
+    parameter real in_psd = 0 from [0:inf);     // A^2/Hz
+
+    real w0;
+
+    analog begin
+        w0 = 2 * `M_PI * f0;
+
+        // Input admittance, the inductor as a gyrator-capacitor pair (V(in_l) in volts is its current in amperes)
+        I(rfin, gnd) <+ g_in * V(rfin, gnd) + c_in * ddt(V(rfin, gnd)) + V(in_l, gnd);
+        I(in_l, gnd) <+ l_in * ddt(V(in_l, gnd)) - V(rfin, gnd);
+
+        // Input noise current
+        I(rfin, gnd) <+ white_noise(in_psd, "input");
+
+        // Gain shape: a parallel RLC of 1 ohm at f0 with quality factor q, driven by V(rfin)
+        I(tank, gnd) <+ V(tank, gnd) - V(rfin, gnd) + q / w0 * ddt(V(tank, gnd)) + V(tank_l, gnd);
+        I(tank_l, gnd) <+ 1 / (q * w0) * ddt(V(tank_l, gnd)) - V(tank, gnd);
+
+        // Output current with its limit
+        I(rfout, gnd) <+ i_sat * tanh(gm * V(tank, gnd) / i_sat);
+
+        // Output admittance
+        I(rfout, gnd) <+ g_out * V(rfout, gnd) + c_out * ddt(V(rfout, gnd)) + V(out_l, gnd);
+        I(out_l, gnd) <+ l_out * ddt(V(out_l, gnd)) - V(rfout, gnd);
+    end
+endmodule

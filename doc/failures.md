@@ -141,3 +141,10 @@ the edge and the current 400 ns after it.
 **Device-table operating points failed at a few densities.** The collector-current servo started
 far from its solution and the HBT's self-heating ran away. The servo is clamped to 0.5 to 1.05 V,
 starts from a node set, and retries with a softer loop gain.
+
+**The noise figure counted the source at 317 K.** The noise bench and the device tables set the
+50 ohm source to 290 K with the resistor's instance temperature (`temp=16.85`). In ngspice 45's
+`.noise` that value acts as an offset above 27 C, so the source made the noise of 317 K at every
+corner, and F carried an extra 0.093. NF was reported about 0.14 dB high at typical (4.73 against
+4.60 dB) and NFmin in the tables likewise. The source resistor is now noiseless, and F is one plus
+the added noise over the noise of a 50 ohm source at 290 K.
