@@ -89,7 +89,16 @@ schematic-figures: setup
 layout-png: setup
 	$(PYTHON) layout/core.py --plot
 
-model datasheet:
+# Verilog-A model fitted at every corner and compared with the transistors; one card per corner
+model: setup $(LUMPED)
+	signoff sim -j 4 $(CONFIG) model --corner typ,slow_cold,slow_hot,fast_cold
+	mkdir -p build/model
+	for corner in typ slow_cold slow_hot fast_cold; do \
+	  cp build/signoff/gemshunt.sim.model/spec/model/$$corner/gemshunt_lna.card build/model/gemshunt_lna_$$corner.card || exit 1; \
+	done
+	@echo "model: cards in build/model, Verilog-A source in model/gemshunt_lna.va"
+
+datasheet:
 	@echo "$@: not built yet" >&2
 	@exit 1
 

@@ -46,20 +46,21 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    """Write the start-up file that loads the kit's compiled models."""
+def spiceinit(folder, extra_osdi=()):
+    """Write the start-up file that loads the kit's compiled models, and any of the project's."""
     osdi = sorted((pdk_models() / "osdi").glob("*.osdi"))
     if not osdi:
         raise SystemExit("no compiled OSDI models in the kit")
+    osdi += [Path(path).resolve() for path in extra_osdi]
     lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder=None, timeout=600):
+def run(deck, folder=None, timeout=None, extra_osdi=()):
     """Run one ngspice deck in batch mode and return its output; any error fails."""
     folder = Path(folder or tempfile.mkdtemp(prefix="gemshunt-")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, extra_osdi)
     path = folder / "run.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,

@@ -72,7 +72,7 @@ def one_level(corner_name, level_dbm, stop, cycles, work):
     amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
     deck = DECK.format(header=env["SIGNOFF_HEADER"], cells=env["SIGNOFF_NETLIST"], root=kit.ROOT,
                        amplitude=f"{amplitude:.6g}", tone=TONE, stop=stop)
-    text = kit.run(deck, folder, timeout=3600)
+    text = kit.run(deck, folder)
     data = np.loadtxt(folder / "tone.txt", ndmin=2)
     out = fundamental(data[:, 0], data[:, 1], cycles)
     gain = 10 * np.log10((out ** 2 / (2 * 50) / 1e-3)) - available_dbm(amplitude)
