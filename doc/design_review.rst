@@ -75,9 +75,12 @@ schematic core with its estimated wiring.
    * - 8
      - Nothing hands the code over from the search to the static pins.
      - moderate
-     - The logic will select the search code while trim_start is high and trim_static while it is
-       low.
-     - logic bench: not built yet (listed in ``signoff/pending``)
+     - The trim logic drives the DAC with the search code while trim_start is high, and with
+       trim_static while it is low, with no register in the static path, so the DAC takes the stored
+       code after reset with the clock stopped.
+     - ``logic`` (row logic_bench: the select, the hand-over and the static path with the clock
+       stopped); ``sar`` plays the tester's hand-over on transistors and holds stage one's current
+       across it (project row sar_handover, every corner)
    * - 9
      - A search stuck at its reset code passes the sar row on the nominal sample.
      - moderate
@@ -141,8 +144,9 @@ schematic core with its estimated wiring.
      - The trim clock is at most 10 MHz with 4 cycles per bit (WAIT_CYCLES), 200 ns from a bit
        change to the first synchroniser sample. By hand, the bias loop (RF1 into AGB1, 23 ns) needs
        about 95 ns to settle within half an LSB after the MSB step, and the comparator under 80 ns.
-     - ``sar`` runs the logic at 10 MHz at every corner; the flow constraint and datasheet are not
-       built yet
+     - ``sar`` runs the logic at 10 MHz at every corner; ``flow`` times the routed logic against a
+       100 ns clock at the slow and fast corners; the datasheet gives the clock limit in the tester's
+       procedure
 
 .. list-table:: Findings of the review of the drawn-core plan
    :header-rows: 1

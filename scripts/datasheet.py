@@ -389,10 +389,11 @@ def table_markdown(lines):
 # Trim logic timing
 
 def trim_timing(rtl=ROOT / "rtl", tb=ROOT / "tb"):
-    """Cycles per bit, bits, search length and select depth, read from the logic and its bench."""
+    """Cycles per bit, bits and search length, read from the logic and its bench; the select must
+    hand the DAC to trim_static as soon as trim_start falls, as the procedure says."""
     search = need(Path(rtl) / "trim_search.sv", "the trim search").read_text()
     top = need(Path(rtl) / "trim_logic.sv", "the trim logic top").read_text()
-    bench = need(Path(tb) / "trim_search_tb.sv", "the trim search bench").read_text()
+    bench = need(Path(tb) / "trim_logic_tb.sv", "the trim logic bench").read_text()
 
     def one(pattern, text, what):
         found = re.findall(pattern, text)
@@ -414,9 +415,8 @@ def trim_timing(rtl=ROOT / "rtl", tb=ROOT / "tb"):
     cycles = eval(formula)  # digits and operators only, checked above
     if cycles <= bits * wait:
         raise DatasheetError(f"the bench's search length {cycles} is not longer than {bits} bits of {wait} cycles")
-    high, low = one(r"logic\s*\[(\d+):(\d+)\]\s*select_sync\s*;", top, "the select synchroniser")
-    return {"wait": wait, "bits": bits, "cycles": cycles, "sync": cycles - bits * wait,
-            "select": int(high) - int(low) + 1}
+    one(r"assign\s+select_code\s*=\s*(trim_start\s*&)", top, "the select gated by trim_start")
+    return {"wait": wait, "bits": bits, "cycles": cycles, "sync": cycles - bits * wait}
 
 
 def ports(text, pattern, what):
@@ -635,10 +635,10 @@ and is then held over the whole supply and temperature range. Run these steps on
    trim_done is still low after that has failed.
 5. Read trim_code[4:0].
 6. Drive the code on trim_static[4:0].
-7. Release trim_start. trim_done falls, and trim_code keeps its value. After {timing['select']} more
-   rising clock edges the DAC takes trim_static, and the clock can stop.
+7. Release trim_start. The DAC takes trim_static at once, trim_done falls, and trim_code keeps its
+   value. The clock can then stop.
 
-Once trim_start is low and the select has settled, the DAC follows trim_static without a clock, and
+Once trim_start is low, the DAC follows trim_static without a clock, and
 after every reset, so a part in the field needs no trim clock. If trim_start falls before trim_done
 rises, the search runs to its end and leaves trim_done low, and the search must be started again.
 

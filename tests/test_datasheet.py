@@ -150,14 +150,24 @@ def test_an_unconfigured_netlist_fails():
 def test_trim_timing_of_the_logic():
     print("datasheet: reading the trim logic and its bench")
     timing = datasheet.trim_timing()
-    assert timing == {"wait": 4, "bits": 5, "cycles": 23, "sync": 3, "select": 2}
+    assert timing == {"wait": 4, "bits": 5, "cycles": 23, "sync": 3}
 
 
 def test_trim_timing_without_the_bench_formula_fails(tmp_path):
     shutil.copytree(datasheet.ROOT / "rtl", tmp_path / "rtl")
     (tmp_path / "tb").mkdir()
-    text = (datasheet.ROOT / "tb" / "trim_search_tb.sv").read_text()
-    (tmp_path / "tb" / "trim_search_tb.sv").write_text(text.replace("SEARCH_CYCLES =", "SEARCH_LENGTH ="))
+    text = (datasheet.ROOT / "tb" / "trim_logic_tb.sv").read_text()
+    (tmp_path / "tb" / "trim_logic_tb.sv").write_text(text.replace("SEARCH_CYCLES =", "SEARCH_LENGTH ="))
+    with pytest.raises(DatasheetError):
+        datasheet.trim_timing(tmp_path / "rtl", tmp_path / "tb")
+
+
+def test_trim_timing_with_a_clocked_select_fails(tmp_path):
+    # The procedure says the DAC takes trim_static at once; a select through registers only breaks that
+    shutil.copytree(datasheet.ROOT / "rtl", tmp_path / "rtl")
+    shutil.copytree(datasheet.ROOT / "tb", tmp_path / "tb")
+    top = tmp_path / "rtl" / "trim_logic.sv"
+    top.write_text(top.read_text().replace("trim_start & start_synced", "start_synced"))
     with pytest.raises(DatasheetError):
         datasheet.trim_timing(tmp_path / "rtl", tmp_path / "tb")
 
