@@ -39,7 +39,7 @@ CLOCK_MHZ = 10
 
 # Benches that simulate no netlist of the project's cells
 NAMED_SOURCES = {
-    "model": "model (Verilog-A)",
+    "model": "model (Verilog-A), fitted to and compared with the extracted core",
     "logic": "logic simulation (Icarus)",
     "flow": "logic flow (OpenROAD)",
 }
