@@ -121,7 +121,7 @@ def test_rows_carry_values_status_and_pending_reason(tmp_path):
     assert by_name["error"]["status"] == "met"
     assert by_name["before"]["status"] == "printed (stretch)"
     assert by_name["area"]["source"] == "drawn layout"
-    assert by_name["model_fit"]["source"] == "model (Verilog-A)"
+    assert by_name["model_fit"]["source"] == "model (Verilog-A), fitted to and compared with the extracted core"
     assert by_name["model_fit"]["status"] == "pending: not built yet: the model"
     assert notes == []
 
