@@ -40,9 +40,10 @@ samples at typ, so it is not judged on the nominal sample here.
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on 2026-12-20, with the drawn core's
-extraction and its lumps (one array for each inductor, inductors retuned on the drawn core); the
-bias mirror, DAC and comparator are schematics. Every row is met at every crossing.
+Every figure below comes from one run of `make crossings` on 2026-12-20 at commit 8833014 (with the noise figure taken from the added noise over a 290 K source and the sar bench
+playing the tester's hand-over), with the drawn core's extraction and its lumps (one array for each
+inductor, inductors retuned on the drawn core); the bias mirror, DAC and comparator are schematics.
+Every row is met at every crossing.
 
 | Row | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -54,10 +55,11 @@ bias mirror, DAC and comparator are schematics. Every row is met at every crossi
 | ic1_trim | <= 8% | 0.71% | 2.01% | 0.99% | 1.29% |
 | trim_monotonic | 0 falling steps | 0 | 0 | 0 | 0 |
 | sar_trim | <= 8% | 0.81% | 2.01% | 0.53% | 1.29% |
+| sar_handover | <= 0.4% | 0.00% | 0.00% | 0.00% | 0.00% |
 | s21_60g | >= 12 dB | 20.99 dB | 25.46 dB | 15.28 dB | 31.50 dB |
 | s21_flatness | <= 3 dB | 0.59 dB | 1.20 dB | 1.03 dB | 0.81 dB |
 | s11_band | <= -6 dB | -9.19 dB | -10.12 dB | -10.26 dB | -8.44 dB |
-| nf_60g | <= 7.0 dB | 4.58 dB | 4.73 dB | 6.92 dB | 3.08 dB |
+| nf_60g | <= 7.0 dB | 4.43 dB | 4.59 dB | 6.83 dB | 2.88 dB |
 | k_min | > 1 | 9.00 | 7.80 | 24.0 | 2.08 |
 | delta_max | < 1 | 0.9928 | 0.9932 | 0.9935 | 0.9925 |
 | ring_down | <= -40 dB | -72.6 dB | -71.8 dB | -69.3 dB | -74.1 dB |
@@ -66,7 +68,7 @@ bias mirror, DAC and comparator are schematics. Every row is met at every crossi
 
 Two crossings are harder than any locked corner on RF rows. ss_bcs (slow bipolars with fast
 passives, hot, low supply) has the least gain and the most noise: 15.3 dB of S21, 0.8 dB under
-slow_hot, and 6.92 dB of NF, only 0.08 dB inside the row, against 6.69 dB at slow_hot. The fast
+slow_hot, and 6.83 dB of NF, only 0.17 dB inside the row, against 6.60 dB at slow_hot. The fast
 capacitors detune the input tank away from the noise match while the slow bipolars give the least
 gain. ff_wcs (fast bipolars with slow passives, cold, high supply) has the least stability margin,
 k of 2.08 at 47 GHz against 3.78 at fast_cold, and the worst S11 (-8.44 dB). Both still meet their
