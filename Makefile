@@ -52,7 +52,8 @@ tables: setup
 test: setup logic-test layout
 	$(PYTHON) -m pytest -q tests
 	@echo "== Pending rows (unmet or not built)"
-	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
+	@test -f signoff/pending
+	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "none"
 	signoff run $(CONFIG)
 
 # Gain derivation against ngspice at every corner

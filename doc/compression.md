@@ -43,5 +43,6 @@ The stretch row of the specification asks for -22 dBm at typ from the model, abo
 this. Reaching it at the same gain needs about four times stage three's current (26 mA, which
 alone takes the supply power past the 30 mW row), and reaching it by cutting the gain by 6 dB at
 typ would leave slow_hot near 11 dB, under the 12 dB row. Neither stage three's current nor the
-gain split was changed before the layout, and the stretch row is expected to stay unmet, near
--27 dBm at typ on the drawn core.
+gain split was changed, and the stretch row is not met. The Verilog-A model, fitted to the drawn
+core at each corner, gives -26.3 dBm at typ (`doc/model.md`), 0.6 dB above the transistor sweep
+here, and transistors driven at that level compress by 1.1 dB.
