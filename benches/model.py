@@ -24,6 +24,9 @@ FIT_BACKOFF_DB = 8.0
 FIT_DROP_MIN_DB = 0.15
 FIT_TRIES = 3
 STOP = "1n"
+# ngspice can stop with 'timestep too small' on the last point of a hard-driven run, so a failed
+# run is repeated once, 10 ps longer
+STOP_RETRY = "1.01n"
 CYCLES = 20
 
 TRANSISTOR_HEAD = """{title}
@@ -75,10 +78,17 @@ def transistor_deck(env, title, body):
 def transistor_tone(env, folder, level_dbm):
     """Gain at one available input level, from a one-tone transient on the transistors."""
     amplitude = fit.tone_amplitude(level_dbm)
-    deck = p1db.DECK.format(header=env["SIGNOFF_HEADER"], cells=env["SIGNOFF_NETLIST"], root=ROOT,
-                            amplitude=f"{amplitude:.6g}", tone=TONE, stop=STOP)
     run_folder = folder / f"tone_{level_dbm:+.2f}dbm"
-    kit.run(deck, run_folder)
+    for stop in (STOP, STOP_RETRY):
+        deck = p1db.DECK.format(header=env["SIGNOFF_HEADER"], cells=env["SIGNOFF_NETLIST"], root=ROOT,
+                                amplitude=f"{amplitude:.6g}", tone=TONE, stop=stop)
+        try:
+            kit.run(deck, run_folder)
+            break
+        except RuntimeError as error:
+            if stop == STOP_RETRY:
+                raise
+            print(f"model: transient at {level_dbm:+.2f} dBm failed, repeating it {STOP_RETRY} long: {error}", flush=True)
     data = np.loadtxt(run_folder / "tone.txt", ndmin=2)
     out = p1db.fundamental(data[:, 0], data[:, 1], CYCLES)
     gain = 10 * math.log10(out ** 2 / (2 * 50) / 1e-3) - p1db.available_dbm(amplitude)

@@ -9,7 +9,10 @@ drop of stage one's own collector current across Rsense with the drop of the ref
 across a matched Rref.
 
 The circuits are hand-written ngspice netlists in `circuits/`, the benches are ngspice decks in
-`benches/`, the trim search is SystemVerilog in `rtl/`, and the scripts are Python.
+`benches/`, the trim logic is SystemVerilog in `rtl/`, the behavioural model is Verilog-A in
+`model/`, and the scripts are Python. The datasheet (`doc/datasheet.md`, built by `make
+datasheet`) gives the pins, the operating conditions, every row with its typical and worst figure,
+the main curves and the tester's trim procedure.
 
 ## Block diagram
 
@@ -38,7 +41,7 @@ common-emitter stage alone has a Rollett k near 0.3 at 60 GHz.
 ## Design choices
 
 The device tables (`make tables`, `doc/device_tables.txt`) set the densities. Stage one runs at
-0.34 mA per emitter, on the flat bottom of NFmin (1.87 dB at typ from 0.25 to 0.4 mA). Its emitter
+0.34 mA per emitter, on the flat bottom of NFmin (1.60 dB at typ from 0.25 to 0.4 mA). Its emitter
 count was chosen on the whole amplifier, where its input is loaded by the first interstage node: 8
 emitters bring the loaded input near 50 ohm and meet S11 and NF together, where 12, 16 and 20 did
 not in the tuning runs.
@@ -84,34 +87,44 @@ drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with
 ## Results
 
 The extracted figures come from the `signoff run signoff/gemshunt.toml` of one clean-clone `.ci/run`
-on 2026-12-20 (commit d634b8c; the run at commit 657409e, which adds the two ground-loop rows,
-gave the same figures): the drawn core is simulated as its extraction with the wiring lumps,
+on 2026-12-20 (commit ddcf3a0): the drawn core is simulated as its extraction with the wiring lumps,
 while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics (so the
-sign-off table calls these rows "met on the schematic"). The schematic figures come from
-`make schematic-figures` on the same day: the same benches on the schematic core with its estimated
-wiring, nominal sample only. "Typical" is the typ corner (tt, 1.2 V, 27 C); "worst" is the worst of
-the four corners, and of the 20 mismatch samples where the row has them.
+sign-off table calls these rows "met on the schematic"). The model rows compare the Verilog-A model
+with those transistors. The schematic figures come from `make schematic-figures` on the same day
+(the NF rows rerun after the noise bench was corrected): the same benches on the schematic core
+with its estimated wiring, nominal sample only. "Typical" is the typ corner (tt, 1.2 V, 27 C);
+"worst" is the worst of the four corners, and of the 20 mismatch samples where the row has them.
 
 | Row | Limit | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Met |
 |---|---|---|---|---|---|---|
 | S21 at 60 GHz after trim | >= 12 dB | 22.98 dB | 16.06 dB (slow_hot) | 22.99 dB | 16.10 dB (slow_hot) | yes |
 | S21 departure, 57 to 64 GHz | <= 3 dB | 1.35 dB | 1.38 dB (slow_hot) | 1.00 dB | 1.09 dB (slow_hot) | yes |
 | S11, 57 to 64 GHz | <= -6 dB | -9.50 dB | -9.08 dB (fast_cold) | -9.96 dB | -8.82 dB (fast_cold) | yes |
-| NF at 60 GHz (.noise) | <= 7.0 dB | 4.76 dB | 6.75 dB (slow_hot) | 4.73 dB | 6.69 dB (slow_hot) | yes |
+| NF at 60 GHz (.noise) | <= 7.0 dB | 4.62 dB | 6.66 dB (slow_hot) | 4.60 dB | 6.60 dB (slow_hot) | yes |
 | Rollett k, 1 to 200 GHz | > 1 | 10.0 | 4.37 (fast_cold) | 8.91 | 3.78 (fast_cold) | yes |
 | abs(delta), 1 to 200 GHz | < 1 | 0.989 | 0.989 (fast_cold) | 0.993 | 0.993 (typ) | yes |
 | Stage-one current after trim | <= 8% | 0.47% (nominal) | 2.74% (slow_cold, nominal) | 2.24% (worst of 20) | 4.71% (slow_cold, sample 8) | yes |
 | Stage-one current before trim | printed | 0.47% (nominal) | 4.21% (slow_cold, nominal) | 12.3% (worst of 20) | 15.5% (fast_cold, sample 4) | printed |
 | Stage-one current after the SAR transient | <= 8% | | | 0.48% | 2.55% (fast_cold) | yes |
+| Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | | | 0.00% | 0.00% | yes |
 | Supply power at 1.2 V, 27 C | <= 30 mW | 21.95 mW | typ only | 21.96 mW (18.3 mA) | typ only | yes |
-| NF, stretch | <= 5.5 dB | 4.76 dB | typ only | 4.73 dB | typ only | yes |
-| Input P1dB, stretch (from the model) | >= -22 dBm | -27.9 dBm (transient) | | -26.9 dBm (transient) | | pending: no model yet |
-| Model agreement, logic bench and reset, flow | | | | | | pending: not built yet |
+| Model against transistors, S21 at 60 GHz | <= 1.0 dB | | | 0.05 dB | 0.06 dB (fast_cold) | yes |
+| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | | | 0.23 dB | 0.31 dB (fast_cold) | yes |
+| Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | | | 1.11 dB | 1.18 dB (fast_cold) | yes |
+| NF, stretch | <= 5.5 dB | 4.62 dB | typ only | 4.60 dB | typ only | yes |
+| Input P1dB, stretch (from the model) | >= -22 dBm | | | -26.3 dBm (model) | typ only | no |
+| Logic bench, failed checks | 0 | | | 0 of 9,783 checks | | yes |
+| Logic outputs unknown after reset | 0 | | | 0 | | yes |
+| Routing violations after the stock flow | 0 | | | 0 | | yes |
+| Setup and hold slack, slow corner | >= 0 | | | 8.81 ns, 0.389 ns | | yes |
+| Setup and hold slack, fast corner | >= 0 | | | 9.49 ns, 0.104 ns | | yes |
+| On-chip variation derate in the flow's timing | >= 5% | | | 5% | | yes |
 | Core area | reported | | | 156,446 um2 | | |
 
-The transient compression figures are on transistors, not from the model that the stretch row
-names; `doc/compression.md` gives the runs. The abs(delta) row holds at 1 GHz, where the shunt
-inductors short both ports and abs(delta) approaches abs(S11 S22) of two nearly lossless shorts.
+The abs(delta) row holds at 1 GHz, where the shunt inductors short both ports and abs(delta)
+approaches abs(S11 S22) of two nearly lossless shorts. The logic and flow rows have no corner of the
+amplifier: the logic runs in Icarus, and the flow times the routed logic at the standard cells' slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 
 The same run holds the project's own rows at every corner: every inner RF node rings down by at
 least 71 dB after a 2 ps kick, the code sweep is monotonic in every sample, stage one reaches 90% of
@@ -120,10 +133,16 @@ and 101 mV over saturation in every sample, the comparator has 1.54 mV of offset
 decides within 77 ns, and the six arrays' R and L lie within their hand bounds (3.1 to 4.6 pH, 190
 to 457 mohm at 60 GHz). Each stage-two and stage-three ground has abs(T) of at most 0.086 in the
 band (row ground_loop_band, at most 0.1) and 0.21 at any frequency at fast_cold (row ground_loop,
-at most 1), 0.50 with the drawn inductances taken out. Both
-planted faults are caught: a trim leg wired to the wrong side of its switch (row trim_monotonic)
-and a half-LSB unit drawn as a dummy (LVS). The crossings of the specification's ranges are in
-`doc/corners.md`; every row holds there too, with NF at ss_bcs (6.92 dB) the thinnest margin.
+at most 1), 0.50 with the drawn inductances taken out. The four planted faults are caught: a trim
+leg wired to the wrong side of its switch (row trim_monotonic), stage three's collector inductor
+returned to the base array (row model_compression, through the refitted model), the comparator's
+sense inverted in the trim logic (row logic_bench), and a half-LSB unit drawn as a dummy (LVS). The
+crossings of the specification's ranges are in `doc/corners.md`; every row holds there too, with NF
+at ss_bcs (6.83 dB) the thinnest margin.
+
+The stretch row on input P1dB is not met. Stage three limits the output near -5 dBm, and the
+remedies (four times stage three's current, or 6 dB less gain) break the power row or the gain row
+at slow_hot (`doc/compression.md`).
 
 ![S21 and S11 at every corner](doc/sparam_corners.png)
 
@@ -176,12 +195,15 @@ Other targets:
 | `make tables` | npn13G2 sweeps of fT, gm/IC, MSG and NFmin against current density (`doc/device_tables.txt`) |
 | `make replica-study` | the trim through a two-emitter replica over 20 samples, kept as the reason for sensing stage one's own current |
 | `make layout-png` | redraws `doc/layout.png` |
-| `make model`, `make datasheet` | not built yet; they exit with an error |
+| `make model` | fits the Verilog-A model to the transistors at the four corners, compares them, and copies each corner's card to `build/model/` |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and the Touchstone files of every corner (`build/datasheet/gemshunt_CORNER.s2p`) from the last sign-off run (after `make test` or `make corners`) |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow, with its timing at the slow and fast corners (`doc/flow.md`) |
 
 `scripts/p1db.py` measures the input compression point in transient (`doc/compression.md`). The
-tools come from the machine: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, Magic,
-Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. gdstk is installed from
-PyPI into the project's environment.
+tools come from the machine: ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, OpenVAF,
+Magic, Netgen, KLayout, Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`. gdstk, scikit-rf and matplotlib are installed from PyPI into
+the project's environment.
 
 ## Sign-off
 
@@ -213,11 +235,39 @@ The stage-one target is 27 x Iref = 2.7 mA, fixed by the ratio of Rref to Rsense
 from one rppd unit. A half-LSB piece under Rref lifts the comparator threshold by half an LSB, so the
 MSB-first search rounds instead of truncating.
 
-The trim logic (`rtl/trim_search.sv`) takes clk, rst_n, trim_start and COMP, and drives TRIM4..0 and
-trim_done. It resets the code to 00000, starts on the rising edge of trim_start, spends 4 clock
-cycles on each bit and raises trim_done when the code is final. The trim clock must not exceed
-10 MHz, because the bias loop and the comparator need about 200 ns to settle within half an LSB
-after the largest step.
+The trim logic (`rtl/trim_logic.sv`, with the search in `rtl/trim_search.sv`) sits beside the
+macro:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | trim clock, 10 MHz at most, needed only during the search |
+| rst_n | input | asynchronous reset, active low; clears the search code to 00000 |
+| trim_start | input | a rising edge starts a search; while it is high the DAC takes the search code |
+| comp | input | from the macro's COMP |
+| trim_static[4:0] | input | the stored code, which the DAC takes while trim_start is low |
+| trim[4:0] | output | to the macro's TRIM4..TRIM0 |
+| trim_code[4:0] | output | the code found by the search, for the tester to read |
+| trim_done | output | high once the search has set every bit, while trim_start stays high |
+
+The search spends 4 clock cycles on each bit, because the bias loop and the comparator need about
+200 ns to settle within half an LSB after the largest step, so trim_done rises 23 clock cycles after
+trim_start. The static path has no register, so the DAC takes trim_static as soon as trim_start
+falls, and after every reset with the clock stopped, as in the field. The tester's procedure is in
+the datasheet, and `doc/logic.md` gives the select, the timing and the logic's testbench. The `sar`
+bench plays the whole procedure on transistors at every corner: search, read trim_code, drive it on
+trim_static through the tester's 50 ohm drivers, release trim_start, and hold stage one's current
+across the hand-over (project row sar_handover, a quarter of an LSB).
+
+## Verilog-A model
+
+`model/gemshunt_lna.va` is a two-port model for receive-chain simulations: a parallel G, C and L
+at each port, a transadmittance with the response of a parallel tank about f0, a tanh limit on the
+output current, and a white noise current at the input. The bench `model` fits it at each corner
+from transistor runs of the same corner (S-parameters, noise, and two one-tone transients), runs the
+model in ngspice, and checks its input P1dB on the transistors (`doc/model.md`). The model's input
+P1dB is -26.3 dBm at typ and -33.1 dBm at fast_cold, against -26.9 and -33.8 dBm from the
+transistor sweep of `scripts/p1db.py` on the drawn core, so the model is 0.6 to 0.7 dB optimistic;
+transistors driven at the model's P1dB compress by 1.1 to 1.2 dB.
 
 ## Files
 
@@ -225,9 +275,11 @@ after the largest step.
 |---|---|
 | `circuits/` | one subcircuit a file: `gemshunt` (top), `gemshunt_core` (devices only, for LVS), `gemshunt_core_est` (the same with estimated wiring), `ind_q12`, `bias_mirror`, `trim_dac`, `trim_comp` |
 | `layout/` | the core's drawing script and the lumps script |
-| `benches/` | sign-off benches, the block benches in `blocks/`, and the configurations of the crossings and the schematic figures |
-| `rtl/`, `tb/` | the trim search and its self-checking Icarus bench |
-| `scripts/` | device tables, measurements (scikit-rf), gain derivation, compression, plots, studies |
+| `benches/` | sign-off benches (decks, and the command benches of the trim sweep, the model, the logic and the lumps), the block benches in `blocks/`, and the configurations of the crossings and the schematic figures |
+| `rtl/`, `tb/` | the trim logic (search and select), its self-checking Icarus testbench and its reset test |
+| `model/` | the Verilog-A model |
+| `flow/` | the stock OpenROAD flow's configuration, constraint and script for the trim logic |
+| `scripts/` | device tables, measurements (scikit-rf), the model fit, gain derivation, compression, plots, the datasheet, studies |
 | `signoff/` | the two configurations, the project's copy of the locked limits, and the pending list |
-| `tests/` | unit tests of the measurements, the lumps and the trim rule; `cases/` holds a hand-written extraction and the planted faults |
-| `doc/` | design review, design failures, corners, compression, lumps, device tables, plots |
+| `tests/` | unit tests of the measurements, the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs and the planted faults |
+| `doc/` | the datasheet (generated), design review, design failures, corners, compression, lumps, model, logic, flow, device tables, plots |

@@ -148,3 +148,10 @@ starts from a node set, and retries with a softer loop gain.
 corner, and F carried an extra 0.093. NF was reported about 0.14 dB high at typical (4.73 against
 4.60 dB) and NFmin in the tables likewise. The source resistor is now noiseless, and F is one plus
 the added noise over the noise of a 50 ohm source at 290 K.
+
+**The planted LC3 fault crashed the model bench at slow_hot.** With stage three's collector
+inductor on the wrong array the amplifier has -6.7 dB of gain, so the compression fit drove the
+transistors at -2 dBm, and ngspice stopped with 'timestep too small' on the last point of the 1 ns
+transient (at reltol=1e-4). A crash is no catch, so signoff did not count the fault as caught.
+A failed transistor transient in the model bench is now repeated once, 10 ps longer; the faulted
+bench then runs at all four corners and fails model_compression at each.
