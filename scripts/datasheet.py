@@ -29,7 +29,7 @@ DESIGN = "gemshunt"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-TABLE_STATUS = re.compile(r"^(met|not met|measured|not measured)( on the [\w ]+)?( \(stretch\))?$")
+TABLE_STATUS = re.compile(r"^(met|not met|missed|measured|not measured)( on the [\w ]+)?( \(stretch\))?$")
 
 # Operating conditions of the specification
 SUPPLY = (1.14, 1.2, 1.26)
@@ -357,7 +357,8 @@ def summarise(config, values, status, report, pending, run):
         item = report["items"].get(name)
         if item is None:
             state = {"met": "met (stretch)", "measured": "printed (stretch)",
-                     "not met": "not met (stretch)", "not measured": "no value (stretch)"}[status[name]]
+                     "not met": "not met (stretch)", "missed": "not met (stretch)",
+                     "not measured": "no value (stretch)"}[status[name]]
         elif item["status"] == "pass":
             state = "met"
         elif item["status"] == "fail":

@@ -133,6 +133,14 @@ def test_a_value_that_the_table_calls_unmeasured_fails(tmp_path):
         datasheet.summarise(CONFIG, values(), status, report, [], tmp_path)
 
 
+def test_a_missed_stretch_row_is_read(tmp_path):
+    # signoff calls a stretch row under its limit 'missed', where a binding row is 'not met'
+    text = (CASES / "table.md").read_text().replace("measured on the schematic (stretch)",
+                                                    "missed on the schematic (stretch)")
+    (tmp_path / "table.md").write_text(text)
+    assert datasheet.read_table(tmp_path / "table.md", ROWS)["before"] == "missed"
+
+
 @pytest.mark.parametrize("name, source", [
     ("cells_extracted.spice", "extracted core with wiring lumps, whole circuit"),
     ("cells_schematic.spice", "schematic with estimated wiring, whole circuit"),

@@ -87,7 +87,7 @@ drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with
 ## Results
 
 The extracted figures come from the `signoff run signoff/gemshunt.toml` of one clean-clone `.ci/run`
-on 2026-12-20 (commit ddcf3a0): the drawn core is simulated as its extraction with the wiring lumps,
+on 2026-12-20 (commit c605200): the drawn core is simulated as its extraction with the wiring lumps,
 while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics (so the
 sign-off table calls these rows "met on the schematic"). The model rows compare the Verilog-A model
 with those transistors. The schematic figures come from `make schematic-figures` on the same day
@@ -140,7 +140,8 @@ sense inverted in the trim logic (row logic_bench), and a half-LSB unit drawn as
 crossings of the specification's ranges are in `doc/corners.md`; every row holds there too, with NF
 at ss_bcs (6.83 dB) the thinnest margin.
 
-The stretch row on input P1dB is not met. Stage three limits the output near -5 dBm, and the
+Across the band the noise figure rises to 6.95 dB at 64 GHz at slow_hot (the datasheet's NF curve);
+the specification holds NF at 60 GHz, where it is 6.60 dB. The stretch row on input P1dB is not met. Stage three limits the output near -5 dBm, and the
 remedies (four times stage three's current, or 6 dB less gain) break the power row or the gain row
 at slow_hot (`doc/compression.md`).
 
@@ -179,7 +180,7 @@ build its lumped extraction):
 
 ```
 make typ    # the whole amplifier at typical on the drawn core: S-parameters, noise, stability, power, start-up, SAR, gain derivation
-make test   # what CI runs: unit tests, the logic's own bench, the core's DRC and LVS, and signoff run on every corner
+make test   # what CI runs: unit tests, the logic's testbench and reset test, the core's DRC and LVS, and signoff run on every corner with the planted faults
 ```
 
 Other targets:
@@ -214,12 +215,14 @@ and a planted layout fault. `signoff/gemshunt.toml` (kind models) holds every ro
 specification: it runs every bench at the four locked corners and the mismatch samples, with the
 drawn core simulated as its extraction with the wiring lumps, and holds each figure to the
 specification and to the project's own rows. The last line of each run is its verdict, and only
-SIGNOFF PASS is signed off. What is not built yet (the Verilog-A model, the logic's select, bench
-and flow, the datasheet and two planted faults) is listed in `signoff/pending`, which `make test`
-prints before the runs, so the run of `gemshunt.toml` ends in SIGNOFF OPEN, while the core's ends
-in SIGNOFF PASS. On a clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's
-bench, the drawing, extraction and lumps, unit tests and both sign-off runs) took 5 min 57 s on 8
-cores, of which the amplifier's benches took 3 min 32 s.
+SIGNOFF PASS is signed off. Each configuration also plants its faults in a copy of the project and
+requires a passing row to fail: the half-LSB unit drawn as a dummy in the core's, and the swapped
+trim leg, stage three's collector inductor on the wrong array and the comparator's sense inverted
+in the logic in the amplifier's. Rows not met and parts not built would stand in `signoff/pending`,
+which `make test` prints before the runs; it is empty, and both runs end in SIGNOFF PASS. On a
+clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's benches, the
+drawing, extraction and lumps, unit tests and both sign-off runs) took 13 min 48 s on 8 cores, of
+which the amplifier's benches took 7 min 14 s and its three planted faults 4 min 30 s.
 
 ## Ports
 
