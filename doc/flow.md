@@ -83,34 +83,26 @@ constrained, and the max delays replace the setup check on their paths.
 
 ## Results
 
-The figures below come from `signoff sim signoff/gemshunt.toml flow --corner typ` at commit efd32bc,
-on the routed layout with the parasitics that OpenRCX extracted from it.
+The figures below come from the `flow` bench of the clean-clone `.ci/run` at commit c605200
+(`signoff run signoff/gemshunt.toml`), on the routed layout with the parasitics that OpenRCX
+extracted from it.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Setup slack | 8.896 ns | 9.542 ns | >= 0 |
-| Hold slack | 0.374 ns | 0.098 ns | >= 0 |
+| Setup slack | 8.808 ns | 9.492 ns | >= 0 |
+| Hold slack | 0.389 ns | 0.104 ns | >= 0 |
 | Routing violations | 0 | | 0 |
 | Derate | 5% | | >= 5% |
 
-The worst setup path is the 10 ns bound from the select register to `trim[3]`. The worst hold paths
-are the search's own register loops (`trim[0]` and `bit_index[2]`), after the 0.1 ns hold
-uncertainty. Reset recovery has 78 ns of slack and the tester's outputs 78 ns, and reset removal
-0.77 ns at slow and 0.27 ns at fast. The tree's latency is 0.31 to 0.34 ns at slow, with 0.03 ns of
-skew. The final timing found no slew, capacitance or fanout violation, and the flow's own antenna
-check found none.
+The worst setup path is the 10 ns bound from trim_start to `trim[3]`, through the select. The worst
+hold path at fast is the search's own state register loop (`state[1]`), after the 0.1 ns hold
+uncertainty. Reset recovery has 78.0 ns of slack at slow and the tester's outputs 78.4 ns, and reset
+removal 0.28 ns at fast. Synthesis gives 86 cells and 1,635 um2 of cell area for `trim_logic`.
 
-| Size | Synthesis | Routed |
-|---|---|---|
-| Standard cells (fill excluded) | 86 | 127 |
-| Registers | 18 | 18 |
-| Cell area | 1,588 um2 | 1,992 um2 |
-| Core area | | 4,932 um2 |
-| Die | | 107.7 x 107.7 um |
-
-The routed block adds 39 buffers from port buffering and timing repair (13 of them hold buffers), 5 clock buffers and 2
-dummy loads of the tree. The run took 160 s of wall time, 144 s user and 18 s system, with
-`NUM_CORES=2`. Most steps of the flow use one thread.
+An earlier run at commit efd32bc, before the select was gated by trim_start itself, gave 127 routed
+standard cells (fill excluded, 39 of them buffers from port buffering and timing repair, 13 of those
+hold buffers), 1,992 um2 of cell area in a die of 107.7 x 107.7 um, and took 160 s of wall time
+(144 s user, 18 s system) with `NUM_CORES=2`; most steps of the flow use one thread.
 
 ## Limits of this run
 

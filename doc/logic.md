@@ -136,7 +136,9 @@ wiring lumps and the schematics of the undrawn blocks, nominal sample:
 | trim_done falls after trim_start | 251 ns |
 
 In a copy of that deck whose tester register drives bit 0 inverted (code 17 on trim_static), with
-the code checks left out, ic1_step_pct reads 1.56%. The other corners were not run here.
+the code checks left out, ic1_step_pct reads 1.56%. In the clean-clone `.ci/run` at commit c605200,
+the sar bench gave 0% for ic1_step_pct at all four corners, and at most 2.55% for ic1_err_pct
+(fast_cold); the logic bench gave the same 0 failures of 9783 checks and 0 unknown outputs.
 
 ## Planted fault
 
