@@ -50,7 +50,8 @@ B3 35.9 and C3 28.5 fF. What is left on stage one is mostly the Metal1 ground un
 AGB1 and AGC1 necks above the base bus, which need their ground for their inductance.
 With the first retune for 98 fF on B1, LB1 fell to 42 pH and its loss alone put 190 ohm across the
 input, so NF at slow_hot was 7.37 dB (`signoff sim signoff/gemshunt.toml noise --corner slow_hot`).
-After the capacitance was cut and the inductors retuned (LB1 58 pH), it is 6.69 dB.
+After the capacitance was cut and the inductors retuned (LB1 58 pH), it is 6.69 dB (both with the
+source counted at 317 K, see below; 6.60 dB with the source at 290 K).
 
 **The shared arrays closed loops of 0.2 to 0.3 in the band on the drawn core (fast_cold,
 extracted).** The necks and sheets of AGB23 and AGC23 came to 2.3 pH each, 0.9 ohm at 60 GHz with the
