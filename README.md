@@ -221,8 +221,9 @@ trim leg, stage three's collector inductor on the wrong array and the comparator
 in the logic in the amplifier's. Rows not met and parts not built would stand in `signoff/pending`,
 which `make test` prints before the runs; it is empty, and both runs end in SIGNOFF PASS. On a
 clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's benches, the
-drawing, extraction and lumps, unit tests and both sign-off runs) took 13 min 48 s on 8 cores, of
-which the amplifier's benches took 7 min 14 s and its three planted faults 4 min 30 s.
+drawing, extraction and lumps, unit tests and both sign-off runs) took 14 min 37 s on 8 cores at
+commit 9c8813d, of which the amplifier's benches took 6 min 54 s and its three planted faults
+5 min 41 s (13 min 48 s at commit c605200, whose figures are those above and equal these).
 
 ## Ports
 
