@@ -20,7 +20,8 @@ VBF23 VB23 0 0.7
 VRFIN RFIN 0 0
 VRFOUT RFOUT 0 0
 
-XDUT RFIN RFOUT VCC 0 VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 gemshunt_core
+LGROUND VSS 0 0
+XDUT RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 gemshunt_core
 
 .control
 op

@@ -11,7 +11,7 @@ import kit  # noqa: E402
 
 LUMPS = ("wb1", "wc1", "wb2", "wc2", "wb3", "wc3", "e1", "e2", "e3",
          "gb1", "gc1", "gb2", "gb3", "gc2", "gc3", "sense", "tap", "vsense", "feed2", "feed3")
-PORTS = "RFIN RFOUT VCC GND VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
+PORTS = f"RFIN RFOUT VCC {kit.GROUND} VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
 ARRAYS = ("AGB1", "AGC1", "AGB2", "AGB3", "AGC2", "AGC3")
 FREQUENCY = 60e9
 OMEGA = 2 * math.pi * 60e9
@@ -64,8 +64,8 @@ def array_deck(header, netlist, port):
     nodes = []
     lines = []
     for name in PORTS:
-        if name == "GND":
-            nodes.append("0")
+        if name == kit.GROUND:
+            nodes.append("vss")
         elif name == port:
             nodes.append("drive")
         elif name in ("VCC", "AGC2", "AGC3", "SENSE"):
@@ -75,7 +75,7 @@ def array_deck(header, netlist, port):
             nodes.append("0")
     return "\n".join([
         f"gemshunt_core array {port}", f".include {header}", f".include {netlist}",
-        "xcore " + " ".join(nodes) + " gemshunt_core", "idrive 0 drive dc 0 ac 1", *lines,
+        "lground vss 0 0", "xcore " + " ".join(nodes) + " gemshunt_core", "idrive 0 drive dc 0 ac 1", *lines,
         ".control",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let zr = real(v(drive))", "let zi = imag(v(drive))",
         "echo z_re = $&zr", "echo z_im = $&zi",

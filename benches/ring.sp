@@ -15,7 +15,8 @@ vtrim0 TRIM0 0 dc 0
 ccomp COMP 0 10f
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 gemshunt_exposed
+lground VSS 0 0
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 gemshunt_exposed
 rin RFIN 0 50
 rout RFOUT 0 50
 

@@ -47,7 +47,8 @@ cstatic2 trim_static2 0 2p
 cstatic1 trim_static1 0 2p
 cstatic0 trim_static0 0 2p
 
-xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
+lground VSS 0 0
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
 xlogic clk rst_n trim_start COMP trim_static4 trim_static3 trim_static2 trim_static1 trim_static0
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 code4 code3 code2 code1 code0 trim_done VCC trim_logic
 rin RFIN 0 50

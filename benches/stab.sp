@@ -8,7 +8,8 @@ vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 * The same amplifier on its own supply, with the AC grounds of stages two and three brought out
-xamp RFIN_B RFOUT_B VCC_B 0 IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed
+lground_b VSS_B 0 0
+xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
@@ -23,7 +24,8 @@ iagc3 0 AGC3_B dc 0 ac 0
 
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
-xoff RFIN_A RFOUT_A VCC_A 0 IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A gemshunt_exposed
+lground_a VSS_A 0 0
+xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A gemshunt_exposed
 lbond_a VCC_A vbond_a 0.5n
 rbond_a vbond_a 0 0.2
 rin_a RFIN_A 0 50

@@ -13,4 +13,6 @@ ccomp COMP 0 10f
 * Read the corner's temperature back, for the search at the test condition
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
+* The macro's ground on the ports' reference through an explicit element, zero for the specification's rows
+lground VSS 0 0
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt

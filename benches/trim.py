@@ -43,7 +43,8 @@ def stimulus(vdd):
     for bit in range(5):
         weight = 2 ** bit
         lines.append(f"btrim{bit} TRIM{bit} 0 v = {vdd}*(floor(v(code)/{weight}+0.01) - 2*floor(v(code)/{2 * weight}+0.01))")
-    lines.append("xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt")
+    lines.append("lground VSS 0 0")
+    lines.append("xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt")
     lines += ["rin RFIN 0 50", "rout RFOUT 0 50"]
     return "\n".join(lines) + "\n"
 

@@ -1,24 +1,24 @@
 * gemshunt core, devices only
 * The view that LVS compares with the layout; the simulated views add the wiring.
 
-.subckt gemshunt_core RFIN RFOUT VCC GND VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3
+.subckt gemshunt_core RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3
 
 * stage one: 8 one-emitter devices at 0.34 mA, the flat bottom of NFmin
-xq1_1 C1 B1 GND GND npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
-xq1_2 C1 B1 GND GND npn13G2 Nx=1
-xq1_3 C1 B1 GND GND npn13G2 Nx=1
-xq1_4 C1 B1 GND GND npn13G2 Nx=1
-xq1_5 C1 B1 GND GND npn13G2 Nx=1
-xq1_6 C1 B1 GND GND npn13G2 Nx=1
-xq1_7 C1 B1 GND GND npn13G2 Nx=1
-xq1_8 C1 B1 GND GND npn13G2 Nx=1
+xq1_1 C1 B1 VSS VSS npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
+xq1_2 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_3 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_4 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_5 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_6 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_7 C1 B1 VSS VSS npn13G2 Nx=1
+xq1_8 C1 B1 VSS VSS npn13G2 Nx=1
 
 * stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
-xq2_1 C2 B2 GND GND npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
-xq2_2 C2 B2 GND GND npn13G2 Nx=1
-xq3_1 C3 B3 GND GND npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
-xq3_2 C3 B3 GND GND npn13G2 Nx=1
-xq3_3 C3 B3 GND GND npn13G2 Nx=1
+xq2_1 C2 B2 VSS VSS npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
+xq2_2 C2 B2 VSS VSS npn13G2 Nx=1
+xq3_1 C3 B3 VSS VSS npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
+xq3_2 C3 B3 VSS VSS npn13G2 Nx=1
+xq3_3 C3 B3 VSS VSS npn13G2 Nx=1
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
 xcin B1 RFIN cap_cmim w=25u l=25u
@@ -27,53 +27,53 @@ xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=25u l=25u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
-xrc1 C1 AGC1 GND rppd w=2u l=1.26u  $ 198 ohm
-xrb2 B2 AGB2 GND rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
-xrc2 C2 VCC GND rppd w=1u l=2.13u  $ 617 ohm
-xrb3 B3 AGB3 GND rppd w=1u l=1.04u  $ 338 ohm
+xrc1 C1 AGC1 VSS rppd w=2u l=1.26u  $ 198 ohm
+xrb2 B2 AGB2 VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
+xrc2 C2 VCC VSS rppd w=1u l=2.13u  $ 617 ohm
+xrb3 B3 AGB3 VSS rppd w=1u l=1.04u  $ 338 ohm
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
-xrf1 AGB1 VB1 GND rppd w=1u l=3.6u
-xrf2 AGB2 VB23 GND rppd w=1u l=9u  $ 2.5 units for 2 emitters, as D23 has 5 for 1
-xrf3 AGB3 VB23 GND rppd w=1u l=6u  $ 5/3 units for 3 emitters
+xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u
+xrf2 AGB2 VB23 VSS rppd w=1u l=9u  $ 2.5 units for 2 emitters, as D23 has 5 for 1
+xrf3 AGB3 VB23 VSS rppd w=1u l=6u  $ 5/3 units for 3 emitters
 
 * stage-one sense: Rsense 3 units in parallel, Rref 9 in series, half-LSB piece 14 in parallel
 * Every unit is one rppd shape placed common-centroid, so only their ratio sets the trim target
 * (27 x Iref = 2.7 mA); the half-LSB piece lifts the comparator threshold by 0.51 LSB so the search rounds.
-xrs1 VCC AGC1 GND rppd w=4u l=3.6u  $ 83.3 ohm, 225 mV at target
-xrs2 VCC AGC1 GND rppd w=4u l=3.6u
-xrs3 VCC AGC1 GND rppd w=4u l=3.6u
-xrr1 VCC rr1 GND rppd w=4u l=3.6u  $ 2.25 kohm, 225 mV at 100 uA
-xrr2 rr1 rr2 GND rppd w=4u l=3.6u
-xrr3 rr2 rr3 GND rppd w=4u l=3.6u
-xrr4 rr3 rr4 GND rppd w=4u l=3.6u
-xrr5 rr4 rr5 GND rppd w=4u l=3.6u
-xrr6 rr5 rr6 GND rppd w=4u l=3.6u
-xrr7 rr6 rr7 GND rppd w=4u l=3.6u
-xrr8 rr7 rr8 GND rppd w=4u l=3.6u
-xrr9 rr8 vrefd_top GND rppd w=4u l=3.6u
-xrh1 vrefd_top VREFD GND rppd w=4u l=3.6u  $ 17.9 ohm
-xrh2 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh3 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh4 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh5 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh6 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh7 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh8 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh9 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh10 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh11 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh12 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh13 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh14 vrefd_top VREFD GND rppd w=4u l=3.6u
+xrs1 VCC AGC1 VSS rppd w=4u l=3.6u  $ 83.3 ohm, 225 mV at target
+xrs2 VCC AGC1 VSS rppd w=4u l=3.6u
+xrs3 VCC AGC1 VSS rppd w=4u l=3.6u
+xrr1 VCC rr1 VSS rppd w=4u l=3.6u  $ 2.25 kohm, 225 mV at 100 uA
+xrr2 rr1 rr2 VSS rppd w=4u l=3.6u
+xrr3 rr2 rr3 VSS rppd w=4u l=3.6u
+xrr4 rr3 rr4 VSS rppd w=4u l=3.6u
+xrr5 rr4 rr5 VSS rppd w=4u l=3.6u
+xrr6 rr5 rr6 VSS rppd w=4u l=3.6u
+xrr7 rr6 rr7 VSS rppd w=4u l=3.6u
+xrr8 rr7 rr8 VSS rppd w=4u l=3.6u
+xrr9 rr8 vrefd_top VSS rppd w=4u l=3.6u
+xrh1 vrefd_top VREFD VSS rppd w=4u l=3.6u  $ 17.9 ohm
+xrh2 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh3 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh4 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh5 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh6 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh7 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh8 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh9 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh10 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh11 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh12 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh13 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh14 vrefd_top VREFD VSS rppd w=4u l=3.6u
 
 * AC grounds: one cap_cmim array for each inductor, the collector arrays of stages two and three on VCC
 * Their R_GND and return inductance come from the drawn geometry, not from this view. The AGC2 cells are
 * 24 um long so that the extraction tells the two arrays on VCC apart.
-xagb1 AGB1 GND cap_cmim w=25u l=25u m=24
-xagc1 AGC1 GND cap_cmim w=25u l=25u m=24
-xagb2 AGB2 GND cap_cmim w=25u l=25u m=28
-xagb3 AGB3 GND cap_cmim w=25u l=25u m=28
-xagc2 VCC GND cap_cmim w=25u l=24u m=28
-xagc3 VCC GND cap_cmim w=25u l=25u m=28
+xagb1 AGB1 VSS cap_cmim w=25u l=25u m=24
+xagc1 AGC1 VSS cap_cmim w=25u l=25u m=24
+xagb2 AGB2 VSS cap_cmim w=25u l=25u m=28
+xagb3 AGB3 VSS cap_cmim w=25u l=25u m=28
+xagc2 VCC VSS cap_cmim w=25u l=24u m=28
+xagc3 VCC VSS cap_cmim w=25u l=25u m=28
 .ends gemshunt_core

@@ -1,33 +1,33 @@
 * gemshunt core with estimated wire loads
 
-.subckt gemshunt_core_est RFIN RFOUT VCC GND VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE
+.subckt gemshunt_core_est RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE
 
 * stage one: 8 one-emitter devices at 0.34 mA, the flat bottom of NFmin
-xq1_1 c1d b1d e1 GND npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
-xq1_2 c1d b1d e1 GND npn13G2 Nx=1
-xq1_3 c1d b1d e1 GND npn13G2 Nx=1
-xq1_4 c1d b1d e1 GND npn13G2 Nx=1
-xq1_5 c1d b1d e1 GND npn13G2 Nx=1
-xq1_6 c1d b1d e1 GND npn13G2 Nx=1
-xq1_7 c1d b1d e1 GND npn13G2 Nx=1
-xq1_8 c1d b1d e1 GND npn13G2 Nx=1
+xq1_1 c1d b1d e1 VSS npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
+xq1_2 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_3 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_4 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_5 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_6 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_7 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_8 c1d b1d e1 VSS npn13G2 Nx=1
 
 * stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
-xq2_1 c2d b2d e2 GND npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
-xq2_2 c2d b2d e2 GND npn13G2 Nx=1
-xq3_1 c3d b3d e3 GND npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
-xq3_2 c3d b3d e3 GND npn13G2 Nx=1
-xq3_3 c3d b3d e3 GND npn13G2 Nx=1
+xq2_1 c2d b2d e2 VSS npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
+xq2_2 c2d b2d e2 VSS npn13G2 Nx=1
+xq3_1 c3d b3d e3 VSS npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
+xq3_2 c3d b3d e3 VSS npn13G2 Nx=1
+xq3_3 c3d b3d e3 VSS npn13G2 Nx=1
 
 * Wiring estimates below are taken from the drawn core's lumps (60 GHz) and extraction at typ
 
 * emitter returns to the ground plane: at 60 GHz 5 pH adds wT x Le, about 6 ohm, to Q1's input
 le1 e1 e1r 3p
-rle1 e1r GND 0.037
+rle1 e1r VSS 0.037
 le2 e2 e2r 2.2p
-rle2 e2r GND 0.066
+rle2 e2r VSS 0.066
 le3 e3 e3r 2.2p
-rle3 e3r GND 0.066
+rle3 e3r VSS 0.066
 
 * RF wiring from the device rows to the inductor pins, with the buses' capacitance to ground
 rwb1 b1d b1w 0.44
@@ -42,14 +42,14 @@ rwb3 b3d b3w 0.45
 lwb3 b3w B3 8.2p
 rwc3 c3d c3w 0.31
 lwc3 c3w C3 3.2p
-cwb1 B1 GND 59f
-cwc1 C1 GND 56f
-cwb2 B2 GND 34f
-cwc2 C2 GND 29f
-cwb3 B3 GND 35f
-cwc3 C3 GND 28f
-cwin RFIN GND 12f
-cwout RFOUT GND 11f
+cwb1 B1 VSS 59f
+cwc1 C1 VSS 56f
+cwb2 B2 VSS 34f
+cwc2 C2 VSS 29f
+cwb3 B3 VSS 35f
+cwc3 C3 VSS 28f
+cwin RFIN VSS 12f
+cwout RFOUT VSS 11f
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
 xcin B1 RFIN cap_cmim w=25u l=25u
@@ -58,45 +58,45 @@ xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=25u l=25u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
-xrc1 C1 agc1p GND rppd w=2u l=1.26u  $ 198 ohm
-xrb2 B2 agb2p GND rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
-xrc2 C2 agc2p GND rppd w=1u l=2.13u  $ 617 ohm
-xrb3 B3 agb3p GND rppd w=1u l=1.04u  $ 338 ohm
+xrc1 C1 agc1p VSS rppd w=2u l=1.26u  $ 198 ohm
+xrb2 B2 agb2p VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
+xrc2 C2 agc2p VSS rppd w=1u l=2.13u  $ 617 ohm
+xrb3 B3 agb3p VSS rppd w=1u l=1.04u  $ 338 ohm
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
-xrf1 AGB1 VB1 GND rppd w=1u l=3.6u
-xrf2 AGB2 VB23 GND rppd w=1u l=9u  $ 2.5 units for 2 emitters, as D23 has 5 for 1
-xrf3 AGB3 VB23 GND rppd w=1u l=6u  $ 5/3 units for 3 emitters
+xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u
+xrf2 AGB2 VB23 VSS rppd w=1u l=9u  $ 2.5 units for 2 emitters, as D23 has 5 for 1
+xrf3 AGB3 VB23 VSS rppd w=1u l=6u  $ 5/3 units for 3 emitters
 
 * stage-one sense: Rsense 3 units in parallel, Rref 9 in series, half-LSB piece 14 in parallel
 * Every unit is one rppd shape placed common-centroid, so only their ratio sets the trim target
 * (27 x Iref = 2.7 mA); the half-LSB piece lifts the comparator threshold by 0.51 LSB so the search rounds.
-xrs1 VCC rsb GND rppd w=4u l=3.6u  $ 83.3 ohm, 225 mV at target
-xrs2 VCC rsb GND rppd w=4u l=3.6u
-xrs3 VCC rsb GND rppd w=4u l=3.6u
-xrr1 VCC rr1 GND rppd w=4u l=3.6u  $ 2.25 kohm, 225 mV at 100 uA
-xrr2 rr1 rr2 GND rppd w=4u l=3.6u
-xrr3 rr2 rr3 GND rppd w=4u l=3.6u
-xrr4 rr3 rr4 GND rppd w=4u l=3.6u
-xrr5 rr4 rr5 GND rppd w=4u l=3.6u
-xrr6 rr5 rr6 GND rppd w=4u l=3.6u
-xrr7 rr6 rr7 GND rppd w=4u l=3.6u
-xrr8 rr7 rr8 GND rppd w=4u l=3.6u
-xrr9 rr8 vrefd_top GND rppd w=4u l=3.6u
-xrh1 vrefd_top VREFD GND rppd w=4u l=3.6u  $ 17.9 ohm
-xrh2 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh3 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh4 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh5 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh6 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh7 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh8 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh9 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh10 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh11 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh12 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh13 vrefd_top VREFD GND rppd w=4u l=3.6u
-xrh14 vrefd_top VREFD GND rppd w=4u l=3.6u
+xrs1 VCC rsb VSS rppd w=4u l=3.6u  $ 83.3 ohm, 225 mV at target
+xrs2 VCC rsb VSS rppd w=4u l=3.6u
+xrs3 VCC rsb VSS rppd w=4u l=3.6u
+xrr1 VCC rr1 VSS rppd w=4u l=3.6u  $ 2.25 kohm, 225 mV at 100 uA
+xrr2 rr1 rr2 VSS rppd w=4u l=3.6u
+xrr3 rr2 rr3 VSS rppd w=4u l=3.6u
+xrr4 rr3 rr4 VSS rppd w=4u l=3.6u
+xrr5 rr4 rr5 VSS rppd w=4u l=3.6u
+xrr6 rr5 rr6 VSS rppd w=4u l=3.6u
+xrr7 rr6 rr7 VSS rppd w=4u l=3.6u
+xrr8 rr7 rr8 VSS rppd w=4u l=3.6u
+xrr9 rr8 vrefd_top VSS rppd w=4u l=3.6u
+xrh1 vrefd_top VREFD VSS rppd w=4u l=3.6u  $ 17.9 ohm
+xrh2 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh3 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh4 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh5 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh6 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh7 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh8 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh9 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh10 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh11 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh12 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh13 vrefd_top VREFD VSS rppd w=4u l=3.6u
+xrh14 vrefd_top VREFD VSS rppd w=4u l=3.6u
 
 * sense path: Rsense to its array, and a current-free Kelvin tap to the comparator
 rws rsb AGC1 0.003
@@ -113,20 +113,20 @@ lfeed3 agc3f agc3p 260p
 * No array is shared, so no inductor's return current flows through another stage's ground.
 lgb1 AGB1 agb1l 3.1p
 rgb1 agb1l agb1p 0.19
-xagb1 agb1p GND cap_cmim w=25u l=25u m=24
+xagb1 agb1p VSS cap_cmim w=25u l=25u m=24
 lgc1 AGC1 agc1l 4.2p
 rgc1 agc1l agc1p 0.29
-xagc1 agc1p GND cap_cmim w=25u l=25u m=24
+xagc1 agc1p VSS cap_cmim w=25u l=25u m=24
 lgb2 AGB2 agb2l 4.6p
 rgb2 agb2l agb2p 0.45
-xagb2 agb2p GND cap_cmim w=25u l=25u m=28
+xagb2 agb2p VSS cap_cmim w=25u l=25u m=28
 lgb3 AGB3 agb3l 4.6p
 rgb3 agb3l agb3p 0.45
-xagb3 agb3p GND cap_cmim w=25u l=25u m=28
+xagb3 agb3p VSS cap_cmim w=25u l=25u m=28
 lgc2 AGC2 agc2l 4.6p
 rgc2 agc2l agc2p 0.45
-xagc2 agc2p GND cap_cmim w=25u l=24u m=28
+xagc2 agc2p VSS cap_cmim w=25u l=24u m=28
 lgc3 AGC3 agc3l 4.6p
 rgc3 agc3l agc3p 0.46
-xagc3 agc3p GND cap_cmim w=25u l=25u m=28
+xagc3 agc3p VSS cap_cmim w=25u l=25u m=28
 .ends gemshunt_core_est

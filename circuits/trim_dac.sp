@@ -1,53 +1,53 @@
 * Trim current DAC
 
-.subckt trim_dac IDAC NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC GND
+.subckt trim_dac IDAC NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC VSS
 
 * Invert the trim bits for the IDAC switches
 XMPI0 TRIMB0 TRIM0 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ near minimum, still far faster than the ns trim edges
-XMNI0 TRIMB0 TRIM0 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI0 TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPI1 TRIMB1 TRIM1 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNI1 TRIMB1 TRIM1 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI1 TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPI2 TRIMB2 TRIM2 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNI2 TRIMB2 TRIM2 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI2 TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPI3 TRIMB3 TRIM3 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNI3 TRIMB3 TRIM3 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI3 TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMPI4 TRIMB4 TRIM4 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMNI4 TRIMB4 TRIM4 GND GND sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNI4 TRIMB4 TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * Mirror NBIAS into binary legs
-XMM0 X0 NBIAS GND GND sg13_lv_nmos w=4.3u l=2u ng=1 $ 0.215 of MREF, one 21.5 uA unit
+XMM0 X0 NBIAS VSS VSS sg13_lv_nmos w=4.3u l=2u ng=1 $ 0.215 of MREF, one 21.5 uA unit
 + as=1.29p ad=1.29p ps=9.2u pd=9.2u
-XMM1 X1 NBIAS GND GND sg13_lv_nmos w=8.6u l=2u ng=2 $ 2 units
+XMM1 X1 NBIAS VSS VSS sg13_lv_nmos w=8.6u l=2u ng=2 $ 2 units
 + as=2.58p ad=2.58p ps=17.8u pd=17.8u
-XMM2 X2 NBIAS GND GND sg13_lv_nmos w=17.2u l=2u ng=4 $ 4 units
+XMM2 X2 NBIAS VSS VSS sg13_lv_nmos w=17.2u l=2u ng=4 $ 4 units
 + as=5.16p ad=5.16p ps=35.0u pd=35.0u
-XMM3 X3 NBIAS GND GND sg13_lv_nmos w=34.4u l=2u ng=8 $ 8 units
+XMM3 X3 NBIAS VSS VSS sg13_lv_nmos w=34.4u l=2u ng=8 $ 8 units
 + as=10.32p ad=10.32p ps=69.4u pd=69.4u
-XMM4 X4 NBIAS GND GND sg13_lv_nmos w=68.8u l=2u ng=16 $ 16 units
+XMM4 X4 NBIAS VSS VSS sg13_lv_nmos w=68.8u l=2u ng=16 $ 16 units
 + as=20.64p ad=20.64p ps=138.2u pd=138.2u
 
 * Steer each leg to IDAC while its bit is low, else to VCC
 * The two switches of a leg are alike, so the X node settles back to the same
 * voltage after the leg changes side and only dips during the gate crossover.
-XMON0 IDAC TRIMB0 X0 GND sg13_lv_nmos w=2u l=0.13u ng=1 $ 2u per current unit, the same density in every leg
+XMON0 IDAC TRIMB0 X0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 2u per current unit, the same density in every leg
 + as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMOFF0 VCC TRIM0 X0 GND sg13_lv_nmos w=2u l=0.13u ng=1
+XMOFF0 VCC TRIM0 X0 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMON1 IDAC TRIMB1 X1 GND sg13_lv_nmos w=4u l=0.13u ng=2
+XMON1 IDAC TRIMB1 X1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 + as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMOFF1 VCC TRIM1 X1 GND sg13_lv_nmos w=4u l=0.13u ng=2
+XMOFF1 VCC TRIM1 X1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
 + as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMON2 IDAC TRIMB2 X2 GND sg13_lv_nmos w=8u l=0.13u ng=4
+XMON2 IDAC TRIMB2 X2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XMOFF2 VCC TRIM2 X2 GND sg13_lv_nmos w=8u l=0.13u ng=4
+XMOFF2 VCC TRIM2 X2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
 + as=2.4p ad=2.4p ps=16.6u pd=16.6u
-XMON3 IDAC TRIMB3 X3 GND sg13_lv_nmos w=16u l=0.13u ng=8
+XMON3 IDAC TRIMB3 X3 VSS sg13_lv_nmos w=16u l=0.13u ng=8
 + as=4.8p ad=4.8p ps=32.6u pd=32.6u
-XMOFF3 VCC TRIM3 X3 GND sg13_lv_nmos w=16u l=0.13u ng=8
+XMOFF3 VCC TRIM3 X3 VSS sg13_lv_nmos w=16u l=0.13u ng=8
 + as=4.8p ad=4.8p ps=32.6u pd=32.6u
-XMON4 IDAC TRIMB4 X4 GND sg13_lv_nmos w=32u l=0.13u ng=16
+XMON4 IDAC TRIMB4 X4 VSS sg13_lv_nmos w=32u l=0.13u ng=16
 + as=9.6p ad=9.6p ps=64.6u pd=64.6u
-XMOFF4 VCC TRIM4 X4 GND sg13_lv_nmos w=32u l=0.13u ng=16
+XMOFF4 VCC TRIM4 X4 VSS sg13_lv_nmos w=32u l=0.13u ng=16
 + as=9.6p ad=9.6p ps=64.6u pd=64.6u
 
 .ends trim_dac

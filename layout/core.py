@@ -1,7 +1,13 @@
 # gemshunt core layout
 
 import os
+import sys
+from pathlib import Path
+
 import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from kit import GROUND  # noqa: E402
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
@@ -516,11 +522,11 @@ def build():
         d.rect("topmetal2", (landing[0], strip[1], landing[1], sheets[name][1] + 11.6), (tag, "y"))
         d.cuts("topvia2", (landing[0], sheets[name][1] + 0.5, landing[1], sheets[name][1] + 11.6), 0.9, 1.06, 0.5)
 
-    # Draw the GND pin into the AGC1 array's ground
+    # Draw the ground pin into the AGC1 array's ground
     for metal in ("metal1", "metal2"):
         d.rect(metal, (100, 0, 108, sheets["gc1"][1] + 1))
     d.cuts("via1", (100, 0.5, 108, sheets["gc1"][1] + 1), 0.19, 0.29, 0.06)
-    d.pin("metal2", (100, 0, 108, 2), "GND")
+    d.pin("metal2", (100, 0, 108, 2), GROUND)
     return d
 
 

@@ -8,6 +8,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from kit import GROUND  # noqa: E402
+
 MU0 = 4e-7 * math.pi
 FREQUENCY = 60e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -35,15 +38,15 @@ LAYERS = {
 # Entries: model, nets of the leading terminals (and any size the group must have, as "l=24u"),
 # either way round, new name, count, {position: node}
 MOVES = [
-    ("npn13g2", ("C1", "B1", "GND"), False, "xq1", 8, {1: "c1d", 2: "b1d", 3: "e1"}),
-    ("npn13g2", ("C2", "B2", "GND"), False, "xq2", 2, {1: "c2d", 2: "b2d", 3: "e2"}),
-    ("npn13g2", ("C3", "B3", "GND"), False, "xq3", 3, {1: "c3d", 2: "b3d", 3: "e3"}),
-    ("cap_cmim", ("AGB1", "GND"), False, "xagb1", 24, {1: "agb1p"}),
-    ("cap_cmim", ("AGC1", "GND"), False, "xagc1", 24, {1: "agc1p"}),
-    ("cap_cmim", ("AGB2", "GND"), False, "xagb2", 28, {1: "agb2p"}),
-    ("cap_cmim", ("AGB3", "GND"), False, "xagb3", 28, {1: "agb3p"}),
-    ("cap_cmim", ("VCC", "GND", "l=24u"), False, "xagc2", 28, {1: "agc2p"}),
-    ("cap_cmim", ("VCC", "GND", "l=25u"), False, "xagc3", 28, {1: "agc3p"}),
+    ("npn13g2", ("C1", "B1", GROUND), False, "xq1", 8, {1: "c1d", 2: "b1d", 3: "e1"}),
+    ("npn13g2", ("C2", "B2", GROUND), False, "xq2", 2, {1: "c2d", 2: "b2d", 3: "e2"}),
+    ("npn13g2", ("C3", "B3", GROUND), False, "xq3", 3, {1: "c3d", 2: "b3d", 3: "e3"}),
+    ("cap_cmim", ("AGB1", GROUND), False, "xagb1", 24, {1: "agb1p"}),
+    ("cap_cmim", ("AGC1", GROUND), False, "xagc1", 24, {1: "agc1p"}),
+    ("cap_cmim", ("AGB2", GROUND), False, "xagb2", 28, {1: "agb2p"}),
+    ("cap_cmim", ("AGB3", GROUND), False, "xagb3", 28, {1: "agb3p"}),
+    ("cap_cmim", ("VCC", GROUND, "l=24u"), False, "xagc2", 28, {1: "agc2p"}),
+    ("cap_cmim", ("VCC", GROUND, "l=25u"), False, "xagc3", 28, {1: "agc3p"}),
     ("rppd", ("VCC", "AGC1"), True, "xrs", 3, {1: "vrs", 2: "rsb"}),
     ("rppd", ("C1", "AGC1"), True, "xrc1", 1, {2: "agc1p"}),
     ("rppd", ("B2", "AGB2"), True, "xrb2", 1, {2: "agb2p"}),
@@ -59,9 +62,9 @@ LUMP_NODES = {
     "wc2": ("c2d", "C2"),
     "wb3": ("b3d", "B3"),
     "wc3": ("c3d", "C3"),
-    "e1": ("e1", "GND"),
-    "e2": ("e2", "GND"),
-    "e3": ("e3", "GND"),
+    "e1": ("e1", GROUND),
+    "e2": ("e2", GROUND),
+    "e3": ("e3", GROUND),
     "gb1": ("AGB1", "agb1p"),
     "gc1": ("AGC1", "agc1p"),
     "gb2": ("AGB2", "agb2p"),

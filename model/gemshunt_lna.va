@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gemshunt_lna(rfin, rfout, gnd);
-    inout rfin, rfout, gnd;
-    electrical rfin, rfout, gnd;
+module gemshunt_lna(rfin, rfout, vss);
+    inout rfin, rfout, vss;
+    electrical rfin, rfout, vss;
     electrical tank, tank_l, in_l, out_l;
 
     // Input port: Y11 = g_in + j*w*c_in + 1/(j*w*l_in)
@@ -35,21 +35,21 @@ module gemshunt_lna(rfin, rfout, gnd);
         w0 = 2 * `M_PI * f0;
 
         // Input admittance, the inductor as a gyrator-capacitor pair (V(in_l) in volts is its current in amperes)
-        I(rfin, gnd) <+ g_in * V(rfin, gnd) + c_in * ddt(V(rfin, gnd)) + V(in_l, gnd);
-        I(in_l, gnd) <+ l_in * ddt(V(in_l, gnd)) - V(rfin, gnd);
+        I(rfin, vss) <+ g_in * V(rfin, vss) + c_in * ddt(V(rfin, vss)) + V(in_l, vss);
+        I(in_l, vss) <+ l_in * ddt(V(in_l, vss)) - V(rfin, vss);
 
         // Input noise current
-        I(rfin, gnd) <+ white_noise(in_psd, "input");
+        I(rfin, vss) <+ white_noise(in_psd, "input");
 
         // Gain shape: a parallel RLC of 1 ohm at f0 with quality factor q, driven by V(rfin)
-        I(tank, gnd) <+ V(tank, gnd) - V(rfin, gnd) + q / w0 * ddt(V(tank, gnd)) + V(tank_l, gnd);
-        I(tank_l, gnd) <+ 1 / (q * w0) * ddt(V(tank_l, gnd)) - V(tank, gnd);
+        I(tank, vss) <+ V(tank, vss) - V(rfin, vss) + q / w0 * ddt(V(tank, vss)) + V(tank_l, vss);
+        I(tank_l, vss) <+ 1 / (q * w0) * ddt(V(tank_l, vss)) - V(tank, vss);
 
         // Output current with its limit
-        I(rfout, gnd) <+ i_sat * tanh(gm * V(tank, gnd) / i_sat);
+        I(rfout, vss) <+ i_sat * tanh(gm * V(tank, vss) / i_sat);
 
         // Output admittance
-        I(rfout, gnd) <+ g_out * V(rfout, gnd) + c_out * ddt(V(rfout, gnd)) + V(out_l, gnd);
-        I(out_l, gnd) <+ l_out * ddt(V(out_l, gnd)) - V(rfout, gnd);
+        I(rfout, vss) <+ g_out * V(rfout, vss) + c_out * ddt(V(rfout, vss)) + V(out_l, vss);
+        I(out_l, vss) <+ l_out * ddt(V(out_l, vss)) - V(rfout, vss);
     end
 endmodule

@@ -51,13 +51,13 @@ def netlist_values(corner):
     for node in ("agb1", "agc1", "agb2", "agb3", "agc2", "agc3"):
         resistance = float(re.search(rf"(?m)^rg{node[2:]} \S+ \S+ ([\d.]+)", core)[1])
         inductance = re.search(rf"(?m)^lg{node[2:]} \S+ \S+ ([\d.]+)p", core)
-        w, l, m = re.search(rf"(?m)^x{node} \S+ GND cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
+        w, l, m = re.search(rf"(?m)^x{node} \S+ {kit.GROUND} cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
         capacitance = int(m) * (float(w) * float(l) * area + 2 * (float(w) + float(l)) * CAP_EDGE)
         grounds[node.upper()] = {"r": resistance, "l": float(inductance[1]) * 1e-12 if inductance else 0.0, "c": capacitance}
     values["grounds"] = grounds
     w, l = re.search(r"(?m)^xcc2 \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u", core).groups()
     values["coupling"] = float(w) * float(l) * area + 2 * (float(w) + float(l)) * CAP_EDGE
-    values["deq"] = {name: (w, l) for name, w, l in re.findall(r"(?m)^x(r[bc]\d) \S+ \S+ GND rppd w=([\d.]+u) l=([\d.]+u)", core)}
+    values["deq"] = {name: (w, l) for name, w, l in re.findall(rf"(?m)^x(r[bc]\d) \S+ \S+ {kit.GROUND} rppd w=([\d.]+u) l=([\d.]+u)", core)}
     return values
 
 

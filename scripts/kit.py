@@ -10,6 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gemshunt.limits.toml"
+# The macro's ground port in every cell, in the drawn label and in the benches. ngspice takes any node
+# named gnd as ground 0, even a subcircuit's port, so the ground must never carry that name.
+GROUND = "VSS"
 
 
 def pdk_models():

@@ -31,7 +31,8 @@ vtrim0 TRIM0 0 dc 0
 ccomp COMP 0 10f
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-xdut RFIN RFOUT VCC 0 IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
+lground VSS 0 0
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
 
 * One tone from a 50 ohm source into a 50 ohm load
 vsig src 0 dc 0 sin(0 {amplitude} {tone})

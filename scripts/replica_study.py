@@ -16,12 +16,12 @@ def replica_top():
     top = (ROOT / "circuits" / "gemshunt.sp").read_text()
     top = top.replace("xcomp SENSE VREFD COMP", "xcomp REPC VREFD COMP")
     lines = ["* replica of stage one, 2 of its 8 emitters, for the study only",
-             "xrep1 REPC REPB GND GND npn13G2 Nx=1", "xrep2 REPC REPB GND GND npn13G2 Nx=1"]
-    lines += [f"xrepb{k} {'VB1' if k == 1 else f'repb{k - 1}'} {'REPB' if k == 4 else f'repb{k}'} GND rppd w=1u l=3.6u" for k in range(1, 5)]
+             f"xrep1 REPC REPB {kit.GROUND} {kit.GROUND} npn13G2 Nx=1", f"xrep2 REPC REPB {kit.GROUND} {kit.GROUND} npn13G2 Nx=1"]
+    lines += [f"xrepb{k} {'VB1' if k == 1 else f'repb{k - 1}'} {'REPB' if k == 4 else f'repb{k}'} {kit.GROUND} rppd w=1u l=3.6u" for k in range(1, 5)]
     for group in range(4):
         upper = "VCC" if group == 0 else f"reps{group}"
         lower = "REPC" if group == 3 else f"reps{group + 1}"
-        lines += [f"xreps{group}_{k} {upper} {lower} GND rppd w=4u l=3.6u" for k in range(3)]
+        lines += [f"xreps{group}_{k} {upper} {lower} {kit.GROUND} rppd w=4u l=3.6u" for k in range(3)]
     return top.replace(".ends gemshunt", "\n".join(lines) + "\n.ends gemshunt")
 
 

@@ -1,8 +1,18 @@
 # The benches' copy of the top must be wired as the top
 import re
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import kit  # noqa: E402
+
+# ngspice ties any node named gnd (any case) to ground 0, even a subcircuit's port, so one left behind
+# shorts the macro's ground to the ports' reference wherever it appears
+OLD_GROUND = re.compile(r"(?<![\w#])gnd(?![\w#])", re.IGNORECASE)
+LUMPED_CORE = ROOT / "build" / "layout" / "gemshunt_core_lumped.sp"
 
 
 def body(path, name):
@@ -60,3 +70,49 @@ def test_estimated_view_holds_the_same_devices_as_the_lvs_view():
     drawn = devices(ROOT / "circuits" / "gemshunt_core.sp", "gemshunt_core")
     assert len(drawn) > 50
     assert devices(ROOT / "circuits" / "gemshunt_core_est.sp", "gemshunt_core_est") == drawn
+
+
+def ground_nodes(path):
+    """Line numbers of a netlist that name a node gnd, comments left out."""
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("$")[0].split(";")[0]
+        if text.lstrip().startswith("*"):
+            continue
+        if OLD_GROUND.search(text):
+            found.append(number)
+    return found
+
+
+def netlists():
+    files = sorted((ROOT / "circuits").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
+    files += sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches" / "blocks").glob("*.sp"))
+    return files
+
+
+def test_no_node_is_named_gnd_in_the_cells_and_includes():
+    files = netlists()
+    print(f"wiring: {len(files)} cells, includes and decks searched for a node named gnd")
+    assert len(files) > 15
+    left = {str(path.relative_to(ROOT)): ground_nodes(path) for path in files}
+    assert {name: lines for name, lines in left.items() if lines} == {}
+
+
+def test_no_node_is_named_gnd_in_the_lumped_core():
+    print(f"wiring: {LUMPED_CORE.relative_to(ROOT)} searched for a node named gnd")
+    if not LUMPED_CORE.exists():
+        pytest.fail(f"{LUMPED_CORE} is not built; make layout builds it")
+    text = LUMPED_CORE.read_text()
+    assert re.search(rf"(?im)^\.subckt gemshunt_core .* {kit.GROUND}( |$)", text)
+    assert ground_nodes(LUMPED_CORE) == []
+
+
+def test_a_node_left_named_gnd_is_found():
+    print("wiring: a divider with one resistor left on Gnd")
+    assert ground_nodes(ROOT / "tests" / "cases" / "wiring" / "partial_rename.sp") == [5]
+
+
+def test_ground_names_in_comments_and_names_are_not_nodes(tmp_path):
+    deck = tmp_path / "names.sp"
+    deck.write_text("* GND in a comment\nr_gnd a VSS 1  $ was on GND\nrgnd2 a b 1\n")
+    assert ground_nodes(deck) == []

@@ -321,13 +321,13 @@ def test_insert_moves_terminals_and_appends_ports():
     print("lumps: moved terminals, lump lines and ports in the case netlist")
     lumped = lumps.insert(CASE.read_text(), sample_figures(), {})
     assert "AGB1\n+ AGB2 AGB3 AGC2 AGC3 SENSE\n" in lumped
-    assert "xq1_3 c1d b1d e1 GND npn13G2" in lumped
-    assert "xq3_3 c3d b3d e3\n+ GND npn13G2" in lumped
-    assert "xagc3 agc3p GND cap_cmim" in lumped
-    assert "xagc2 agc2p GND cap_cmim l=24u" in lumped
-    assert "xrs_2 vrs rsb GND rppd" in lumped
-    assert "xrc2 C2 agc2p GND rppd" in lumped
-    assert "xrr1 VCC a_812_1404# GND" in lumped
+    assert "xq1_3 c1d b1d e1 VSS npn13G2" in lumped
+    assert "xq3_3 c3d b3d e3\n+ VSS npn13G2" in lumped
+    assert "xagc3 agc3p VSS cap_cmim" in lumped
+    assert "xagc2 agc2p VSS cap_cmim l=24u" in lumped
+    assert "xrs_2 vrs rsb VSS rppd" in lumped
+    assert "xrc2 C2 agc2p VSS rppd" in lumped
+    assert "xrr1 VCC a_812_1404# VSS" in lumped
     for name in lumps.LUMP_NODES:
         assert re.search(rf"(?m)^rlump_{name}_dc ", lumped)
         assert re.search(rf"(?m)^llump_{name} ", lumped)
@@ -339,8 +339,8 @@ def test_insert_refuses_bad_tables():
     found = sample_figures()
     with pytest.raises(lumps.LumpError, match="not 7"):
         lumps.insert(extracted, found, {}, moves=[lumps.MOVES[0][:4] + (7,) + lumps.MOVES[0][5:]] + lumps.MOVES[1:])
-    with pytest.raises(lumps.LumpError, match="0 npn13g2 on C1 B1 GND, not 8"):
-        lumps.insert(extracted, found, {}, moves=lumps.MOVES + [("npn13g2", ("C1", "B1", "GND"), False, "xq1b", 8, {})])
+    with pytest.raises(lumps.LumpError, match="0 npn13g2 on C1 B1 VSS, not 8"):
+        lumps.insert(extracted, found, {}, moves=lumps.MOVES + [("npn13g2", ("C1", "B1", "VSS"), False, "xq1b", 8, {})])
     with pytest.raises(lumps.LumpError, match="already in the extraction"):
         lumps.insert(extracted, found, {}, moves=lumps.MOVES + [("cap_cmim", ("RFIN", "B1"), False, "xcin", 1, {2: "C1"})])
     with pytest.raises(lumps.LumpError, match="on no lump"):
@@ -397,10 +397,10 @@ def block_impedance(text, first, second, omega, drive=None):
 def test_elements_give_dc_and_60_ghz_resistance_exactly():
     print("lumps: impedance of the inserted element network")
     lump = lumps.Lump("e3", 0.033, 0.26524, 12.758e-12)
-    text = "\n".join(lumps.lump_lines(lump, "e3", "GND"))
+    text = "\n".join(lumps.lump_lines(lump, "e3", "VSS"))
     print(text)
-    dc = block_impedance(text, "e3", "GND", 0)
-    band = block_impedance(text, "e3", "GND", OMEGA)
+    dc = block_impedance(text, "e3", "VSS", 0)
+    band = block_impedance(text, "e3", "VSS", OMEGA)
     print(f"Z(0) {dc:.6g}, Z(60 GHz) {band:.6g} ohm")
     assert dc.real == pytest.approx(0.033, rel=1e-9)
     assert abs(dc.imag) < 1e-15
@@ -448,8 +448,8 @@ def test_elements_in_ngspice(tmp_path):
 def test_lumped_case_runs_in_ngspice(tmp_path):
     print("lumps: lumped case netlist with the kit's models, operating point")
     lumped = lumps.insert(CASE.read_text(), sample_figures(), lumps.coupling(sample_figures(), {("e1", "e2"): 1e-12}))
-    ports = "RFIN RFOUT VCC GND VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
-    nodes = ["0" if port == "GND" else f"n_{port.lower()}" for port in ports]
+    ports = "RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
+    nodes = ["0" if port == "VSS" else f"n_{port.lower()}" for port in ports]
     loads = [f"rleak{k} {node} 0 1g" for k, node in enumerate(nodes) if node not in ("0", "n_vcc")]
     deck = "\n".join(["* lumped case netlist", kit.header(kit.corners()["typ"]), lumped,
                       "xcore " + " ".join(nodes) + " gemshunt_core",

@@ -230,7 +230,7 @@ commit 9c8813d, of which the amplifier's benches took 6 min 54 s and its three p
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN, RFOUT | RF | 50 ohm input and output, AC-coupled |
-| VCC, GND | supply | 1.14 to 1.26 V |
+| VCC, VSS | supply | 1.14 to 1.26 V on VCC, VSS the RF and supply ground |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
 | TRIM4..TRIM0 | input | trim code, CMOS levels; code 0 gives -25% and code 31 +25% of the stage-one target |
 | COMP | output | high while stage one's current is below target (Ic1 x Rsense < Iref x Rref) |
