@@ -48,7 +48,7 @@ MACRO_PINS = {
     "RFIN": ("RF input", "50 ohm input, AC-coupled"),
     "RFOUT": ("RF output", "50 ohm output, AC-coupled"),
     "VCC": ("supply", "1.14 to 1.26 V"),
-    kit.GROUND: ("ground", "RF and supply ground"),
+    kit.GROUND: ("ground", "RF and supply ground; the pins beside RFIN and RFOUT carry those ports' returns"),
     "IREF": ("input", "reference current, 100 uA sourced into the pin, the only reference"),
     "TRIM4": ("input", "trim code MSB, from the trim logic's trim[4]"),
     "TRIM3": ("input", "trim code, from trim[3]"),
@@ -67,6 +67,15 @@ LOGIC_PINS = {
     "trim": ("output", "to the macro's TRIM4..TRIM0"),
     "trim_code": ("output", "the code found by the search, for the tester to read"),
     "trim_done": ("output", "high once the search has set every bit, while trim_start stays high"),
+}
+
+# Integration figures of the stab bench, each read through the row that prints it
+GROUND_TOLERANCE = "stab.ground_tolerance_ph"
+GROUND_MODE = "stab.ground_mode_ghz"
+COUPLINGS = {
+    "stab.coupling_lc3_lb1": ("LC3", "LB1"),
+    "stab.coupling_lc3_lb2": ("LC3", "LB2"),
+    "stab.coupling_lc2_lb1": ("LC2", "LB1"),
 }
 
 PLOTS = {
@@ -376,6 +385,95 @@ def summarise(config, values, status, report, pending, run):
     return lines, notes, sources
 
 
+# Integration rules
+
+def figure_by_corner(config, values, figure, corners):
+    """The row that prints a figure and its value at each corner; signoff writes only rows' figures to
+    values.csv, so a figure that no row prints, or a corner without its value, fails."""
+    found = [row for row in config["rows"] if row["figure"] == figure]
+    if len(found) != 1:
+        raise DatasheetError(f"{len(found)} rows of the configuration print {figure}, and the run's values "
+                             f"hold only the figures of rows")
+    row = found[0]
+    by_corner = {}
+    for place, value in values.get(row["name"], []):
+        if place["corner"] is None or place["sample"] is not None or place["corner"] in by_corner:
+            raise DatasheetError(f"{figure} (row {row['name']}): a second value or a sample at {place['text']}")
+        by_corner[place["corner"]] = value
+    missing = [corner for corner in corners if corner not in by_corner]
+    if missing:
+        raise DatasheetError(f"the run has no {figure} (row {row['name']}) at {', '.join(missing)}")
+    return row, {corner: by_corner[corner] for corner in corners}
+
+
+def integration(config, values, lines, corners):
+    """Ground tolerance, the frequency of least k past it and the coupling tolerances at every corner,
+    with the status of the tolerance's row."""
+    row, tolerance = figure_by_corner(config, values, GROUND_TOLERANCE, corners)
+    mode_row, mode = figure_by_corner(config, values, GROUND_MODE, corners)
+    couplings = {figure: figure_by_corner(config, values, figure, corners)[1] for figure in COUPLINGS}
+    status = {line["row"]["name"]: line["status"] for line in lines}
+    if row["name"] not in status:
+        raise DatasheetError(f"row {row['name']} is not among the run's rows")
+    return {"row": row, "status": status[row["name"]], "tolerance": tolerance, "mode": mode,
+            "mode_unit": mode_row.get("unit", ""), "couplings": couplings}
+
+
+def integration_markdown(figures, source, run):
+    row, tolerance = figures["row"], figures["tolerance"]
+    unit = row.get("unit", "")
+    header = " | ".join(f"Coupling, {first} to {second}" for first, second in COUPLINGS.values())
+    lines = [f"| Corner | Ground tolerance | Least k just past it, at | {header} |",
+             "|---|---|---|" + "---|" * len(COUPLINGS)]
+    for corner, value in tolerance.items():
+        cells = [corner, f"{number(value)} {unit}", f"{number(figures['mode'][corner])} {figures['mode_unit']}"]
+        cells += [number(found[corner]) for found in figures["couplings"].values()]
+        lines.append("| " + " | ".join(cells) + " |")
+    table = "\n".join(lines)
+    least_corner = min(tolerance, key=tolerance.get)
+    least = f"{number(tolerance[least_corner])} {unit}"
+    placement = []
+    for figure, (first, second) in COUPLINGS.items():
+        corner = min(figures["couplings"][figure], key=figures["couplings"][figure].get)
+        placement.append(f"- {first} and {second}: {number(figures['couplings'][figure][corner])} ({corner})")
+    placement = "\n".join(placement)
+    status = re.sub(r"^pending: (.+)$", r"pending (\1)", figures["status"])
+    ground = kit.GROUND
+    return f"""RFIN and RFOUT are DC-blocked inside the macro (Cin and Cout), so no DC current flows in either
+pin. Each RF pin sits between two {ground} pins, which must carry that port's own ground return:
+
+| RF pin | Ground return | DC |
+|---|---|---|
+| RFIN | the two {ground} pins on either side of RFIN, to stage one's ground | blocked by Cin |
+| RFOUT | the two {ground} pins on either side of RFOUT, to stage three's ground | blocked by Cout |
+
+The stage grounds inside the macro are joined on a defined return path, so a port returned through
+other {ground} pins sends its current through the ground of another stage.
+
+Any inductance that the {ground} pins and the ports' reference share lies in both ports' loops, and
+the amplifier's gain turns it into feedback from the output to the input. The six inductors lie
+outside the drawn core, and a magnetic coupling from stage three's or stage two's collector inductor
+back to an earlier base inductor closes a loop in the same way. The stab bench finds each tolerance
+by bisection: the largest common inductance between every {ground} pin, joined, and the ports'
+reference, and the largest coupling coefficient of each pair, for which Rollett k stays above 1 and
+|delta| below 1 from 1 to 200 GHz. Just past the ground tolerance, k is least at the frequency in the
+third column. Figures from the {source}, from {run}:
+
+{table}
+
+Keep the common inductance between the {ground} pins and the ports' reference under {least}, the least
+of the corners ({least_corner}). Row `{row['name']}` asks for {limit_text(row)} at every corner, and is
+{status} in this run.
+
+Place LC3 away from LB1 and LB2, and LC2 away from LB1, so that each pair's coupling coefficient stays
+under the least of its column:
+
+{placement}
+
+The run holds its own corners only. `make crossings` prints the same figures at the crossings of the
+specification's ranges."""
+
+
 def table_markdown(lines):
     out = ["| Row | Limit | Typical | Worst | At | Source | Status |", "|---|---|---|---|---|---|---|"]
     for line in lines:
@@ -619,6 +717,10 @@ The sign-off corners span these ranges:
 |---|---|---|---|---|
 {corner_rows}
 
+## Integration
+
+{integration_markdown(c['integration'], src['stab'], run)}
+
 ## Trimming at production test
 
 The code is searched at {vdd_test:g} V and {temp_test:g} C on the part's own process and mismatch,
@@ -744,6 +846,8 @@ def build_datasheet(run, doc, build):
     for bench in ("sparam", "noise", "stab", "trim"):
         if not sources.get(bench):
             raise DatasheetError(f"the run has no outputs of bench {bench}")
+    say("reading the ground and coupling tolerances")
+    figures = integration(config, values, lines, corners)
     startup = {line["row"]["name"]: line for line in lines}.get("startup")
     if not (startup and startup["worst"]):
         raise DatasheetError("the run has no start-up figure")
@@ -777,7 +881,7 @@ def build_datasheet(run, doc, build):
     # Write the Touchstone files and the datasheet
     touchstone = write_touchstone(run, corners, build, plain, sources["sparam"])
     text = render({"identity": identity, "verdict": verdict_of(report), "lines": lines, "notes": notes,
-                   "sources": sources, "timing": timing, "widths": widths, "corners": config["corners"],
+                   "sources": sources, "integration": figures, "timing": timing, "widths": widths, "corners": config["corners"],
                    "touchstone": touchstone, "test_condition": condition, "nf_peak": band_peak(curves),
                    "startup": (startup["worst"], startup["place"], startup["row"]["max"])})
     (doc / "datasheet.md").write_text(text)

@@ -19,6 +19,13 @@ ROWS = [
      "origin": "project"},
     {"name": "area", "figure": "gemshunt_core.area_um2", "stretch": True, "unit": "um2", "about": "area", "origin": "specification"},
     {"name": "model_fit", "figure": "model.err_db", "max": 1, "unit": "dB", "origin": "specification"},
+    {"name": "ground_tolerance", "figure": "stab.ground_tolerance_ph", "min": 1, "unit": "pH",
+     "about": "common inductance between VSS and the ports' reference with k above 1", "origin": "project"},
+    {"name": "ground_mode", "figure": "stab.ground_mode_ghz", "stretch": True, "unit": "GHz",
+     "about": "frequency of least k just past the ground tolerance", "origin": "project"},
+    {"name": "coupling_lc3_lb1", "figure": "stab.coupling_lc3_lb1", "stretch": True, "origin": "project"},
+    {"name": "coupling_lc3_lb2", "figure": "stab.coupling_lc3_lb2", "stretch": True, "origin": "project"},
+    {"name": "coupling_lc2_lb1", "figure": "stab.coupling_lc2_lb1", "stretch": True, "origin": "project"},
 ]
 CONFIG = {
     "rows": ROWS,
@@ -93,7 +100,8 @@ def test_garbled_or_missing_values_fail(name):
 def test_table_gives_every_row_its_status():
     status = datasheet.read_table(CASES / "table.md", ROWS)
     assert status == {"gain": "met", "noise": "met", "error": "met", "before": "measured", "area": "measured",
-                      "model_fit": "not measured"}
+                      "model_fit": "not measured", "ground_tolerance": "not met", "ground_mode": "measured",
+                      "coupling_lc3_lb1": "measured", "coupling_lc3_lb2": "measured", "coupling_lc2_lb1": "measured"}
 
 
 @pytest.mark.parametrize("name", ["table_unknown_status.md", "table_missing_row.md", "table_short_row.md", "table_missing.md"])
@@ -124,6 +132,51 @@ def test_rows_carry_values_status_and_pending_reason(tmp_path):
     assert by_name["model_fit"]["source"] == "model (Verilog-A), fitted to and compared with the extracted core"
     assert by_name["model_fit"]["status"] == "pending: not built yet: the model"
     assert notes == []
+
+
+def summary(tmp_path):
+    report = datasheet.read_report(CASES / "report.json", ROWS)
+    status = datasheet.read_table(CASES / "table.md", ROWS)
+    pending = datasheet.read_pending(CASES / "pending")
+    return datasheet.summarise(CONFIG, values(), status, report, pending, tmp_path)[0]
+
+
+def test_integration_figures_at_every_corner(tmp_path):
+    print("datasheet: ground and coupling tolerances of the case")
+    figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
+    assert figures["row"]["name"] == "ground_tolerance"
+    assert figures["tolerance"] == {"typ": 0.5, "slow": 2.5, "fast": 0.25}
+    assert figures["mode"] == {"typ": 51.5, "slow": 52.0, "fast": 51.0}
+    assert figures["couplings"]["stab.coupling_lc2_lb1"] == {"typ": 0.05, "slow": 0.2, "fast": 0.02}
+    assert figures["status"] == "pending: the output port's levers are not built yet"
+
+
+def test_integration_section_gives_the_rules_and_their_source(tmp_path):
+    figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
+    text = datasheet.integration_markdown(figures, "extracted core with wiring lumps, whole circuit", "the case's run")
+    assert "\n| fast | 0.25 pH | 51 GHz | 0.002 | 0.004 | 0.02 |\n" in text
+    assert "\n| RFIN | the two VSS pins on either side of RFIN" in text
+    prose = " ".join(text.split())
+    assert "under 0.25 pH, the least of the corners (fast)" in prose
+    assert "\n- LC3 and LB1: 0.002 (fast)\n- LC3 and LB2: 0.004 (fast)\n- LC2 and LB1: 0.02 (fast)\n" in text
+    assert "and is pending (the output port's levers are not built yet) in this run" in prose
+    assert "Figures from the extracted core with wiring lumps, whole circuit, from the case's run" in prose
+
+
+def test_a_missing_integration_figure_fails(tmp_path):
+    print("datasheet: values_missing_coupling.csv must fail the integration rules")
+    lines = summary(tmp_path)
+    found = datasheet.read_values(CASES / "values_missing_coupling.csv", ROWS, CORNERS)
+    with pytest.raises(DatasheetError, match="coupling_lc2_lb1.*fast"):
+        datasheet.integration(CONFIG, found, lines, CORNERS)
+
+
+def test_an_integration_figure_that_no_row_prints_fails(tmp_path):
+    # values.csv holds the figures of rows only, so a figure without its row can never reach the datasheet
+    lines = summary(tmp_path)
+    config = dict(CONFIG, rows=[row for row in ROWS if row["name"] != "ground_mode"])
+    with pytest.raises(DatasheetError, match="ground_mode_ghz"):
+        datasheet.integration(config, values(), lines, CORNERS)
 
 
 def test_a_value_that_the_table_calls_unmeasured_fails(tmp_path):

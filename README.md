@@ -11,8 +11,9 @@ across a matched Rref.
 The circuits are hand-written ngspice netlists in `circuits/`, the benches are ngspice decks in
 `benches/`, the trim logic is SystemVerilog in `rtl/`, the behavioural model is Verilog-A in
 `model/`, and the scripts are Python. The datasheet (`doc/datasheet.md`, built by `make
-datasheet`) gives the pins, the operating conditions, every row with its typical and worst figure,
-the main curves and the tester's trim procedure.
+datasheet`) gives the pins, the operating conditions, the integration rules for the ground and the
+inductors, every row with its typical and worst figure, the main curves and the tester's trim
+procedure.
 
 ## Block diagram
 
