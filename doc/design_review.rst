@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete cases
-through it by hand and reported only faults that they could show. Each finding below was fixed in
-the plan before the first circuit was drawn, and is covered by the test or run named in the last
-column. A second review of the revised plan found four more cases, and a review of the plan for
-the drawn core found five more (12 to 16); both are listed after the first eleven. Figures named
-"extracted" come from the drawn core's extraction with its wiring lumps, "schematic" from the
-schematic core with its estimated wiring.
+through it by hand and reported only faults that they could show. Each finding of the first review
+was fixed in the plan before the first circuit was drawn, and is covered by the test or run named in
+the last column. A second review of the revised plan found four more cases, and a review of the plan
+for the drawn core found five more (12 to 16); both are listed after the first eleven. Two more
+reviews followed: one of the plan for the output port and the drawn macro (17 to 24), and one of the
+ground plan (25 to 32), whose reviewer also tried the cases on copies of the stab deck. Their
+findings are fixed in the plan, and where a later step of the plan builds the fix, the last column
+names that step and the run that will cover it. Figures named "extracted" come from the drawn core's
+extraction with its wiring lumps, "schematic" from the schematic core with its estimated wiring.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -194,3 +197,159 @@ schematic core with its estimated wiring.
        inductance, as the inductor model does.
      - ``tests/test_lumps.py``: the element network gives exactly R_dc at DC and R_60 at 60 GHz, in
        Python and in ngspice
+
+.. list-table:: Findings of the review of the plan for the output port and the drawn macro
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 17
+     - Retuning LC3 alone leaves S22 near -6 dB. The output node holds about 81 fF, and tuned by LC3
+       alone (about 87 pH, whose own loss is 310 to 420 ohm) it rises to 130 to 175 ohm, so S22 is
+       -5 to -7 dB at typ and worse at slow_hot.
+     - serious
+     - A fifth de-Q rppd of 150 to 200 ohm goes from C3 to its own array's plate and holds the node
+       near 80 ohm, for S22 near -12 dB by hand. Q3's collector then sees about 31 ohm.
+     - The next step of the plan (the output port and compression): ``sparam`` (project row
+       s22_band, every corner), and the crossings
+   * - 18
+     - A larger stage three does not raise input P1dB. Stage three compresses at its input (about
+       0.12 V at B3), because the device's own 28.5 ohm degenerates it, so input P1dB moves only with
+       the gain ahead of B3. Cutting 6 to 9 dB there raises NF at the ss_bcs crossing from 6.83 dB to
+       7.0 to 7.2 dB.
+     - serious
+     - The gain of the output retune is spent in stage three itself (degeneration, current per
+       emitter under the 2.25 mA knee, emitter count), which raises the swing that it takes at B3.
+       The cut ahead of B3 is bounded by NF at ss_bcs (6.9 dB budget), and the stretch row prints
+       what the circuit reaches.
+     - The next step: ``model`` (input P1dB and row model_compression, every corner), and ``noise``
+       at the crossings
+   * - 19
+     - A stage-two and stage-three bias that rises with temperature buys about 0.3 dB. Those stages
+       lose 0.48 dB each from 27 to 85 C, and an rppd-defined PTAT current rises only 7% at slow_hot
+       (31% at ss_bcs, past the high-injection knee).
+     - serious
+     - Dropped. Stages two and three stay on IREF, because 0.3 dB does not pay for a self-biased
+       block with a zero-current state of its own.
+     - None needed, as no block is added
+   * - 20
+     - The typical gain floor fails at ss_bcs, which sits 7.7 dB under typ, so 19 dB at typ leaves
+       11.3 dB there.
+     - moderate
+     - Typical gain at least 21 dB (budget 22 dB), and at least 12.5 dB at ss_bcs.
+     - The next step: ``sparam`` at every corner, and the gain window at the crossings
+   * - 21
+     - Layout keys would make the schematic stability rows partly extracted. ``benches/est.inc``
+       calls bias_mirror, trim_dac and trim_comp by name, and feeds k_min_schematic and
+       delta_max_schematic, which the specification holds on the schematic.
+     - moderate
+     - Schematic copies of the three blocks under names of their own for est.inc, compared with the
+       blocks by the wiring test.
+     - The step that draws the other blocks and the macro: ``stab_schematic`` on the schematic
+       copies, and ``tests/test_bench_wiring.py``
+   * - 22
+     - A macro configuration listing its leaves checks no top cell, so no DRC or LVS reaches the
+       macro's straps and pins. gemshunt.sp cannot be the LVS schematic (ideal inductor models, 20
+       core nodes against 17 ports), and the routed logic has never met the kit's DRC deck.
+     - moderate
+     - The macro's configuration lists gemshunt_macro alone, against a devices-only macro
+       schematic. The logic ships as its own routed block, with its GDS through the kit's DRC deck.
+       Every RF row stays on the lumped core.
+     - The step that draws the macro: DRC and LVS of the macro, and DRC of the logic's GDS
+   * - 23
+     - The macro's LEF would offer VCC at the LC2 and LC3 returns. The core labels the AGC2 and AGC3
+       necks VCC on the top edge, so a router could join the two collector returns through the
+       supply grid and rebuild the loop that read abs(T) of 0.22 to 0.32 in the band.
+     - moderate
+     - Obstructions over both necks in the LEF, with their places in the datasheet.
+     - The step that draws the macro: the LEF's obstructions, and the datasheet's pin map
+   * - 24
+     - A gain step that moves stage two's bias cannot settle within a clock. RF2 (2.4 kohm) into
+       AGB2 (26.4 pF) is 63 ns, about 0.3 us to settle, and the clock is stopped in the field.
+     - moderate
+     - The step must settle within 0.5 us of the pin with the clock stopped. A switched de-Q leaves
+       the bias alone.
+     - The modes step: the mode's transient bench
+
+.. list-table:: Findings of the review of the ground plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 25
+     - The 3 pH ground tolerance first planned is out of reach with the named levers. With LC3 at
+       80 pH, an 80 ohm C3 de-Q and 6 ohm of stage-three degeneration, k_min at fast_cold is 0.95 at
+       2 pH and 0.39 at 3 pH, at 51 GHz (about 1.9 pH). k_min sits at 50 to 52 GHz, below the band,
+       where the ground's reverse path is -43 dB for 1 pH and the feedback lifts abs(S22) as the
+       inductance grows.
+     - serious
+     - Project row ground_tolerance at least 1 pH at every corner, budget 2 pH. S22 and k are
+       budgeted at k_min's frequency as well as in the band, and loading or less gain at 50 to
+       52 GHz is the lever for 2 pH.
+     - ``stab`` (row ground_tolerance, every corner, extracted), which stands in the pending list
+       until the next step of the plan (the output port and compression) brings the levers
+   * - 26
+     - ff_wcs, not fast_cold, is the worst case. It has 31.5 dB and k_min 2.08 (fast_cold 30.7 dB
+       and 3.78), and tolerates about 0.14 pH against 0.19 pH at fast_cold. With the trial levers it
+       reaches 28.3 dB and about 1.4 pH.
+     - serious
+     - The gain cap and the tolerance budget hold at ff_wcs too, and the crossings run the bisection.
+     - ``make crossings``, whose ``stab`` prints stab.ground_tolerance_ph at ff_wcs and the other
+       crossings
+   * - 27
+     - One common inductance cannot see the drawn ground, which extraction makes one node. With stage
+       three's emitter return and array plates split onto a node of their own behind one inductor,
+       k_min at typ is 9.8 at 3 pH and 0.00 at 3.5 pH with RFOUT returned to stage three's ground,
+       near 100 to 112 GHz, in another mode.
+     - serious
+     - The lumps script splits the drawn ground by stage and joins the stage grounds with sheet lumps
+       on a defined return path, and RFIN and RFOUT each return to ground-signal-ground pins of their
+       own stage. Every extracted RF bench runs on that netlist, and the common inductance stays a
+       separate row.
+     - ``stab``, ``ring`` and ``sparam`` on the split-ground extracted netlist, and
+       ``tests/test_lumps.py`` on the sheet lumps, with the ``lumps`` bench's rows
+   * - 28
+     - A partial rename flatters every figure, because any node left named GND stays at ground 0.
+       With the emitter lumps' ends left on GND, typ reads k_min 0.88 at 1 pH instead of 0.42.
+     - moderate
+     - One ground-name constant (VSS) in the scripts, and a wiring test that fails on any node named
+       gnd, in any case.
+     - ``tests/test_bench_wiring.py``: no node named gnd in the cells, the includes, the decks or
+       the lumped core, and the planted ``tests/cases/wiring/partial_rename.sp``, which it must find
+   * - 29
+     - Figures from the decade sweep alone. It gives k_min 0.488, -0.454 and 2.587 at 1 pH (typ,
+       fast_cold, slow_hot), where the bench's merged sweep gives 0.417, -0.481 and 2.460 at 51 to
+       52 GHz.
+     - moderate
+     - The bisection reads the merged sweep, decade and linear points together, as the stability
+       measurement does.
+     - The bisection runs of ``stab`` on its merged sweep
+   * - 30
+     - The gain window is narrower than the spread. ss_bcs at 15.28 dB and ff_wcs at 31.50 dB are
+       16.2 dB apart, more than the 12.5 to 28 dB window allows.
+     - moderate
+     - The spread from ss_bcs to ff_wcs is budgeted at 15 dB or less. The trial's degeneration cut it
+       to 13.7 dB.
+     - The next step: the gain window at the crossings (``sparam``)
+   * - 31
+     - The macro plan still named GND in the macro's pins and in the README's and datasheet's pin
+       tables.
+     - moderate
+     - VSS throughout.
+     - The pins of the top, the README's pin table, and the datasheet's pin table from the
+       ground-name constant, which ``make datasheet`` checks against the top's pins (the datasheet
+       in the repository is regenerated from the next sign-off run)
+   * - 32
+     - No room for a ground pin beside RFIN. The RFIN TopMetal2 pin ends at y = 434 um and the core's
+       edge is at 437 um, which leaves 3 um where a ground pin needs 4 um (TM2.a, TM2.b).
+     - moderate
+     - The redraw grows the core's top edge or lowers the row.
+     - DRC of the core on the redrawn top edge (``signoff run signoff/gemshunt_core.toml``)
