@@ -115,6 +115,27 @@ that drove VB23 from the collector was tried first and rejected, because it left
 
 ## Benches
 
+**Every bench ran the amplifier on an ideal ground (held-out trial runs on copies of the stab deck,
+extracted).** The amplifier's ground port was named GND, and ngspice makes any node named GND ground
+0, even a subcircuit's port. A two-resistor divider whose port GND is tied to a lifted node still
+returns to ground 0. Every bench therefore tied the amplifier's ground to the ports' reference
+exactly, and every figure assumed a perfect ground. Trial runs on copies of the stab deck, with the
+drawn core and its lumps, the port renamed and one common inductance between the amplifier's ground
+and the ports' reference, showed what it hid. k stays above 1 and abs(delta) below 1 only up to
+about 0.6 pH at typ, 0.19 pH at fast_cold and 0.14 pH at ff_wcs, and at 1 pH k_min is 0.42 at typ,
+-0.48 at fast_cold and 2.46 at slow_hot, at 51 to 52 GHz. Coupling between the outside inductors
+matters as much. A coupling coefficient of 0.003 between LC3 and LB1 leaves k_min at 0.65 at
+fast_cold (1.69 at 0.001), 0.003 between LC3 and LB2 gives 1.32, and 0.03 between LC2 and LB1 gives
+-2.8, while coupling within a stage (LC1 with LB1, up to 0.1) is harmless.
+
+The ground is now VSS in every cell, label and bench, from one constant in the scripts, and every
+bench ties VSS to ground 0 through an explicit element (`lground`, zero for the specification's
+rows). A wiring test fails on any node named gnd left in the cells, the includes, the decks or the
+lumped core. The lumps script splits the drawn ground by stage and returns each RF port to its own
+stage's ground pins, and the stab bench finds the largest common inductance that the amplifier
+tolerates by bisection (row ground_tolerance, at least 1 pH, pending until the output port's levers
+are built).
+
 **The gain derivation read 0.5 to 0.7 dB high on the drawn core.** It returned each de-Q load
 through the array's neck and sheet with its inductor, while the drawn loads land on the array's
 plates past them. With 4.6 pH in each neck and sheet the error reached 0.69 dB at slow_cold. The
