@@ -48,7 +48,7 @@ MACRO_PINS = {
     "RFIN": ("RF input", "50 ohm input, AC-coupled"),
     "RFOUT": ("RF output", "50 ohm output, AC-coupled"),
     "VCC": ("supply", "1.14 to 1.26 V"),
-    kit.GROUND: ("ground", "RF and supply ground; the pins beside RFIN and RFOUT carry those ports' returns"),
+    kit.GROUND: ("ground", "RF and supply ground, with two pins beside each of RFIN and RFOUT for that port's return"),
     "IREF": ("input", "reference current, 100 uA sourced into the pin, the only reference"),
     "TRIM4": ("input", "trim code MSB, from the trim logic's trim[4]"),
     "TRIM3": ("input", "trim code, from trim[3]"),
