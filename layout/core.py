@@ -18,6 +18,7 @@ LAYERS = {
     "topmetal2": (134, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+LUMP_LAYERS = dict(zip(METALS, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]))
 
 # Via rules between adjacent metals: name, size, array space, enclosure
 VIAS = [("via1", 0.19, 0.29, 0.06), ("via2", 0.19, 0.29, 0.06), ("via3", 0.19, 0.29, 0.06),
@@ -115,8 +116,10 @@ class Drawing:
     def place(self, cell, x, y):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
-    def rect(self, layer, box, lump=None, share=None, over=None):
-        """One rectangle; lump is (NAME, AXIS) for the lumps script, share the fraction of it that counts, over the ground sheet's layer."""
+    def rect(self, layer, box, lump=None, share=None, over=None, return_line=None, stacked=()):
+        """One rectangle; lump is (NAME, AXIS) for the lumps script, share the fraction of it that counts, over the ground
+        sheet's layer, return_line the coordinate across the axis of the line along which its current returns, and
+        stacked the other metals drawn under it that carry current beside it at DC."""
         shape = box_rect(layer, box)
         if lump:
             shape.set_gds_property(1, f"lump {lump[0]} {lump[1]}")
@@ -124,6 +127,10 @@ class Drawing:
                 shape.set_gds_property(2, f"share {share:g}")
             if over is not None:
                 shape.set_gds_property(3, f"over {over}")
+            if return_line is not None:
+                shape.set_gds_property(4, f"return {return_line:g}")
+            if stacked:
+                shape.set_gds_property(5, "with " + " ".join(LUMP_LAYERS[metal] for metal in stacked))
             self.lumps.append((lump[0], layer, shape.bounding_box()))
         self.top.add(shape)
         return shape
@@ -255,6 +262,52 @@ def join_arrays(drawing, left, right):
         box = (gap - 2.0, ty + 11.5, gap + 1.0, ty + 15.5)
         bridge(drawing, box, (gap - 1.45, ty + 11.5, gap + 0.45, ty + 15.5))
         drawing.rect("metal5", box)
+
+
+def band(sheet):
+    """The top two rows of tiles of an array's Metal5 sheet, stopped under the row's ground."""
+    return (sheet[0], ARRAY_TOP - 2 * PITCH, sheet[2], ARRAY_TOP - 1)
+
+
+def sheet_lump(drawing, name, left, right):
+    """Tag the ground path between two stages: the top rows of the two arrays that meet between them and their top bridge.
+
+    The current returns along the row above, whose signal carries it from one stage to the next. The bridge of the
+    second row is in parallel with the top one and is left out."""
+    drawing.rect("metal5", band(left), (name, "x"), return_line=ROW_Y)
+    ty = ARRAY_TOP - PITCH
+    drawing.rect("metal5", (left[2], ty + 11.5, right[0], ty + 15.5), (name, "x"), return_line=ROW_Y, stacked=METALS[:4])
+    drawing.rect("metal5", band(right), (name, "x"), return_line=ROW_Y)
+
+
+def ground_pins(drawing, name, span, signal, sheet, axis):
+    """Ground pins below and above an RF pin on the core's edge, and the lump from them into the stage's array.
+
+    span is the pins' x, signal the RF pin's y. The pins meet on Metal1 to Metal4 under the RF strap and drop into
+    the array on Metal5. The lump runs down that joiner from the lower pin and along the array's top rows to the
+    stage's middle, and returns along the row. The upper pin's longer path is in parallel and is left out."""
+    x0, x1 = span
+    lower = (x0, signal[0] - 7.0, x1, signal[0] - 2.0)
+    upper = (x0, signal[1] + 2.0, x1, signal[1] + 7.0)
+
+    # Join the pins under the RF strap
+    joiner = (x0, ARRAY_TOP - 1, x1, upper[3])
+    for metal in METALS[:4]:
+        drawing.rect(metal, joiner)
+    for via in VIAS[:3]:
+        drawing.cuts(via[0], joiner, *via[1:])
+
+    # Reach the array's Metal5 sheet under the lower pin, and stack each pin
+    drawing.stack((x0, ARRAY_TOP - 1, x1, lower[3]), "metal4", "metal5")
+    drawing.stack((x0, upper[1], x1, upper[3]), "metal4", "metal5", metal=False)
+    for pin in (lower, upper):
+        drawing.stack(pin, "metal5", "topmetal2")
+        edge = (x0, pin[1], x0 + 2, pin[3]) if x0 == 0 else (x1 - 2, pin[1], x1, pin[3])
+        drawing.pin("topmetal2", edge, GROUND)
+
+    # Tag the path from the lower pin
+    drawing.rect("metal4", (x0, ARRAY_TOP - 1, x1, (lower[1] + lower[3]) / 2), (name, "-y"), stacked=METALS[:3])
+    drawing.rect("metal5", band(sheet), (name, axis), return_line=ROW_Y)
 
 
 def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, collector_bus, shielded=True):
@@ -450,14 +503,17 @@ def build():
     print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + 25.6:g}")
 
     # Place the coupling caps and RF ports
-    coupling_cap(d, cin, b1 + 5, 0.0, strap=(ROW_Y + 2, ROW_Y + 10))
+    # RFIN sits 4 um under the input capacitor's feed, which leaves room for a ground pin above it (TM2.a, TM2.b)
+    rfin = (ROW_Y - 2, ROW_Y + 6)
+    rfout = (ROW_Y - 9.5, ROW_Y - 4)
+    coupling_cap(d, cin, b1 + 5, 0.0, strap=rfin)
     coupling_cap(d, cc2, c1 + 5, b2 + 1)
     coupling_cap(d, cc3, c2 + 5, b3 + 1)
     coupling_cap(d, cout, c3 + 5, WIDTH)
-    d.stack((0, ROW_Y + 2, 4, ROW_Y + 10), "metal5", "topmetal2")
-    d.pin("topmetal2", (0, ROW_Y + 2, 2, ROW_Y + 10), "RFIN")
-    d.stack((WIDTH - 4, ROW_Y - 9.5, WIDTH, ROW_Y - 4), "metal5", "topmetal2")
-    d.pin("topmetal2", (WIDTH - 2, ROW_Y - 9.5, WIDTH, ROW_Y - 4), "RFOUT")
+    d.stack((0, rfin[0], 4, rfin[1]), "metal5", "topmetal2")
+    d.pin("topmetal2", (0, rfin[0], 2, rfin[1]), "RFIN")
+    d.stack((WIDTH - 4, rfout[0], WIDTH, rfout[1]), "metal5", "topmetal2")
+    d.pin("topmetal2", (WIDTH - 2, rfout[0], WIDTH, rfout[1]), "RFOUT")
 
     # Hang the arrays under the row, the stage-one necks side by side over stage one
     # Stages two and three carry the necks of their base and collector arrays side by side, split by the TopMetal1 space.
@@ -472,6 +528,12 @@ def build():
         sheets[name] = cap_array(d, name, x, cols, rows, necks[name], pin, crossings[name], length)
     for left, right in zip(ARRAYS, ARRAYS[1:]):
         join_arrays(d, left, right)
+
+    # Tag the ground between the stages, and give each RF port its own ground pins into its stage's array
+    sheet_lump(d, "s12", sheets["gc1"], sheets["gb2"])
+    sheet_lump(d, "s23", sheets["gc2"], sheets["gb3"])
+    ground_pins(d, "vssin", (0, 6), rfin, sheets["gb1"], "x")
+    ground_pins(d, "vssout", (WIDTH - 6, WIDTH), rfout, sheets["gc3"], "-x")
 
     # Place the de-Q loads beside their nodes, each dropping onto its own array's sheet
     load(d, c1 + STACK + 2.9, 2.0, 1.26, c1 + 5)
@@ -503,8 +565,9 @@ def build():
     d.pin("metal5", (bx + 37, 0, bx + 40, 2), "VREFD")
 
     # Feed the sense tops from the bottom VCC pin
-    d.rect("topmetal2", (14, 0, 24, 11))
-    d.pin("topmetal2", (14, 0, 24, 2), "VCC")
+    supply = (14, 24)
+    d.rect("topmetal2", (supply[0], 0, supply[1], 11))
+    d.pin("topmetal2", (supply[0], 0, supply[1], 2), "VCC")
     d.rect("topmetal2", (14, 11, 24, by + 2), ("vsense", "y"))
     d.stack((14, by + 2, 24, by + 22), "metal3", "topmetal2")
     d.rect("metal3", (24, by + 2, plate[0], by + 22), ("vsense", "x"))
@@ -523,8 +586,10 @@ def build():
         d.cuts("topvia2", (landing[0], sheets[name][1] + 0.5, landing[1], sheets[name][1] + 11.6), 0.9, 1.06, 0.5)
 
     # Draw the ground pin into the AGC1 array's ground
-    for metal in ("metal1", "metal2"):
-        d.rect(metal, (100, 0, 108, sheets["gc1"][1] + 1))
+    # The supply current that the pin carries returns through the VCC pin.
+    strap = (100, 0, 108, sheets["gc1"][1] + 1)
+    d.rect("metal1", strap)
+    d.rect("metal2", strap, ("vss", "y"), return_line=sum(supply) / 2, stacked=["metal1"])
     d.cuts("via1", (100, 0.5, 108, sheets["gc1"][1] + 1), 0.19, 0.29, 0.06)
     d.pin("metal2", (100, 0, 108, 2), GROUND)
     return d

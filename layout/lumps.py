@@ -37,21 +37,33 @@ LAYERS = {
 # round for a resistor), counted, renamed in order, and its named terminals put onto new nodes.
 # Entries: model, nets of the leading terminals (and any size the group must have, as "l=24u"),
 # either way round, new name, count, {position: node}
+# Each stage's emitters, substrate and array plates go onto its own ground, vss1 to vss3, and the
+# extracted ground stays as the bottom VSS pin. The substrate moves because the drawn ring ties it to
+# the row's Metal1 ground, where the collector-substrate current returns. The rppd bodies stay.
+# The wiring capacitance of each RF node and array pin to ground moves too, because that ground is
+# the stage's own metal under it; left on the pin, it would join the stages behind their lumps.
+# CAPACITOR as the model finds a capacitor element (C name, two nodes, value).
+CAPACITOR = "C"
 MOVES = [
-    ("npn13g2", ("C1", "B1", GROUND), False, "xq1", 8, {1: "c1d", 2: "b1d", 3: "e1"}),
-    ("npn13g2", ("C2", "B2", GROUND), False, "xq2", 2, {1: "c2d", 2: "b2d", 3: "e2"}),
-    ("npn13g2", ("C3", "B3", GROUND), False, "xq3", 3, {1: "c3d", 2: "b3d", 3: "e3"}),
-    ("cap_cmim", ("AGB1", GROUND), False, "xagb1", 24, {1: "agb1p"}),
-    ("cap_cmim", ("AGC1", GROUND), False, "xagc1", 24, {1: "agc1p"}),
-    ("cap_cmim", ("AGB2", GROUND), False, "xagb2", 28, {1: "agb2p"}),
-    ("cap_cmim", ("AGB3", GROUND), False, "xagb3", 28, {1: "agb3p"}),
-    ("cap_cmim", ("VCC", GROUND, "l=24u"), False, "xagc2", 28, {1: "agc2p"}),
-    ("cap_cmim", ("VCC", GROUND, "l=25u"), False, "xagc3", 28, {1: "agc3p"}),
+    ("npn13g2", ("C1", "B1", GROUND), False, "xq1", 8, {1: "c1d", 2: "b1d", 3: "e1", 4: "vss1"}),
+    ("npn13g2", ("C2", "B2", GROUND), False, "xq2", 2, {1: "c2d", 2: "b2d", 3: "e2", 4: "vss2"}),
+    ("npn13g2", ("C3", "B3", GROUND), False, "xq3", 3, {1: "c3d", 2: "b3d", 3: "e3", 4: "vss3"}),
+    ("cap_cmim", ("AGB1", GROUND), False, "xagb1", 24, {1: "agb1p", 2: "vss1"}),
+    ("cap_cmim", ("AGC1", GROUND), False, "xagc1", 24, {1: "agc1p", 2: "vss1"}),
+    ("cap_cmim", ("AGB2", GROUND), False, "xagb2", 28, {1: "agb2p", 2: "vss2"}),
+    ("cap_cmim", ("AGB3", GROUND), False, "xagb3", 28, {1: "agb3p", 2: "vss3"}),
+    ("cap_cmim", ("VCC", GROUND, "l=24u"), False, "xagc2", 28, {1: "agc2p", 2: "vss2"}),
+    ("cap_cmim", ("VCC", GROUND, "l=25u"), False, "xagc3", 28, {1: "agc3p", 2: "vss3"}),
     ("rppd", ("VCC", "AGC1"), True, "xrs", 3, {1: "vrs", 2: "rsb"}),
     ("rppd", ("C1", "AGC1"), True, "xrc1", 1, {2: "agc1p"}),
     ("rppd", ("B2", "AGB2"), True, "xrb2", 1, {2: "agb2p"}),
     ("rppd", ("B3", "AGB3"), True, "xrb3", 1, {2: "agb3p"}),
     ("rppd", ("C2", "VCC"), True, "xrc2", 1, {2: "agc2p"}),
+] + [
+    (CAPACITOR, (net, GROUND), True, f"cw{net.lower()}", 1, {2: node})
+    for net, node in [("RFIN", "vss1"), ("B1", "vss1"), ("C1", "vss1"), ("AGB1", "vss1"), ("AGC1", "vss1"),
+                      ("B2", "vss2"), ("C2", "vss2"), ("AGB2", "vss2"),
+                      ("B3", "vss3"), ("C3", "vss3"), ("AGB3", "vss3"), ("RFOUT", "vss3")]
 ]
 
 # Lumps: the two nodes of each, current flowing from the first to the second along the pieces' axes
@@ -62,9 +74,9 @@ LUMP_NODES = {
     "wc2": ("c2d", "C2"),
     "wb3": ("b3d", "B3"),
     "wc3": ("c3d", "C3"),
-    "e1": ("e1", GROUND),
-    "e2": ("e2", GROUND),
-    "e3": ("e3", GROUND),
+    "e1": ("e1", "vss1"),
+    "e2": ("e2", "vss2"),
+    "e3": ("e3", "vss3"),
     "gb1": ("AGB1", "agb1p"),
     "gc1": ("AGC1", "agc1p"),
     "gb2": ("AGB2", "agb2p"),
@@ -76,10 +88,15 @@ LUMP_NODES = {
     "vsense": ("VCC", "vrs"),
     "feed2": ("VCC", "agc2p"),
     "feed3": ("VCC", "agc3p"),
+    "s12": ("vss1", "vss2"),
+    "s23": ("vss2", "vss3"),
+    "vss": (GROUND, "vss1"),
+    "vssin": ("VSSIN", "vss1"),
+    "vssout": ("VSSOUT", "vss3"),
 }
 
 # Ports appended to the extracted subcircuit, in the order of gemshunt_core_est
-EXTRA_PORTS = ["AGC2", "AGC3", "SENSE"]
+EXTRA_PORTS = ["AGC2", "AGC3", "SENSE", "VSSIN", "VSSOUT"]
 
 BEGIN = "* lumps begin"
 END = "* lumps end"
@@ -134,6 +151,8 @@ class Piece:
     y1: float
     share: float = 1.0
     plane: str = None
+    return_line: float = None
+    stacked: tuple = ()
 
     @property
     def length(self):
@@ -157,7 +176,12 @@ class Piece:
 
 
 def strap_resistance(piece, frequency, layers=None):
-    return sheet_resistance(piece.layer, frequency, layers) * piece.length / piece.width * piece.share
+    """Series resistance of a strap; at DC the layers stacked under it carry current beside it, at 60 GHz
+    the tagged layer, which faces the return, carries it alone."""
+    sheet = sheet_resistance(piece.layer, frequency, layers)
+    if frequency == 0 and piece.stacked:
+        sheet = 1 / sum(1 / sheet_resistance(layer, 0, layers) for layer in (piece.layer, *piece.stacked))
+    return sheet * piece.length / piece.width * piece.share
 
 
 def self_inductance(piece):
@@ -221,7 +245,54 @@ def mutual_inductance(piece_a, piece_b):
     return piece_a.sign * piece_b.sign * filament_mutual(piece_a.span, piece_b.span, d)
 
 
+def return_mutual(piece, other):
+    """Signed mutual of a piece with the return of another: a filament in the other's plane along
+    its return line, over its span, carrying its current back."""
+    if other.return_line is None or piece.axis != other.axis or piece.plane:
+        return 0.0
+    across = piece.across - other.return_line
+    height = layer_height(piece.layer) - layer_height(other.layer)
+    return piece.sign * other.sign * filament_mutual(piece.span, other.span, math.hypot(across, height))
+
+
+def loop_mutual(first, second):
+    """Mutual of two groups of pieces, each less half its coupling to the other's return, so that
+    the share of a loop's inductance that a lump holds is the same for its self and its mutuals."""
+    total = sum(mutual_inductance(a, b) for a in first for b in second)
+    total -= 0.5 * sum(return_mutual(a, b) for a in first for b in second)
+    total -= 0.5 * sum(return_mutual(b, a) for a in first for b in second)
+    return total
+
+
 # Reading the GDS
+
+def parse_return(return_text, name, plane):
+    """Property 4, 'return C': the line (um across the axis) along which the piece's current returns."""
+    if return_text is None:
+        return None
+    words = return_text.split()
+    try:
+        if len(words) != 2 or words[0] != "return":
+            raise ValueError
+        line = float(words[1])
+    except ValueError:
+        raise LumpError(f"lump {name}: property 4 is not 'return C': {return_text!r}") from None
+    if plane is not None:
+        raise LumpError(f"lump {name}: a piece over a ground sheet returns in the sheet, not along a line")
+    return line
+
+
+def parse_stacked(stacked_text, name, layer):
+    """Property 5, 'with LAYER ...': metals drawn under the whole piece and joined to it along its length."""
+    if stacked_text is None:
+        return ()
+    words = stacked_text.split()
+    others = words[1:]
+    if len(words) < 2 or words[0] != "with" or any(other not in LAYERS or other == layer for other in others) \
+            or len(set(others)) != len(others):
+        raise LumpError(f"lump {name}: property 5 is not 'with LAYER ...' of other metals: {stacked_text!r}")
+    return tuple(others)
+
 
 def parse_plane(plane_text, name, layer):
     """Property 3, 'over LAYER': a continuous ground sheet under the piece."""
@@ -258,7 +329,7 @@ def parse_tag(lump_text, share_text, names):
 
 
 def tagged(shape):
-    return any(shape.get_gds_property(attribute) is not None for attribute in (1, 2, 3))
+    return any(shape.get_gds_property(attribute) is not None for attribute in (1, 2, 3, 4, 5))
 
 
 def property_text(shape, attribute):
@@ -322,7 +393,14 @@ def read_pieces(gds_path, names=None, cell=None):
             raise LumpError(f"lump {name}: a tagged {layer} polygon is not an axis-aligned rectangle")
         x0, y0, x1, y1 = (value * scale for value in box)
         plane = parse_plane(property_text(polygon, 3), name, layer)
-        pieces.append(Piece(name, layer, axis, sign, x0, y0, x1, y1, share, plane))
+        line = parse_return(property_text(polygon, 4), name, plane)
+        piece = Piece(name, layer, axis, sign, x0, y0, x1, y1, share, plane)
+        piece.stacked = parse_stacked(property_text(polygon, 5), name, layer)
+        if line is not None:
+            piece.return_line = line * scale
+            if abs(piece.across - piece.return_line) <= piece.width / 2:
+                raise LumpError(f"lump {name}: return line {line:g} lies on its own {layer} piece")
+        pieces.append(piece)
 
     missing = [name for name in names if not any(p.lump == name for p in pieces)]
     if missing:
@@ -361,6 +439,7 @@ def lump_figures(pieces, names=None, layers=None):
         r_60 = sum(strap_resistance(p, FREQUENCY, layers) for p in own)
         inductance = sum(self_inductance(p) for p in own)
         inductance += 2 * sum(mutual_inductance(a, b) for i, a in enumerate(own) for b in own[i + 1:])
+        inductance -= sum(return_mutual(a, b) for a in own for b in own)
         if inductance <= 0:
             raise LumpError(f"lump {name}: inductance {inductance:.3g} H is not positive; "
                             "the bar formula needs pieces longer than they are wide")
@@ -369,8 +448,7 @@ def lump_figures(pieces, names=None, layers=None):
     mutuals = {}
     for i, first in enumerate(names):
         for second in names[i + 1:]:
-            total = sum(mutual_inductance(a, b) for a in pieces if a.lump == first
-                        for b in pieces if b.lump == second)
+            total = loop_mutual([p for p in pieces if p.lump == first], [p for p in pieces if p.lump == second])
             if total != 0:
                 mutuals[(first, second)] = total
     return lumps, mutuals
@@ -550,7 +628,10 @@ def insert(text, lumps, couplings, moves=None, lump_nodes=None, ports=None):
         for name, card in devices.items():
             tokens = card_tokens(lines, card)
             positional = [t[3] for t in tokens[1:] if "=" not in t[3]]
-            if not positional or positional[-1].lower() != model.lower():
+            if model == CAPACITOR:
+                if not name.startswith("c") or len(positional) != 3:
+                    continue
+            elif not positional or positional[-1].lower() != model.lower():
                 continue
             nodes = [node.lower() for node in positional[:-1]]
             sizes = {t[3].lower() for t in tokens[1:] if "=" in t[3]}
@@ -570,6 +651,8 @@ def insert(text, lumps, couplings, moves=None, lump_nodes=None, ports=None):
                 raise LumpError(f"{name} is in two groups")
             taken.add(name)
             new_name = prefix if len(matched) == 1 else f"{prefix}_{index}"
+            if new_name[0].lower() != name[0]:
+                raise LumpError(f"{prefix}: renaming {name} to {new_name} would change its element type")
             first = card_tokens(lines, devices[name])[0]
             original = first[3]
             for position, node in sorted(targets.items()):

@@ -320,11 +320,12 @@ def test_strip_returns_the_extraction():
 def test_insert_moves_terminals_and_appends_ports():
     print("lumps: moved terminals, lump lines and ports in the case netlist")
     lumped = lumps.insert(CASE.read_text(), sample_figures(), {})
-    assert "AGB1\n+ AGB2 AGB3 AGC2 AGC3 SENSE\n" in lumped
-    assert "xq1_3 c1d b1d e1 VSS npn13G2" in lumped
-    assert "xq3_3 c3d b3d e3\n+ VSS npn13G2" in lumped
-    assert "xagc3 agc3p VSS cap_cmim" in lumped
-    assert "xagc2 agc2p VSS cap_cmim l=24u" in lumped
+    assert "AGB1\n+ AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT\n" in lumped
+    assert "xq1_3 c1d b1d e1 vss1 npn13G2" in lumped
+    assert "xq2_1 c2d b2d e2 vss2 npn13G2" in lumped
+    assert "xq3_3 c3d b3d e3\n+ vss3 npn13G2" in lumped
+    assert "xagc3 agc3p vss3 cap_cmim" in lumped
+    assert "xagc2 agc2p vss2 cap_cmim l=24u" in lumped
     assert "xrs_2 vrs rsb VSS rppd" in lumped
     assert "xrc2 C2 agc2p VSS rppd" in lumped
     assert "xrr1 VCC a_812_1404# VSS" in lumped
@@ -448,7 +449,7 @@ def test_elements_in_ngspice(tmp_path):
 def test_lumped_case_runs_in_ngspice(tmp_path):
     print("lumps: lumped case netlist with the kit's models, operating point")
     lumped = lumps.insert(CASE.read_text(), sample_figures(), lumps.coupling(sample_figures(), {("e1", "e2"): 1e-12}))
-    ports = "RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
+    ports = "RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT".split()
     nodes = ["0" if port == "VSS" else f"n_{port.lower()}" for port in ports]
     loads = [f"rleak{k} {node} 0 1g" for k, node in enumerate(nodes) if node not in ("0", "n_vcc")]
     deck = "\n".join(["* lumped case netlist", kit.header(kit.corners()["typ"]), lumped,

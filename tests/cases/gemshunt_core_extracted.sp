@@ -63,4 +63,7 @@ C10 AGC1 VSS 2.17f
 C11 VCC VSS 4.06f
 C12 a_830_1468# VSS 0.91f
 C13 VREFD VSS 0.66f
+C14 VSS AGB1 1.53f
+C15 AGB2 VSS 1.52f
+C16 AGB3 VSS 1.51f
 .ends
