@@ -44,6 +44,10 @@ def write_gds(path, shapes, top="gemshunt_core", fill=True, child=None):
             polygon.set_gds_property(2, shape["share"])
         if "plane" in shape:
             polygon.set_gds_property(3, shape["plane"])
+        if "return" in shape:
+            polygon.set_gds_property(4, shape["return"])
+        if "stacked" in shape:
+            polygon.set_gds_property(5, shape["stacked"])
         cell.add(polygon)
     if fill:
         for index, name in enumerate(lumps.LUMP_NODES):
@@ -59,13 +63,17 @@ def write_gds(path, shapes, top="gemshunt_core", fill=True, child=None):
     return path
 
 
-def strap(layer, x0, y0, x1, y1, tag, share=None, plane=None):
+def strap(layer, x0, y0, x1, y1, tag, share=None, plane=None, back=None, stacked=None):
     number, datatype = lumps.LAYERS[layer][:2] if layer in lumps.LAYERS else layer
     shape = {"polygon": gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype), "lump": tag}
     if share is not None:
         shape["share"] = share
     if plane is not None:
         shape["plane"] = plane
+    if back is not None:
+        shape["return"] = back
+    if stacked is not None:
+        shape["stacked"] = stacked
     return shape
 
 
@@ -259,6 +267,14 @@ BAD_TAGS = {
     "bow tie": [{"polygon": gdstk.Polygon([(0, 0), (20, 2), (20, 0), (0, 2)], layer=8), "lump": "lump e3 x"}],
     "rotated": [{"polygon": gdstk.Polygon([(0, 0), (10, 10), (8, 12), (-2, 2)], layer=8), "lump": "lump e3 x"}],
     "overlap": [strap("Metal1", 0, 0, 20, 2, "lump e3 x"), strap("Metal1", 10, 0, 30, 2, "lump e2 x")],
+    "bad return": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", back="return above")],
+    "return alone": [{"polygon": gdstk.rectangle((0, 0), (100, 10), layer=67), "return": "return 30"}],
+    "return over a sheet": [strap("TopMetal1", 0, 0, 100, 10, "lump s12 x", plane="over Metal5", back="return 30")],
+    "return on its own strap": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", back="return 4")],
+    "stacked unknown metal": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal9")],
+    "stacked own layer": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal2")],
+    "stacked twice": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal1 Metal1")],
+    "stacked empty": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with")],
 }
 
 
@@ -525,3 +541,72 @@ def test_bad_sheet_properties_fail(tmp_path):
         path = write_gds(tmp_path / "bad.gds", [strap("TopMetal1", 0, 0, 30, 40, "lump gc3 y", plane=plane)])
         with pytest.raises(lumps.LumpError):
             lumps.read_pieces(path)
+
+
+# Straps with a return line
+
+@pytest.mark.parametrize("axis, box, back", [("x", (0, 0, 100, 10), 35), ("-x", (0, 0, 100, 10), -25),
+                                             ("y", (0, 0, 10, 100), 35), ("-y", (0, 0, 10, 100), -25)])
+def test_strap_less_its_mutual_with_the_return(tmp_path, axis, box, back):
+    # TopMetal2 100 x 10 um, t = 3 um: L = 0.2 nH/mm x 100 um x (ln(200/13) + 0.5 + 0.2235 x 13/100) = 65.248 pH.
+    # The return runs 30 um from its centre line: M = 20 pH x (asinh(10/3) - sqrt(1.09) + 0.3) = 23.497 pH,
+    # so the strap holds 41.751 pH, and the return line moves neither resistance.
+    print(f"lumps: TopMetal2 strap along {axis} with its return at {back} um")
+    path = write_gds(tmp_path / "back.gds", [strap("TopMetal2", *box, f"lump s12 {axis}", back=f"return {back}")])
+    found = figures_of(path, "s12")
+    print(f"L {found.inductance * 1e12:.4f} pH, R_dc {found.r_dc:.4f} ohm")
+    assert found.inductance * 1e12 == pytest.approx(41.751, rel=1e-3)
+    assert found.r_dc == pytest.approx(0.033 * 10 / 3, rel=1e-9)
+
+
+def test_return_of_a_lump_counts_half_in_its_mutuals(tmp_path):
+    # s12 on y 0 to 10 returns along y = 30; e3 runs on y 60 to 70. Their straps are 60 um apart,
+    # M = 20 pH x (asinh(5/3) - sqrt(1.36) + 0.6) = 14.352 pH, and s12's return is 35 um from e3,
+    # M = 20 pH x (asinh(20/7) - sqrt(1.1225) + 0.35) = 21.256 pH, of which half is s12's share: 3.724 pH.
+    print("lumps: mutual of a lump with a return line and a plain strap")
+    first = strap("TopMetal2", 0, 0, 100, 10, "lump s12 x", back="return 30")
+    second = strap("TopMetal2", 0, 60, 100, 70, "lump e3 x")
+    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "pair.gds", [first, second])))
+    print(f"M(s12, e3) {mutuals[('e3', 's12')] * 1e12:.4f} pH")
+    assert mutuals[("e3", "s12")] * 1e12 == pytest.approx(3.724, rel=1e-3)
+
+    backwards = strap("TopMetal2", 0, 60, 100, 70, "lump e3 -x")
+    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "back.gds", [first, backwards])))
+    assert mutuals[("e3", "s12")] * 1e12 == pytest.approx(-3.724, rel=1e-3)
+
+
+def test_stacked_layers_carry_current_at_dc_only(tmp_path):
+    # Metal2 20 x 2 um with Metal1 under it: 10 squares of 88 and 110 mohm in parallel, 0.48889 ohm at DC;
+    # at 60 GHz Metal2 alone, 10 x 0.1008 ohm, and the inductance is the Metal2 bar's
+    print("lumps: Metal2 strap with Metal1 stacked under it")
+    plain = figures_of(write_gds(tmp_path / "plain.gds", [strap("Metal2", 0, 0, 2, 20, "lump vss y")]), "vss")
+    path = write_gds(tmp_path / "stacked.gds", [strap("Metal2", 0, 0, 2, 20, "lump vss y", stacked="with Metal1")])
+    found = figures_of(path, "vss")
+    print(f"R_dc {found.r_dc:.5f} against {plain.r_dc:.5f} ohm, R_60 {found.r_60:.5f} ohm")
+    assert found.r_dc == pytest.approx(0.48889, rel=1e-4)
+    assert plain.r_dc == pytest.approx(0.88, rel=1e-9)
+    assert found.r_60 == pytest.approx(10 * hand_sheet(0.088, 0.49), rel=1e-9)
+    assert found.r_60 == pytest.approx(1.008, rel=2e-3)
+    assert found.inductance == pytest.approx(plain.inductance, rel=1e-12)
+
+
+# Stage grounds and wiring capacitance
+
+def test_stage_grounds_and_ground_ports_in_the_case_netlist():
+    print("lumps: stage grounds, ground pins and wiring capacitance in the case netlist")
+    lumped = lumps.insert(CASE.read_text(), sample_figures(), {})
+    for line in ("xagb1 agb1p vss1 cap_cmim", "xagb2 agb2p vss2 cap_cmim", "xagb3 agb3p vss3 cap_cmim",
+                 "rlump_e1_ex lump_e1_2 vss1", "rlump_e2_ex lump_e2_2 vss2", "rlump_e3_ex lump_e3_2 vss3",
+                 "rlump_s12_dc vss1 lump_s12_1", "rlump_s23_ex lump_s23_2 vss3", "rlump_vss_dc VSS lump_vss_1",
+                 "rlump_vssin_dc VSSIN lump_vssin_1", "rlump_vssout_ex lump_vssout_2 vss3",
+                 "cwb1 B1 vss1 9.81f", "cwc2 C2 vss2 8.09f", "cwrfout RFOUT vss3 15.3f", "cwagb1 vss1 AGB1 1.53f",
+                 "C8 B1 C1 0.412f", "C11 VCC VSS 4.06f", "C13 VREFD VSS 0.66f"):
+        assert line in lumped, line
+    assert "xrf1 AGB1 VB1 VSS rppd" in lumped
+
+
+def test_a_move_may_not_change_an_element_type():
+    print("lumps: a capacitor renamed as a subcircuit")
+    moves = lumps.MOVES[:-1] + [(lumps.CAPACITOR, ("RFOUT", "VSS"), True, "xrfout", 1, {2: "vss3"})]
+    with pytest.raises(lumps.LumpError, match="element type"):
+        lumps.insert(CASE.read_text(), sample_figures(), {}, moves=moves)
