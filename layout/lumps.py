@@ -255,6 +255,10 @@ def return_mutual(piece, other):
     return piece.sign * other.sign * filament_mutual(piece.span, other.span, math.hypot(across, height))
 
 
+def closed(pieces):
+    return any(piece.return_line is not None for piece in pieces)
+
+
 def loop_mutual(first, second):
     """Mutual of two groups of pieces, each less half its coupling to the other's return, so that
     the share of a loop's inductance that a lump holds is the same for its self and its mutuals."""
@@ -445,10 +449,17 @@ def lump_figures(pieces, names=None, layers=None):
                             "the bar formula needs pieces longer than they are wide")
         lumps[name] = Lump(name, r_dc, r_60, inductance)
 
+    # A lump with a return line is a closed loop, and a plain strap's return is not drawn, so the
+    # partial mutual of the two, which falls off only as 1/d, would couple the loop to a current that
+    # in truth returns beside its own strap. Loops couple to loops only.
     mutuals = {}
     for i, first in enumerate(names):
         for second in names[i + 1:]:
-            total = loop_mutual([p for p in pieces if p.lump == first], [p for p in pieces if p.lump == second])
+            own = [p for p in pieces if p.lump == first]
+            other = [p for p in pieces if p.lump == second]
+            if closed(own) != closed(other):
+                continue
+            total = loop_mutual(own, other)
             if total != 0:
                 mutuals[(first, second)] = total
     return lumps, mutuals

@@ -559,20 +559,31 @@ def test_strap_less_its_mutual_with_the_return(tmp_path, axis, box, back):
     assert found.r_dc == pytest.approx(0.033 * 10 / 3, rel=1e-9)
 
 
-def test_return_of_a_lump_counts_half_in_its_mutuals(tmp_path):
-    # s12 on y 0 to 10 returns along y = 30; e3 runs on y 60 to 70. Their straps are 60 um apart,
-    # M = 20 pH x (asinh(5/3) - sqrt(1.36) + 0.6) = 14.352 pH, and s12's return is 35 um from e3,
-    # M = 20 pH x (asinh(20/7) - sqrt(1.1225) + 0.35) = 21.256 pH, of which half is s12's share: 3.724 pH.
-    print("lumps: mutual of a lump with a return line and a plain strap")
+def test_loops_couple_with_half_their_returns(tmp_path):
+    # s12 on y 0 to 10 returns along y = 30, s23 on y 60 to 70 along y = 100. The straps are 60 um apart,
+    # M = 20 pH x (asinh(5/3) - sqrt(1.36) + 0.6) = 14.352 pH; s12's strap is 95 um from s23's return,
+    # M = 20 pH x (asinh(20/19) - sqrt(1.9025) + 0.95) = 9.776 pH; s12's return is 35 um from s23's strap,
+    # M = 20 pH x (asinh(20/7) - sqrt(1.1225) + 0.35) = 21.256 pH. The straps' share: 14.352 - 4.888 - 10.628.
+    print("lumps: mutual of two lumps with return lines")
+    first = strap("TopMetal2", 0, 0, 100, 10, "lump s12 x", back="return 30")
+    second = strap("TopMetal2", 0, 60, 100, 70, "lump s23 x", back="return 100")
+    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "pair.gds", [first, second])))
+    print(f"M(s12, s23) {mutuals[('s12', 's23')] * 1e12:.4f} pH")
+    assert mutuals[("s12", "s23")] * 1e12 == pytest.approx(-1.164, rel=1e-3)
+
+    backwards = strap("TopMetal2", 0, 60, 100, 70, "lump s23 -x", back="return 100")
+    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "back.gds", [first, backwards])))
+    assert mutuals[("s12", "s23")] * 1e12 == pytest.approx(1.164, rel=1e-3)
+
+
+def test_a_loop_does_not_couple_to_a_plain_strap(tmp_path):
+    print("lumps: a lump with a return line beside a plain strap")
     first = strap("TopMetal2", 0, 0, 100, 10, "lump s12 x", back="return 30")
     second = strap("TopMetal2", 0, 60, 100, 70, "lump e3 x")
-    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "pair.gds", [first, second])))
-    print(f"M(s12, e3) {mutuals[('e3', 's12')] * 1e12:.4f} pH")
-    assert mutuals[("e3", "s12")] * 1e12 == pytest.approx(3.724, rel=1e-3)
-
-    backwards = strap("TopMetal2", 0, 60, 100, 70, "lump e3 -x")
-    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "back.gds", [first, backwards])))
-    assert mutuals[("e3", "s12")] * 1e12 == pytest.approx(-3.724, rel=1e-3)
+    third = strap("TopMetal2", 0, 120, 100, 130, "lump e2 x")
+    _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "mixed.gds", [first, second, third])))
+    assert ("e3", "s12") not in mutuals and ("e2", "s12") not in mutuals
+    assert mutuals[("e2", "e3")] > 0
 
 
 def test_stacked_layers_carry_current_at_dc_only(tmp_path):
