@@ -1,8 +1,8 @@
 * gemshunt and its exposed copy on the schematic core with estimated wiring, for stab_schematic
 * The bodies must stay the same as circuits/gemshunt.sp but for the core; tests/test_bench_wiring.py compares them.
 
-.subckt gemshunt_est RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP
-xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE gemshunt_core_est
+.subckt gemshunt_est RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT
+xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT gemshunt_core_est
 
 * shunt inductors, stagger-tuned about 60 GHz
 xlb1 B1 AGB1 ind_q12 l=58p
@@ -18,8 +18,8 @@ xdac VB1 NBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCC VSS trim_dac
 xcomp SENSE VREFD COMP NBIAS VCC VSS trim_comp
 .ends gemshunt_est
 
-.subckt gemshunt_exposed_est RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3
-xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE gemshunt_core_est
+.subckt gemshunt_exposed_est RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 VSSIN VSSOUT
+xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT gemshunt_core_est
 
 * shunt inductors, stagger-tuned about 60 GHz
 xlb1 B1 AGB1 ind_q12 l=58p

@@ -1,8 +1,8 @@
 * gemshunt with its inner RF nodes brought out, for benches only
 * The body must stay the same as circuits/gemshunt.sp; tests/test_bench_wiring.py compares them.
 
-.subckt gemshunt_exposed RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3
-xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE gemshunt_core
+.subckt gemshunt_exposed RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 VSSIN VSSOUT
+xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT gemshunt_core
 
 * shunt inductors, stagger-tuned about 60 GHz
 xlb1 B1 AGB1 ind_q12 l=58p

@@ -1,7 +1,7 @@
 * gemshunt
 
-.subckt gemshunt RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP
-xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE gemshunt_core
+.subckt gemshunt RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT
+xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT gemshunt_core
 
 * shunt inductors, stagger-tuned about 60 GHz
 xlb1 B1 AGB1 ind_q12 l=58p
