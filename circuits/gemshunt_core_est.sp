@@ -1,33 +1,46 @@
 * gemshunt core with estimated wire loads
 
-.subckt gemshunt_core_est RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE
+.subckt gemshunt_core_est RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT
 
 * stage one: 8 one-emitter devices at 0.34 mA, the flat bottom of NFmin
-xq1_1 c1d b1d e1 VSS npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
-xq1_2 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_3 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_4 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_5 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_6 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_7 c1d b1d e1 VSS npn13G2 Nx=1
-xq1_8 c1d b1d e1 VSS npn13G2 Nx=1
+xq1_1 c1d b1d e1 vss1 npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
+xq1_2 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_3 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_4 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_5 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_6 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_7 c1d b1d e1 vss1 npn13G2 Nx=1
+xq1_8 c1d b1d e1 vss1 npn13G2 Nx=1
 
 * stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
-xq2_1 c2d b2d e2 VSS npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
-xq2_2 c2d b2d e2 VSS npn13G2 Nx=1
-xq3_1 c3d b3d e3 VSS npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
-xq3_2 c3d b3d e3 VSS npn13G2 Nx=1
-xq3_3 c3d b3d e3 VSS npn13G2 Nx=1
+xq2_1 c2d b2d e2 vss2 npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
+xq2_2 c2d b2d e2 vss2 npn13G2 Nx=1
+xq3_1 c3d b3d e3 vss3 npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
+xq3_2 c3d b3d e3 vss3 npn13G2 Nx=1
+xq3_3 c3d b3d e3 vss3 npn13G2 Nx=1
 
 * Wiring estimates below are taken from the drawn core's lumps (60 GHz) and extraction at typ
 
-* emitter returns to the ground plane: at 60 GHz 5 pH adds wT x Le, about 6 ohm, to Q1's input
+* emitter returns to each stage's own ground: at 60 GHz 5 pH adds wT x Le, about 6 ohm, to Q1's input
 le1 e1 e1r 3p
-rle1 e1r VSS 0.037
+rle1 e1r vss1 0.037
 le2 e2 e2r 2.2p
-rle2 e2r VSS 0.066
+rle2 e2r vss2 0.066
 le3 e3 e3r 2.2p
-rle3 e3r VSS 0.066
+rle3 e3r vss3 0.066
+
+* stage grounds: the sheets between the stages, the bottom VSS pin's strap, and each RF port's ground pins
+* The bottom pin's lump carries the whole supply current, so it keeps its DC resistance.
+ls12 vss1 s12r 26p
+rs12 s12r vss2 0.25
+ls23 vss2 s23r 26p
+rs23 s23r vss3 0.25
+lvss VSS vssr 48p
+rvss vssr vss1 0.49
+lvssin VSSIN vssinr 24p
+rvssin vssinr vss1 0.43
+lvssout VSSOUT vssoutr 12.8p
+rvssout vssoutr vss3 0.25
 
 * RF wiring from the device rows to the inductor pins, with the buses' capacitance to ground
 rwb1 b1d b1w 0.44
@@ -42,14 +55,14 @@ rwb3 b3d b3w 0.45
 lwb3 b3w B3 8.2p
 rwc3 c3d c3w 0.31
 lwc3 c3w C3 3.2p
-cwb1 B1 VSS 59f
-cwc1 C1 VSS 56f
-cwb2 B2 VSS 34f
-cwc2 C2 VSS 29f
-cwb3 B3 VSS 35f
-cwc3 C3 VSS 28f
-cwin RFIN VSS 12f
-cwout RFOUT VSS 11f
+cwb1 B1 vss1 59f
+cwc1 C1 vss1 56f
+cwb2 B2 vss2 34f
+cwc2 C2 vss2 29f
+cwb3 B3 vss3 35f
+cwc3 C3 vss3 28f
+cwin RFIN vss1 15f
+cwout RFOUT vss3 14f
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
 xcin B1 RFIN cap_cmim w=25u l=25u
@@ -109,24 +122,24 @@ lfeed2 agc2f agc2p 160p
 rfeed3 VCC agc3f 0.29
 lfeed3 agc3f agc3p 260p
 
-* AC grounds: one cap_cmim array for each inductor behind its lumped R_GND and inductance
+* AC grounds: one cap_cmim array for each inductor behind its lumped R_GND and inductance, on its stage's ground
 * No array is shared, so no inductor's return current flows through another stage's ground.
 lgb1 AGB1 agb1l 3.1p
 rgb1 agb1l agb1p 0.19
-xagb1 agb1p VSS cap_cmim w=25u l=25u m=24
+xagb1 agb1p vss1 cap_cmim w=25u l=25u m=24
 lgc1 AGC1 agc1l 4.2p
 rgc1 agc1l agc1p 0.29
-xagc1 agc1p VSS cap_cmim w=25u l=25u m=24
+xagc1 agc1p vss1 cap_cmim w=25u l=25u m=24
 lgb2 AGB2 agb2l 4.6p
 rgb2 agb2l agb2p 0.45
-xagb2 agb2p VSS cap_cmim w=25u l=25u m=28
+xagb2 agb2p vss2 cap_cmim w=25u l=25u m=28
 lgb3 AGB3 agb3l 4.6p
 rgb3 agb3l agb3p 0.45
-xagb3 agb3p VSS cap_cmim w=25u l=25u m=28
+xagb3 agb3p vss3 cap_cmim w=25u l=25u m=28
 lgc2 AGC2 agc2l 4.6p
 rgc2 agc2l agc2p 0.45
-xagc2 agc2p VSS cap_cmim w=25u l=24u m=28
+xagc2 agc2p vss2 cap_cmim w=25u l=24u m=28
 lgc3 AGC3 agc3l 4.6p
 rgc3 agc3l agc3p 0.46
-xagc3 agc3p VSS cap_cmim w=25u l=25u m=28
+xagc3 agc3p vss3 cap_cmim w=25u l=25u m=28
 .ends gemshunt_core_est

@@ -51,7 +51,7 @@ def netlist_values(corner):
     for node in ("agb1", "agc1", "agb2", "agb3", "agc2", "agc3"):
         resistance = float(re.search(rf"(?m)^rg{node[2:]} \S+ \S+ ([\d.]+)", core)[1])
         inductance = re.search(rf"(?m)^lg{node[2:]} \S+ \S+ ([\d.]+)p", core)
-        w, l, m = re.search(rf"(?m)^x{node} \S+ {kit.GROUND} cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
+        w, l, m = re.search(rf"(?m)^x{node} \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", core).groups()
         capacitance = int(m) * (float(w) * float(l) * area + 2 * (float(w) + float(l)) * CAP_EDGE)
         grounds[node.upper()] = {"r": resistance, "l": float(inductance[1]) * 1e-12 if inductance else 0.0, "c": capacitance}
     values["grounds"] = grounds
