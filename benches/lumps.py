@@ -10,9 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import kit  # noqa: E402
 
 LUMPS = ("wb1", "wc1", "wb2", "wc2", "wb3", "wc3", "e1", "e2", "e3",
-         "gb1", "gc1", "gb2", "gb3", "gc2", "gc3", "sense", "tap", "vsense", "feed2", "feed3")
-PORTS = f"RFIN RFOUT VCC {kit.GROUND} VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE".split()
-ARRAYS = ("AGB1", "AGC1", "AGB2", "AGB3", "AGC2", "AGC3")
+         "gb1", "gc1", "gb2", "gb3", "gc2", "gc3", "sense", "tap", "vsense", "feed2", "feed3",
+         "s12", "s23", "vss", "vssin", "vssout")
+PORTS = (f"RFIN RFOUT VCC {kit.GROUND} VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE "
+         "VSSIN VSSOUT").split()
+# Each array and the ground of its stage inside the core
+ARRAYS = {"AGB1": "vss1", "AGC1": "vss1", "AGB2": "vss2", "AGB3": "vss3", "AGC2": "vss2", "AGC3": "vss3"}
 FREQUENCY = 60e9
 OMEGA = 2 * math.pi * 60e9
 
@@ -60,7 +63,8 @@ def netlist_figures(core):
 
 def array_deck(header, netlist, port):
     """The unpowered core with one array port driven by 1 A; the other ports on VCC, and SENSE, left open.
-    The figures are the whole impedance that the inductor's return sees, capacitors and parallel paths included."""
+    The figures are the whole impedance that the inductor's return sees from the port to its stage's ground,
+    capacitors and parallel paths included."""
     nodes = []
     lines = []
     for name in PORTS:
@@ -77,7 +81,8 @@ def array_deck(header, netlist, port):
         f"gemshunt_core array {port}", f".include {header}", f".include {netlist}",
         "lground vss 0 0", "xcore " + " ".join(nodes) + " gemshunt_core", "idrive 0 drive dc 0 ac 1", *lines,
         ".control",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let zr = real(v(drive))", "let zi = imag(v(drive))",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"let zr = real(v(drive) - v(xcore.{ARRAYS[port]}))",
+        f"let zi = imag(v(drive) - v(xcore.{ARRAYS[port]}))",
         "echo z_re = $&zr", "echo z_im = $&zi",
         ".endc", ".end", ""])
 
