@@ -16,6 +16,8 @@ A strap is a rectangle on a metal drawing layer in the top cell, with GDS proper
 | 1 | `lump NAME AXIS` | the lump it belongs to, and the axis of its current (`x`, `y`, `-x` or `-y`) |
 | 2 | `share F` (optional) | fraction of the strap counted, 0 < F <= 1 |
 | 3 | `over LAYER` (optional) | a continuous ground sheet on LAYER lies under the whole strap |
+| 4 | `return C` (optional) | the current returns along a line C um across the axis, in the strap's plane |
+| 5 | `with LAYER ...` (optional) | other metals drawn under the whole strap and joined to it along its length |
 
 The straps of one lump are in series. Tag a return strap that carries the current back under or
 beside its feed with the opposite sign (`-x` against `x`), so that their mutual inductance is
@@ -31,14 +33,20 @@ and it has no mutual inductance with other straps. The arrays are tagged this wa
 neck over Metal5 with share 1, and each TopMetal1 sheet over its Metal5 bottom plates with share
 1/3, because the sheet feeds capacitors spread along its length.
 
-Straps in parallel are not modelled. Where a path runs on two stacked layers (the Metal1 and
-Metal2 ground under the arrays), tag only the layer facing the return, because at 60 GHz it
-carries most of the current, and bound the DC resistance of the pair by hand.
+A strap with a return line (property 4) holds its partial self inductance less its mutual with a
+filament along that line over the strap's own span, which is its half of the loop that the two
+form. The section Stage grounds below gives the reason and the formula.
+
+Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the Metal1
+and Metal2 strap of the bottom VSS pin), tag only the layer facing the return, because at 60 GHz it
+carries most of the current, and name the others in property 5. The DC resistance then takes all of
+them in parallel, while the 60 GHz resistance and the inductance take the tagged layer alone.
 
 The script stops with an error, and writes nothing, on a tag on any layer other than a metal
-drawing layer, on a property it cannot read, on a polygon that is not an axis-aligned rectangle,
-on a tag below the top cell, on two tagged straps that overlap on one layer, and on a lump that has
-no strap.
+drawing layer, on a property it cannot read, on a return line together with a ground sheet, on a
+return line that lies on its own strap, on a polygon that is not an axis-aligned rectangle, on a
+tag below the top cell, on two tagged straps that overlap on one layer, and on a lump that has no
+strap.
 
 ## Running
 
@@ -57,8 +65,62 @@ a move finds its devices by model and by the nets of their leading terminals (ei
 a resistor), and by a size where two groups share their nets (the two collector arrays on VCC,
 whose cells are 24 and 25 um long). It counts them against the number expected, renames them in
 order (xq1_1 to xq1_8, so that benches can probe stage one's collector current) and puts the named
-terminals onto new nodes. A count that differs, a new node that already exists in the extraction
-and a new node that no lump reaches are errors.
+terminals onto new nodes. A move whose model is `C` finds a capacitor element of the extraction by
+its two nets. A count that differs, a new node that already exists in the extraction, a new node
+that no lump reaches and a new name with another element letter are errors.
+
+## Stage grounds
+
+Magic makes the whole drawn ground one node, so the lumped netlist gives each stage a ground node
+of its own (`vss1`, `vss2`, `vss3`). The stage's emitter lump ends on it, and the moves put onto it
+the bottom plates of the stage's two arrays, the substrate terminals of its devices (the drawn ring
+ties each to the row's Metal1 ground) and the wiring capacitance of its RF nodes and array pins to
+ground. The extracted VSS node stays as the bottom VSS pin, with the rppd bodies and the rest of the
+wiring capacitance. Five lumps join the grounds:
+
+| Lump | From | To | Path |
+|---|---|---|---|
+| `s12` | `vss1` | `vss2` | the top two rows of tiles of AGC1 and AGB2 and the bridge of the top row |
+| `s23` | `vss2` | `vss3` | the top two rows of tiles of AGC2 and AGB3 and the bridge of the top row |
+| `vss` | VSS | `vss1` | the bottom pin's Metal2 strap (Metal1 under it) into AGC1 |
+| `vssin` | VSSIN | `vss1` | the joiner down from RFIN's lower ground pin and the top two rows of AGB1 |
+| `vssout` | VSSOUT | `vss3` | the joiner down from RFOUT's lower ground pin and the top two rows of AGC3 |
+
+The lumped core appends five ports to the extraction, in this order:
+
+| Port | Node |
+|---|---|
+| AGC2, AGC3 | the pins of the two collector arrays, which the extraction calls VCC |
+| SENSE | the Kelvin tap of AGC1 |
+| VSSIN | the ground pins above and below RFIN, joined to `vss1` through `vssin` |
+| VSSOUT | the ground pins above and below RFOUT, joined to `vss3` through `vssout` |
+
+All the ground pins are labelled VSS, so LVS sees one ground, and only the lumped netlist tells them
+apart. A testbench returns each RF port to its own ground pins and ties VSS to the ports'
+reference.
+
+The current between two stage grounds flows in the arrays' Metal5 sheets near their top edge and
+returns along the row of devices above them, whose signal carries it from one stage to the next.
+Each strap of a sheet lump is tagged with that row's centre line (y = 424 um) as its return, and
+holds
+
+L = L_p - M(l, d)
+
+where L_p is the strap's partial self inductance and M the mutual of two filaments of its length l
+at the distance d from its centre line to the return (both formulas are in Bounding a lump by hand).
+This is the strap's half of the loop L_p + L_row - 2M that it forms with the row. The row's half is
+left out, since the row's own wiring lumps take their return in the ground under it. With a return
+22 um beyond the sheet's edge, half of a thin sheet's current flows within about that distance of
+the edge and the rest spreads deeper, so the lumps take the top two rows of tiles (53 um) as the
+band that carries it. By the hand method of Bounds of the ground lumps, one row would give `s12`
+34 pH and three rows 20 pH. The ground-pin lumps return along the same row line. The bottom pin's
+strap returns through the VCC pin, 85 um beside it.
+
+A lump with a return line is a closed loop. It couples only to other such lumps, with half of each
+one's mutual to the other's return taken off, the same share as in its self inductance:
+M = M(g1, g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines. It does not
+couple to plain straps, whose returns are not drawn. Their partial mutual falls off only as 1/d, so
+it would couple the loop to currents that in truth return beside their own straps.
 
 ## Metal data
 
@@ -151,3 +213,26 @@ hand resistance. The pieces are those that `layout/core.py` prints.
 The bench also drives each array's pin on the unpowered core at 60 GHz and prints the whole
 impedance that the inductor's return sees (`agb1_r_60g_mohm`, `agb1_x_60g_ohm`), which adds the
 capacitors' own loss and the parallel paths to the lump.
+
+## Bounds of the ground lumps
+
+Each ground lump is bounded by hand as straight bars from the drawn shapes: the joiner as a bar from
+the lower pin's centre down to the array's top edge, and the band as one bar 53 um wide along the
+whole path, with its return line 49.5 um from its centre. L is the bar formula less the return's
+mutual, and R counts squares at the 60 GHz sheet resistance (100.8 mohm/sq on Metal2, Metal4 and
+Metal5), the top bridge of a sheet lump adding 0.45 square. The script couples a sheet lump's three
+straps end to end, which one bar leaves out, and comes out up to 7% above the hand figure. The rows
+`lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times the hand inductance and 0.8 and
+1.25 times the hand resistance.
+
+| Lump | Pieces (w x l in um) | L_p less M (pH) | Hand L (pH) | Hand R (mohm) | L row (pH) | R row (mohm) |
+|---|---|---|---|---|---|---|
+| `s12`, `s23` | band 53 x 108.2 on Metal5; bridge 4 x 1.8 | 43.4 - 19.1 | 24.4 | 251 | 19.5 to 31.5 | 200 to 315 |
+| `vss` | strap 8 x 79.4 on Metal2, return 85 um away | 54.8 - 7.0 | 47.8 | 1000 | 38 to 62 | 800 to 1250 |
+| `vssin` | joiner 6 x 16.5 on Metal4; band 53 x 80.2 on Metal5 | 7.3 + 28.0 - 11.3 | 24.1 | 430 | 19 to 31 | 345 to 535 |
+| `vssout` | joiner 6 x 9 on Metal4; band 53 x 53.2 on Metal5 | 3.0 + 15.0 - 5.3 | 12.8 | 252 | 10.2 to 16.6 | 200 to 315 |
+
+At DC the bottom pin's strap has Metal1 beside Metal2 (485 mohm), and each joiner and bridge has
+every metal under its tagged one. The DC resistance of a sheet lump counts its band and one bridge
+alone, while the DC current spreads over every row and bridge of the arrays, so it is an upper
+figure for the operating point.
