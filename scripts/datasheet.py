@@ -56,6 +56,8 @@ MACRO_PINS = {
     "TRIM1": ("input", "trim code, from trim[1]"),
     "TRIM0": ("input", "trim code LSB, from trim[0]"),
     "COMP": ("output", "high while stage one's current is below target, to the trim logic's comp"),
+    "VSSIN": ("ground", "RFIN's own ground pins, above and below RFIN, into stage one's ground"),
+    "VSSOUT": ("ground", "RFOUT's own ground pins, above and below RFOUT, into stage three's ground"),
 }
 
 LOGIC_PINS = {

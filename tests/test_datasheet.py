@@ -184,7 +184,7 @@ def test_pins_are_those_of_the_macro_and_the_logic(tmp_path):
     widths = datasheet.check_pins()
     assert widths["trim_static"] == "[4:0]" and widths["clk"] == ""
     circuit = tmp_path / "gemshunt.sp"
-    circuit.write_text((datasheet.ROOT / "circuits" / "gemshunt.sp").read_text().replace(" COMP\n", " COMP TEST\n", 1))
+    circuit.write_text((datasheet.ROOT / "circuits" / "gemshunt.sp").read_text().replace(" VSSOUT\n", " VSSOUT TEST\n", 1))
     with pytest.raises(DatasheetError):
         datasheet.check_pins(circuit=circuit)
 
