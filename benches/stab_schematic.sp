@@ -16,17 +16,18 @@ ccomp COMP 0 10f
 * Read the corner's temperature back, for the search at the test condition
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-* The macro's ground on the ports' reference through an explicit element, zero for the specification's rows
+* The macro's ground pin on ground 0 through an explicit element, zero for the specification's rows
+* Each RF port returns to its own ground pins, VSSIN beside RFIN and VSSOUT beside RFOUT.
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt_est
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt_est
 
-* 50 ohm ports on the amplifier
-vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
-vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+* 50 ohm ports on the amplifier, each on its own ground pins
+vport1 RFIN VSSIN dc 0 ac 0 portnum 1 z0 50
+vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
 
 * The same amplifier on its own supply, with the AC grounds of stages two and three brought out
 lground_b VSS_B 0 0
-xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed_est
+xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSS_B VSS_B gemshunt_exposed_est
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
@@ -42,7 +43,7 @@ iagc3 0 AGC3_B dc 0 ac 0
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
 lground_a VSS_A 0 0
-xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A gemshunt_exposed_est
+xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSS_A VSS_A gemshunt_exposed_est
 lbond_a VCC_A vbond_a 0.5n
 rbond_a vbond_a 0 0.2
 rin_a RFIN_A 0 50

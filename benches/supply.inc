@@ -13,6 +13,7 @@ ccomp COMP 0 10f
 * Read the corner's temperature back, for the search at the test condition
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-* The macro's ground on the ports' reference through an explicit element, zero for the specification's rows
+* The macro's ground pin on ground 0 through an explicit element, zero for the specification's rows
+* Each RF port returns to its own ground pins, VSSIN beside RFIN and VSSOUT beside RFOUT.
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt

@@ -32,19 +32,19 @@ ccomp COMP 0 10f
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP gemshunt
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt
 
 * One tone from a 50 ohm source into a 50 ohm load
-vsig src 0 dc 0 sin(0 {amplitude} {tone})
+vsig src VSSIN dc 0 sin(0 {amplitude} {tone})
 rsource src RFIN 50
-rload RFOUT 0 50
+rload RFOUT VSSOUT 50
 
 .control
 op
 .include {root}/benches/search.inc
-save v(RFOUT)
+save v(RFOUT) v(VSSOUT)
 tran 0.25p {stop} 0 0.25p
-wrdata tone.txt v(RFOUT)
+wrdata tone.txt v(RFOUT,VSSOUT)
 .endc
 .end
 """
