@@ -7,7 +7,8 @@ gemshunt stability and shared-ground loop gain
 vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier on its own supply, with the AC grounds of stages two and three brought out
+* The same amplifier on its own supply, with the AC grounds of stages two and three brought out. Its
+* ground pins share one node, which lground_b lifts off the ports' reference for the ground tolerance.
 lground_b VSS_B 0 0
 xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
@@ -15,8 +16,8 @@ lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
 iref_b 0 IREF_B dc 100u
 ccomp_b COMP_B 0 10f
-rin_b RFIN_B 0 50
-rout_b RFOUT_B 0 50
+vport3 RFIN_B 0 dc 0 ac 0 portnum 3 z0 50
+vport4 RFOUT_B 0 dc 0 ac 0 portnum 4 z0 50
 iagb2 0 AGB2_B dc 0 ac 0
 iagb3 0 AGB3_B dc 0 ac 0
 iagc2 0 AGC2_B dc 0 ac 0
@@ -41,6 +42,11 @@ iagb2_a 0 AGB2_A dc 0 ac 0
 iagb3_a 0 AGB3_A dc 0 ac 0
 iagc2_a 0 AGC2_A dc 0 ac 0
 iagc3_a 0 AGC3_A dc 0 ac 0
+
+* Couplings between the outer inductors of the first copy, zero for the specification's rows
+k_lc3_lb1 l.xdut.xlc3.l1 l.xdut.xlb1.l1 0
+k_lc3_lb2 l.xdut.xlc3.l1 l.xdut.xlb2.l1 0
+k_lc2_lb1 l.xdut.xlc2.l1 l.xdut.xlb1.l1 0
 
 .control
 op
@@ -104,5 +110,48 @@ ac dec 40 1e9 200e9
 wrdata loop_agc3_no_l.txt v(AGC3_B) v(AGC3_A)
 alter iagc3 ac = 0
 alter iagc3_a ac = 0
+
+* Put the second copy's lumps back, from the first copy's
+foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3
+  alter l.xamp.xcore.llump_$lump = @l.xdut.xcore.llump_{$lump}[inductance]
+end
+
+* Start each operating point from gmin stepping
+* Every sweep below repeats the same operating point, which gmin stepping finds two to three times
+* faster without the plain Newton start. ngspice crashes when noopiter is unset, so it is set only
+* here, after the specification's figures.
+option noopiter
+
+* Bisect the common inductance under the second copy (ports 3 and 4), and beside it the first
+* coupling in the first copy (ports 1 and 2); the couplings go on a log scale, one at a time
+set bisect_elements = ( lground_b k_lc3_lb1 )
+set bisect_in = ( 3 1 )
+set bisect_out = ( 4 2 )
+set bisect_low = ( 0 1e-4 )
+set bisect_high = ( 4e-12 0.3 )
+set bisect_steps = ( 8 7 )
+set bisect_log = ( 0 1 )
+.include bisect.inc
+let ground_tolerance_ph = tolerance[0]*1e12
+let ground_mode_ghz = mode_ghz[0]
+let coupling_lc3_lb1 = tolerance[1]
+print ground_tolerance_ph ground_mode_ghz coupling_lc3_lb1
+alter lground_b = 0
+alter k_lc3_lb1 = 0
+
+* Bisect the other two couplings
+set bisect_in = ( 1 )
+set bisect_out = ( 2 )
+set bisect_low = ( 1e-4 )
+set bisect_high = ( 0.3 )
+set bisect_steps = ( 7 )
+set bisect_log = ( 1 )
+foreach pair lc3_lb2 lc2_lb1
+  set bisect_elements = ( k_$pair )
+  .include bisect.inc
+  let coupling_$pair = tolerance[0]
+  print coupling_$pair
+  alter k_$pair = 0
+end
 .endc
 .end
