@@ -1,11 +1,13 @@
 * Bisection of elements for stability
-* Each element is judged on its own port pair, and the elements listed together share every sweep,
-* so they must sit in separate copies. Every sweep starts a new plot, so the searches keep their
-* state in a plot of their own, which is the current plot outside the sweeps.
+
+* Keep the searches' state in a plot of their own
+* Every sweep starts a new plot, so the state plot is made current again after each one.
 setplot new
 set bisect_plot = $curplot
 
-* Every list must give one entry for each element
+* Check the lists
+* Elements listed together share every sweep and are each read on their own port pair, so they
+* must sit in separate copies.
 let mismatch = abs($#bisect_in - $#bisect_elements) + abs($#bisect_out - $#bisect_elements)
 let mismatch = mismatch + abs($#bisect_low - $#bisect_elements) + abs($#bisect_high - $#bisect_elements)
 let mismatch = mismatch + abs($#bisect_steps - $#bisect_elements) + abs($#bisect_log - $#bisect_elements)
@@ -18,7 +20,8 @@ if $#bisect_elements eq 0
   quit 1
 end
 
-* One slot more than there are elements, because ngspice cannot index a vector of length one
+* Give each search a slot
+* ngspice cannot index a vector of length one, so one spare slot is kept.
 let zero = vector($#bisect_elements + 1)*0
 let good = zero
 let bad = zero
@@ -35,7 +38,7 @@ let least_ghz = zero
 let largest_delta = zero
 let rounds = 1
 
-* Bracket ends, as logs on a log scale
+* Take the bracket ends, as logs on a log scale
 set search = 1
 while $search le $#bisect_elements
   let slot = $search - 1
@@ -57,10 +60,12 @@ while $search le $#bisect_elements
   set search = "$&search"
 end
 
+* Bisect until every search has ended
 let pass = 0
 while pass lt rounds
 
-  * Midpoints first, then an end of the bracket only if every midpoint fell the same way
+  * Set each live element
+  * Midpoints come first, and an end of the bracket is tried only if every midpoint fell the same way.
   set search = 1
   while $search le $#bisect_elements
     let slot = $search - 1
@@ -85,7 +90,7 @@ while pass lt rounds
     set search = "$&search"
   end
 
-  * Decade sweep, then the linear one, each read for every live element
+  * Sweep by decade, then linearly
   foreach sweep 1 2
     if $sweep eq 1
       sp dec 40 1e9 200e9 0
@@ -101,7 +106,7 @@ while pass lt rounds
         set port_in = $bisect_in[$search]
         set port_out = $bisect_out[$search]
 
-        * Rollett k and abs(delta) at each point
+        * Compute Rollett k and abs(delta)
         * A pair with no reverse path would divide by zero, so 1e-30 is added to the loop term; k is
         * then large with the sign of its numerator, which is right for a unilateral pair.
         let sweep_delta = mag(s_{$port_in}_{$port_in}*s_{$port_out}_{$port_out} - s_{$port_in}_{$port_out}*s_{$port_out}_{$port_in})
@@ -128,7 +133,8 @@ while pass lt rounds
     setplot $bisect_plot
   end
 
-  * Move each bracket; stable means k > 1 and abs(delta) < 1 at every point of both sweeps
+  * Move each bracket
+  * An element is stable where k > 1 and abs(delta) < 1 at every point of both sweeps.
   set search = 1
   while $search le $#bisect_elements
     let slot = $search - 1
@@ -179,7 +185,7 @@ while pass lt rounds
       end
       let step[$slot] = step[$slot] + 1
 
-      * Largest stable midpoint once the steps are spent and both kinds were seen
+      * End the search once both kinds were seen
       if step[$slot] ge $bisect_steps[$search]
         if found_stable[$slot] + found_unstable[$slot] eq 2
           let tolerance[$slot] = good[$slot]
@@ -199,7 +205,7 @@ while pass lt rounds
   end
 end
 
-* Every search must have ended within its steps and one end of the bracket
+* Stop on a search left open
 if vecmax(live) gt 0
   echo Error: a bisection did not end
   quit 1

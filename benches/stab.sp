@@ -7,8 +7,9 @@ gemshunt stability and shared-ground loop gain
 vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier on its own supply, with the AC grounds of stages two and three brought out. Its
-* ground pins share one node, which lground_b lifts off the ports' reference for the ground tolerance.
+* The same amplifier on its own supply, with the AC grounds of stages two and three brought out and its
+* RF pins on ports 3 and 4. Every ground pin is on VSS_B, which lground_b lifts off the ports' reference
+* for the ground tolerance.
 lground_b VSS_B 0 0
 xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
@@ -122,8 +123,10 @@ end
 * here, after the specification's figures.
 option noopiter
 
-* Bisect the common inductance under the second copy (ports 3 and 4), and beside it the first
-* coupling in the first copy (ports 1 and 2); the couplings go on a log scale, one at a time
+* Bisect the ground lift and the first coupling together
+* lground_b lifts the second copy (ports 3 and 4) and k_lc3_lb1 couples inside the first (ports 1 and
+* 2), so the two share every sweep. Eight steps from 0 to 4 pH resolve 0.016 pH, and seven steps on
+* a log scale from 1e-4 to 0.3 resolve 6.5% of a coupling.
 set bisect_elements = ( lground_b k_lc3_lb1 )
 set bisect_in = ( 3 1 )
 set bisect_out = ( 4 2 )
@@ -139,7 +142,7 @@ print ground_tolerance_ph ground_mode_ghz coupling_lc3_lb1
 alter lground_b = 0
 alter k_lc3_lb1 = 0
 
-* Bisect the other two couplings
+* Bisect the other two couplings, one at a time
 set bisect_in = ( 1 )
 set bisect_out = ( 2 )
 set bisect_low = ( 1e-4 )
