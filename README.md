@@ -285,5 +285,5 @@ transistors driven at the model's P1dB compress by 1.1 to 1.2 dB.
 | `flow/` | the stock OpenROAD flow's configuration, constraint and script for the trim logic |
 | `scripts/` | device tables, measurements (scikit-rf), the model fit, gain derivation, compression, plots, the datasheet, studies |
 | `signoff/` | the two configurations, the project's copy of the locked limits, and the pending list |
-| `tests/` | unit tests of the measurements, the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs and the planted faults |
+| `tests/` | unit tests of the measurements, the stability bisection (in ngspice), the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs and the planted faults |
 | `doc/` | the datasheet (generated), design review, design failures, corners, compression, lumps, model, logic, flow, device tables, plots |
