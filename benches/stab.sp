@@ -4,14 +4,14 @@ gemshunt stability and shared-ground loop gain
 .include exposed.inc
 
 * 50 ohm ports on the amplifier
-vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
-vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+vport1 RFIN VSSIN dc 0 ac 0 portnum 1 z0 50
+vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
 
 * The same amplifier on its own supply, with the AC grounds of stages two and three brought out and its
 * RF pins on ports 3 and 4. Every ground pin is on VSS_B, which lground_b lifts off the ports' reference
 * for the ground tolerance.
 lground_b VSS_B 0 0
-xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B gemshunt_exposed
+xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSS_B VSS_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
@@ -27,7 +27,7 @@ iagc3 0 AGC3_B dc 0 ac 0
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
 lground_a VSS_A 0 0
-xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A gemshunt_exposed
+xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSS_A VSS_A gemshunt_exposed
 lbond_a VCC_A vbond_a 0.5n
 rbond_a vbond_a 0 0.2
 rin_a RFIN_A 0 50
@@ -83,7 +83,7 @@ alter iagc3 ac = 0
 alter iagc3_a ac = 0
 
 * Take the lumped inductances out of both copies and measure the loops again
-foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3
+foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3 s12 s23 vss vssin vssout
   alter l.xamp.xcore.llump_$lump = 1e-18
   alter l.xoff.xcore.llump_$lump = 1e-18
 end
@@ -113,7 +113,7 @@ alter iagc3 ac = 0
 alter iagc3_a ac = 0
 
 * Put the second copy's lumps back, from the first copy's
-foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3
+foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3 s12 s23 vss vssin vssout
   alter l.xamp.xcore.llump_$lump = @l.xdut.xcore.llump_{$lump}[inductance]
 end
 

@@ -186,6 +186,8 @@ def test_stab_bench_lifts_every_ground_pin_of_its_ports_copy():
     grounds = [node for pin, node in zip(pins, nodes) if pin.upper().startswith(kit.GROUND)]
     assert len(nodes) == len(pins) and grounds and set(grounds) == {"VSS_B"}
     assert re.search(r"(?m)^lground_b VSS_B 0 0$", bench)
-    ports = re.findall(r"(?m)^vport(\d) (\w+) 0 .*portnum (\d) z0 50$", bench)
-    assert {(name, node) for name, node, _ in ports} >= {("3", "RFIN_B"), ("4", "RFOUT_B"), ("1", "RFIN"), ("2", "RFOUT")}
-    assert all(name == number for name, _, number in ports)
+    ports = re.findall(r"(?m)^vport(\d) (\w+) (\w+) .*portnum (\d) z0 50$", bench)
+    print(ports)
+    assert {(name, node, reference) for name, node, reference, _ in ports} == {
+        ("3", "RFIN_B", "0"), ("4", "RFOUT_B", "0"), ("1", "RFIN", "VSSIN"), ("2", "RFOUT", "VSSOUT")}
+    assert all(name == number for name, _, _, number in ports)
