@@ -153,6 +153,7 @@ class Piece:
     plane: str = None
     return_line: float = None
     stacked: tuple = ()
+    spread: float = None
 
     @property
     def length(self):
@@ -176,12 +177,17 @@ class Piece:
 
 
 def strap_resistance(piece, frequency, layers=None):
-    """Series resistance of a strap; at DC the layers stacked under it carry current beside it, at 60 GHz
-    the tagged layer, which faces the return, carries it alone."""
+    """Series resistance of a strap; at DC the layers stacked under it carry current beside it, over its spread
+    where the ground beside it is joined, and at 60 GHz the tagged layer, which faces the return, carries it alone
+    over its own width."""
     sheet = sheet_resistance(piece.layer, frequency, layers)
-    if frequency == 0 and piece.stacked:
-        sheet = 1 / sum(1 / sheet_resistance(layer, 0, layers) for layer in (piece.layer, *piece.stacked))
-    return sheet * piece.length / piece.width * piece.share
+    width = piece.width
+    if frequency == 0:
+        if piece.stacked:
+            sheet = 1 / sum(1 / sheet_resistance(layer, 0, layers) for layer in (piece.layer, *piece.stacked))
+        if piece.spread is not None:
+            width = piece.spread
+    return sheet * piece.length / width * piece.share
 
 
 def self_inductance(piece):
@@ -298,6 +304,20 @@ def parse_stacked(stacked_text, name, layer):
     return tuple(others)
 
 
+def parse_spread(spread_text, name):
+    """Property 6, 'spread W': the width (um) across the axis over which the strap's current spreads at DC."""
+    if spread_text is None:
+        return None
+    words = spread_text.split()
+    try:
+        if len(words) != 2 or words[0] != "spread":
+            raise ValueError
+        width = float(words[1])
+    except ValueError:
+        raise LumpError(f"lump {name}: property 6 is not 'spread W': {spread_text!r}") from None
+    return width
+
+
 def parse_plane(plane_text, name, layer):
     """Property 3, 'over LAYER': a continuous ground sheet under the piece."""
     if plane_text is None:
@@ -333,7 +353,7 @@ def parse_tag(lump_text, share_text, names):
 
 
 def tagged(shape):
-    return any(shape.get_gds_property(attribute) is not None for attribute in (1, 2, 3, 4, 5))
+    return any(shape.get_gds_property(attribute) is not None for attribute in (1, 2, 3, 4, 5, 6))
 
 
 def property_text(shape, attribute):
@@ -400,6 +420,11 @@ def read_pieces(gds_path, names=None, cell=None):
         line = parse_return(property_text(polygon, 4), name, plane)
         piece = Piece(name, layer, axis, sign, x0, y0, x1, y1, share, plane)
         piece.stacked = parse_stacked(property_text(polygon, 5), name, layer)
+        spread = parse_spread(property_text(polygon, 6), name)
+        if spread is not None:
+            piece.spread = spread * scale
+            if piece.spread < piece.width:
+                raise LumpError(f"lump {name}: spread {spread:g} is narrower than its {layer} piece")
         if line is not None:
             piece.return_line = line * scale
             if abs(piece.across - piece.return_line) <= piece.width / 2:

@@ -48,6 +48,8 @@ def write_gds(path, shapes, top="gemshunt_core", fill=True, child=None):
             polygon.set_gds_property(4, shape["return"])
         if "stacked" in shape:
             polygon.set_gds_property(5, shape["stacked"])
+        if "spread" in shape:
+            polygon.set_gds_property(6, shape["spread"])
         cell.add(polygon)
     if fill:
         for index, name in enumerate(lumps.LUMP_NODES):
@@ -63,7 +65,7 @@ def write_gds(path, shapes, top="gemshunt_core", fill=True, child=None):
     return path
 
 
-def strap(layer, x0, y0, x1, y1, tag, share=None, plane=None, back=None, stacked=None):
+def strap(layer, x0, y0, x1, y1, tag, share=None, plane=None, back=None, stacked=None, spread=None):
     number, datatype = lumps.LAYERS[layer][:2] if layer in lumps.LAYERS else layer
     shape = {"polygon": gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype), "lump": tag}
     if share is not None:
@@ -74,6 +76,8 @@ def strap(layer, x0, y0, x1, y1, tag, share=None, plane=None, back=None, stacked
         shape["return"] = back
     if stacked is not None:
         shape["stacked"] = stacked
+    if spread is not None:
+        shape["spread"] = spread
     return shape
 
 
@@ -275,6 +279,9 @@ BAD_TAGS = {
     "stacked own layer": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal2")],
     "stacked twice": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal1 Metal1")],
     "stacked empty": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with")],
+    "bad spread": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", spread="spread wide")],
+    "spread alone": [{"polygon": gdstk.rectangle((0, 0), (100, 10), layer=67), "spread": "spread 300"}],
+    "spread narrower than its strap": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", spread="spread 8")],
 }
 
 
@@ -599,6 +606,26 @@ def test_stacked_layers_carry_current_at_dc_only(tmp_path):
     assert found.r_60 == pytest.approx(10 * hand_sheet(0.088, 0.49), rel=1e-9)
     assert found.r_60 == pytest.approx(1.008, rel=2e-3)
     assert found.inductance == pytest.approx(plain.inductance, rel=1e-12)
+
+
+def test_spread_widens_the_strap_at_dc_only(tmp_path):
+    # Metal5 100 x 10 um over Metal1 to Metal4, spread over 200 um: 0.5 square of 110 mohm and four
+    # layers of 88 mohm in parallel, 18.333 mohm/sq, 9.1667 mohm at DC; at 60 GHz Metal5 alone over its
+    # 10 um, 10 x 0.1008 ohm, and the inductance is the bar's
+    print("lumps: Metal5 strap with stacked tile metals spread over 200 um")
+    plain = figures_of(write_gds(tmp_path / "plain.gds", [strap("Metal5", 0, 0, 100, 10, "lump s12 x")]), "s12")
+    path = write_gds(tmp_path / "spread.gds", [strap("Metal5", 0, 0, 100, 10, "lump s12 x",
+                                                     stacked="with Metal1 Metal2 Metal3 Metal4", spread="spread 200")])
+    found = figures_of(path, "s12")
+    print(f"R_dc {found.r_dc * 1e3:.4f} against {plain.r_dc * 1e3:.4f} mohm, R_60 {found.r_60:.5f} ohm")
+    assert found.r_dc * 1e3 == pytest.approx(9.1667, rel=1e-4)
+    assert plain.r_dc == pytest.approx(0.88, rel=1e-9)
+    assert found.r_60 == pytest.approx(plain.r_60, rel=1e-12)
+    assert found.r_60 == pytest.approx(10 * hand_sheet(0.088, 0.49), rel=1e-9)
+    assert found.inductance == pytest.approx(plain.inductance, rel=1e-12)
+
+    alone = figures_of(write_gds(tmp_path / "alone.gds", [strap("Metal5", 0, 0, 100, 10, "lump s12 x", spread="spread 200")]), "s12")
+    assert alone.r_dc == pytest.approx(0.044, rel=1e-9)
 
 
 # Stage grounds and wiring capacitance
