@@ -16,6 +16,8 @@ LAYERS = {
     "via4": (66, 0), "metal5": (67, 0), "extblock": (111, 0), "topvia1": (125, 0),
     "topmetal1": (126, 0), "polyres": (128, 0), "vmim": (129, 0), "topvia2": (133, 0),
     "topmetal2": (134, 0),
+    "metal1slit": (8, 24), "metal2slit": (10, 24), "metal3slit": (30, 24), "metal4slit": (50, 24),
+    "metal5slit": (67, 24), "topmetal1slit": (126, 24),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
 LUMP_LAYERS = dict(zip(METALS, ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]))
@@ -116,10 +118,11 @@ class Drawing:
     def place(self, cell, x, y):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
 
-    def rect(self, layer, box, lump=None, share=None, over=None, return_line=None, stacked=()):
+    def rect(self, layer, box, lump=None, share=None, over=None, return_line=None, stacked=(), spread=None):
         """One rectangle; lump is (NAME, AXIS) for the lumps script, share the fraction of it that counts, over the ground
-        sheet's layer, return_line the coordinate across the axis of the line along which its current returns, and
-        stacked the other metals drawn under it that carry current beside it at DC."""
+        sheet's layer, return_line the coordinate across the axis of the line along which its current returns,
+        stacked the other metals drawn under it that carry current beside it at DC, and spread the width across
+        the axis over which the joined ground beside it carries its current at DC."""
         shape = box_rect(layer, box)
         if lump:
             shape.set_gds_property(1, f"lump {lump[0]} {lump[1]}")
@@ -131,6 +134,8 @@ class Drawing:
                 shape.set_gds_property(4, f"return {return_line:g}")
             if stacked:
                 shape.set_gds_property(5, "with " + " ".join(LUMP_LAYERS[metal] for metal in stacked))
+            if spread is not None:
+                shape.set_gds_property(6, f"spread {spread:g}")
             self.lumps.append((lump[0], layer, shape.bounding_box()))
         self.top.add(shape)
         return shape
@@ -273,11 +278,15 @@ def sheet_lump(drawing, name, left, right):
     """Tag the ground path between two stages: the top rows of the two arrays that meet between them and their top bridge.
 
     The current returns along the row above, whose signal carries it from one stage to the next. The bridge of the
-    second row is in parallel with the top one and is left out."""
-    drawing.rect("metal5", band(left), (name, "x"), return_line=ROW_Y)
+    second row is in parallel with the top one and is left out. At DC the current spreads over every row that the two
+    arrays share, in all their tile metals and through the bridge of each row."""
+    height = min(left[3] - left[1], right[3] - right[1])
+    bridges = round(height / PITCH) * 4.0
+    drawing.rect("metal5", band(left), (name, "x"), return_line=ROW_Y, stacked=METALS[:4], spread=height)
     ty = ARRAY_TOP - PITCH
-    drawing.rect("metal5", (left[2], ty + 11.5, right[0], ty + 15.5), (name, "x"), return_line=ROW_Y, stacked=METALS[:4])
-    drawing.rect("metal5", band(right), (name, "x"), return_line=ROW_Y)
+    drawing.rect("metal5", (left[2], ty + 11.5, right[0], ty + 15.5), (name, "x"), return_line=ROW_Y, stacked=METALS[:4],
+                 spread=bridges)
+    drawing.rect("metal5", band(right), (name, "x"), return_line=ROW_Y, stacked=METALS[:4], spread=height)
 
 
 def ground_pins(drawing, name, span, signal, sheet, axis):
@@ -480,6 +489,34 @@ def sense_block(drawing):
     return plate
 
 
+# Slits down the middle of the ground strap, which is wider than 30 um both ways (Slt.c)
+SLIT = 3.0
+SLITS = [(3.0, 23.0), (27.0, 47.0), (51.0, 71.0)]
+
+
+def ground_strap(drawing, sheet, return_line):
+    """The bottom VSS pin's strap up to the array above it, as wide as the array's tiles.
+
+    Metal1 to Metal5 run into the bottom row of tiles and the Metal5 sheet, and TopMetal1 stops below the top plates.
+    Every metal carries the supply current, so the strap is tagged on TopMetal1 with the others stacked."""
+    left, right, top = sheet[0] + 0.1, sheet[2] - 0.1, sheet[1] + 0.1
+    middle = (left + right) / 2
+    low, high = middle - SLIT / 2, middle + SLIT / 2
+    thick = sheet[1] - 2.0
+    for metal in METALS[:5]:
+        drawing.rect(metal, (left, 0, right, top))
+    drawing.rect("topmetal1", (left, 0, right, thick), ("vss", "y"), return_line=return_line, stacked=METALS[:5])
+
+    # Keep the vias 1 um from the slits (Slt.h3 asks it of TopVia1)
+    for span in ((left, low - 1.0), (high + 1.0, right)):
+        drawing.stack((span[0], 0, span[1], top), "metal1", "metal5", metal=False)
+        drawing.cuts("topvia1", (span[0], 0, span[1], thick), *VIAS[4][1:])
+    for metal in METALS[:6]:
+        for bottom, end in SLITS:
+            drawing.rect(metal + "slit", (low, bottom, high, end))
+    drawing.pin("topmetal1", (left, 0, right, 2), GROUND)
+
+
 def build():
     d = Drawing("gemshunt_core")
 
@@ -587,11 +624,7 @@ def build():
 
     # Draw the ground pin into the AGC1 array's ground
     # The supply current that the pin carries returns through the VCC pin.
-    strap = (100, 0, 108, sheets["gc1"][1] + 1)
-    d.rect("metal1", strap)
-    d.rect("metal2", strap, ("vss", "y"), return_line=sum(supply) / 2, stacked=["metal1"])
-    d.cuts("via1", (100, 0.5, 108, sheets["gc1"][1] + 1), 0.19, 0.29, 0.06)
-    d.pin("metal2", (100, 0, 108, 2), GROUND)
+    ground_strap(d, sheets["gc1"], sum(supply) / 2)
     return d
 
 
