@@ -18,6 +18,7 @@ A strap is a rectangle on a metal drawing layer in the top cell, with GDS proper
 | 3 | `over LAYER` (optional) | a continuous ground sheet on LAYER lies under the whole strap |
 | 4 | `return C` (optional) | the current returns along a line C um across the axis, in the strap's plane |
 | 5 | `with LAYER ...` (optional) | other metals drawn under the whole strap and joined to it along its length |
+| 6 | `spread W` (optional) | at DC the current spreads over W um across the axis, in a ground joined beside the strap |
 
 The straps of one lump are in series. Tag a return strap that carries the current back under or
 beside its feed with the opposite sign (`-x` against `x`), so that their mutual inductance is
@@ -37,16 +38,22 @@ A strap with a return line (property 4) holds its partial self inductance less i
 filament along that line over the strap's own span, which is its half of the loop that the two
 form. The section Stage grounds below gives the reason and the formula.
 
-Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the Metal1
-and Metal2 strap of the bottom VSS pin), tag only the layer facing the return, because at 60 GHz it
+Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the bottom
+VSS pin's strap on Metal1 to TopMetal1), tag only the layer facing the return, because at 60 GHz it
 carries most of the current, and name the others in property 5. The DC resistance then takes all of
 them in parallel, while the 60 GHz resistance and the inductance take the tagged layer alone.
+
+A strap can lie in a ground that is joined beside it far beyond its width, as the top rows of two
+arrays lie in their whole tile stacks, which are bridged on every row. At 60 GHz the current stays
+near its return line and the drawn width holds, but at DC it spreads over the whole joined height.
+Property 6 gives that height, and the DC resistance then counts the strap's length over it instead of
+over the strap's width. The 60 GHz resistance and the inductance keep the drawn width.
 
 The script stops with an error, and writes nothing, on a tag on any layer other than a metal
 drawing layer, on a property it cannot read, on a return line together with a ground sheet, on a
 return line that lies on its own strap, on a polygon that is not an axis-aligned rectangle, on a
-tag below the top cell, on two tagged straps that overlap on one layer, and on a lump that has no
-strap.
+tag below the top cell, on two tagged straps that overlap on one layer, on a spread narrower than its
+strap, and on a lump that has no strap.
 
 ## Running
 
@@ -82,7 +89,7 @@ wiring capacitance. Five lumps join the grounds:
 |---|---|---|---|
 | `s12` | `vss1` | `vss2` | the top two rows of tiles of AGC1 and AGB2 and the bridge of the top row |
 | `s23` | `vss2` | `vss3` | the top two rows of tiles of AGC2 and AGB3 and the bridge of the top row |
-| `vss` | VSS | `vss1` | the bottom pin's Metal2 strap (Metal1 under it) into AGC1 |
+| `vss` | VSS | `vss1` | the bottom pin's strap on Metal1 to TopMetal1, as wide as AGC1's tiles, into AGC1 |
 | `vssin` | VSSIN | `vss1` | the joiner down from RFIN's lower ground pin and the top two rows of AGB1 |
 | `vssout` | VSSOUT | `vss3` | the joiner down from RFOUT's lower ground pin and the top two rows of AGC3 |
 
@@ -216,23 +223,55 @@ capacitors' own loss and the parallel paths to the lump.
 
 ## Bounds of the ground lumps
 
-Each ground lump is bounded by hand as straight bars from the drawn shapes: the joiner as a bar from
-the lower pin's centre down to the array's top edge, and the band as one bar 53 um wide along the
-whole path, with its return line 49.5 um from its centre. L is the bar formula less the return's
-mutual, and R counts squares at the 60 GHz sheet resistance (100.8 mohm/sq on Metal2, Metal4 and
-Metal5), the top bridge of a sheet lump adding 0.45 square. The script couples a sheet lump's three
-straps end to end, which one bar leaves out, and comes out up to 7% above the hand figure. The rows
-`lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times the hand inductance and 0.8 and
-1.25 times the hand resistance.
+Each ground lump is bounded by hand as straight bars from the drawn shapes: the bottom pin's strap as
+one bar, the joiner as a bar from the lower pin's centre down to the array's top edge, and the band as
+one bar 53 um wide along the whole path, with its return line 49.5 um from its centre. L is the bar
+formula less the return's mutual, and R counts squares at the 60 GHz sheet resistance of the tagged
+layer (100.8 mohm/sq on Metal4 and Metal5, 92.3 mohm/sq on TopMetal1), the top bridge of a sheet lump
+adding 0.45 square. The script couples a sheet lump's three straps end to end, which one bar leaves
+out, and comes out up to 7% above the hand figure. The rows `lump_*_l` and `lump_*_r` hold the
+figures between 0.8 and 1.3 times the hand inductance and 0.8 and 1.25 times the hand resistance.
 
 | Lump | Pieces (w x l in um) | L_p less M (pH) | Hand L (pH) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
 | `s12`, `s23` | band 53 x 108.2 on Metal5; bridge 4 x 1.8 | 43.4 - 19.1 | 24.4 | 251 | 19.5 to 31.5 | 200 to 315 |
-| `vss` | strap 8 x 79.4 on Metal2, return 85 um away | 54.8 - 7.0 | 47.8 | 1000 | 38 to 62 | 800 to 1250 |
+| `vss` | strap 53 x 76.4 on TopMetal1, return 92 um away | 25.7 - 6.0 | 19.7 | 133 | 15.7 to 25.6 | 106 to 166 |
 | `vssin` | joiner 6 x 16.5 on Metal4; band 53 x 80.2 on Metal5 | 7.3 + 28.0 - 11.3 | 24.1 | 430 | 19 to 31 | 345 to 535 |
 | `vssout` | joiner 6 x 9 on Metal4; band 53 x 53.2 on Metal5 | 3.0 + 15.0 - 5.3 | 12.8 | 252 | 10.2 to 16.6 | 200 to 315 |
 
-At DC the bottom pin's strap has Metal1 beside Metal2 (485 mohm), and each joiner and bridge has
-every metal under its tagged one. The DC resistance of a sheet lump counts its band and one bridge
-alone, while the DC current spreads over every row and bridge of the arrays, so it is an upper
-figure for the operating point.
+The bottom pin's strap is slit down its middle, because metal wider than 30 um both ways needs slits
+(Slt.c). The slits narrow it to 50 um over 60 um of its length, which adds 5% to its resistance.
+
+### DC resistance
+
+The supply current of all three stages reaches the VSS pin through `vss`, and that of stages two and
+three crosses `s12` and `s23` on its way, so these three lumps also have rows on their DC resistance
+(`lump_*_r_dc`). Each joiner and bridge of the other lumps has every metal under its tagged one.
+
+The bottom pin's strap has every metal from Metal1 to TopMetal1, joined by via fields over its whole
+area, so both bounds take the six in parallel (9.08 mohm/sq). The lower bound counts TopMetal1's
+76.4 um over the full 53 um width. The upper bound counts the 78.5 um that Metal1 to Metal5 run up to
+the bottom row of tiles, over the 50 um beside the slits, and adds the TopVia1 field (5,040 vias).
+
+A sheet lump's DC current spreads over every row that its two arrays share, so its straps carry that
+height as their spread (323.2 um for `s12`, 377.2 um for `s23`), and its bridge the 4 um bridges of
+every such row. The lower bound takes the tile metals Metal1 to Metal4 as continuous sheets under
+Metal5 (18.3 mohm/sq in all), and the band on AGB2 over its whole height. The upper bound takes Metal5
+alone over the shared rows and their bridges, in parallel with each row of tiles counted as its own
+strip of Metal1 to Metal4 (23.2 mohm/sq). In that strip the current spreads at 45 degrees from the
+4 um bridge on one side of a tile and gathers to the bridge on the other side (2.03 squares a tile),
+and each gap between tiles counts as its bridge (0.25 square inside an array, 0.5 between two arrays).
+The rows hold the figure between 0.95 times the lower bound and the upper bound.
+
+| Lump | Lower bound (mohm) | Upper bound (mohm) | DC row (mohm) |
+|---|---|---|---|
+| `vss` | 1.44 squares, 13.1 | 1.57 squares and 0.44 of TopVia1, 14.7 | 12.4 to 14.7 |
+| `s12` | 0.343 squares, 6.29 | 32.3 of Metal5 with 17.6 of tiles, 11.4 | 5.95 to 11.4 |
+| `s23` | 0.314 squares, 5.76 | 27.7 of Metal5 with 15.1 of tiles, 9.75 | 5.45 to 9.75 |
+
+The lumps hold no DC resistance for the height of the arrays between the bottom pin's strap and the
+row, because every plate of a stage's arrays is on that stage's ground node. The stages' supply
+current crosses that height on its way to the strap. AGC1 alone would add 6.1 squares of its tile
+stacks, 110 to 200 mohm by the two methods above, and the arrays joined beside it on every row carry
+part of the current. The stage grounds in the drawing therefore sit further above the VSS pin than the
+operating point of the lumped core shows.
