@@ -498,22 +498,28 @@ def ground_strap(drawing, sheet, return_line):
     """The bottom VSS pin's strap up to the array above it, as wide as the array's tiles.
 
     Metal1 to Metal5 run into the bottom row of tiles and the Metal5 sheet, and TopMetal1 stops below the top plates.
-    Every metal carries the supply current, so the strap is tagged on TopMetal1 with the others stacked."""
-    left, right, top = sheet[0] + 0.1, sheet[2] - 0.1, sheet[1] + 0.1
+    The strap is tagged on TopMetal1, which faces the VCC feeds on TopMetal2, with the other metals stacked."""
+    left, right = sheet[0] + 0.1, sheet[2] - 0.1
+    tiles, plates = sheet[1] + 0.1, sheet[1] - 2.0
     middle = (left + right) / 2
     low, high = middle - SLIT / 2, middle + SLIT / 2
-    thick = sheet[1] - 2.0
-    for metal in METALS[:5]:
-        drawing.rect(metal, (left, 0, right, top))
-    drawing.rect("topmetal1", (left, 0, right, thick), ("vss", "y"), return_line=return_line, stacked=METALS[:5])
 
-    # Keep the vias 1 um from the slits (Slt.h3 asks it of TopVia1)
+    # Run every metal from the edge to the array
+    for metal in METALS[:5]:
+        drawing.rect(metal, (left, 0, right, tiles))
+    drawing.rect("topmetal1", (left, 0, right, plates), ("vss", "y"), return_line=return_line, stacked=METALS[:5])
+
+    # Join the metals on both sides of the slits, 1 um clear of them (Slt.h3 asks it of TopVia1)
     for span in ((left, low - 1.0), (high + 1.0, right)):
-        drawing.stack((span[0], 0, span[1], top), "metal1", "metal5", metal=False)
-        drawing.cuts("topvia1", (span[0], 0, span[1], thick), *VIAS[4][1:])
+        drawing.stack((span[0], 0, span[1], tiles), "metal1", "metal5", metal=False)
+        drawing.cuts("topvia1", (span[0], 0, span[1], plates), *VIAS[4][1:])
+
+    # Slit each metal down the middle
     for metal in METALS[:6]:
         for bottom, end in SLITS:
             drawing.rect(metal + "slit", (low, bottom, high, end))
+
+    # Label the pin along the whole bottom edge
     drawing.pin("topmetal1", (left, 0, right, 2), GROUND)
 
 

@@ -46,8 +46,9 @@ them in parallel, while the 60 GHz resistance and the inductance take the tagged
 A strap can lie in a ground that is joined beside it far beyond its width, as the top rows of two
 arrays lie in their whole tile stacks, which are bridged on every row. At 60 GHz the current stays
 near its return line and the drawn width holds, but at DC it spreads over the whole joined height.
-Property 6 gives that height, and the DC resistance then counts the strap's length over it instead of
-over the strap's width. The 60 GHz resistance and the inductance keep the drawn width.
+Property 6 gives the width that carries it (that height, or for a bridge the widths of the bridges of
+every joined row), and the DC resistance then counts the strap's length over it instead of over the
+strap's width. The 60 GHz resistance and the inductance keep the drawn width.
 
 The script stops with an error, and writes nothing, on a tag on any layer other than a metal
 drawing layer, on a property it cannot read, on a return line together with a ground sheet, on a
