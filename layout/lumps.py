@@ -120,6 +120,12 @@ def layer_height(name):
     raise LumpError(f"no layer {name}")
 
 
+def layer_span(name):
+    """Bottom and top of the layer above Activ (m)."""
+    middle, half = layer_height(name), LAYERS[name][2] * 0.5e-6
+    return middle - half, middle + half
+
+
 def sheet_resistance(name, frequency, layers=None):
     """Sheet resistance (ohm/sq) with current on one face, finite thickness."""
     _, _, thickness, sheet, _ = (layers or LAYERS)[name]
@@ -154,6 +160,8 @@ class Piece:
     return_line: float = None
     stacked: tuple = ()
     spread: float = None
+    return_width: float = None
+    return_layer: str = None
 
     @property
     def length(self):
@@ -175,6 +183,17 @@ class Piece:
     def across(self):
         return (self.y0 + self.y1) / 2 if self.axis == "x" else (self.x0 + self.x1) / 2
 
+    @property
+    def section(self):
+        """Cross-section across the axis: (edge, edge, bottom, top) in m."""
+        edges = (self.y0, self.y1) if self.axis == "x" else (self.x0, self.x1)
+        return (*edges, *layer_span(self.layer))
+
+    @property
+    def return_section(self):
+        half = self.return_width / 2
+        return (self.return_line - half, self.return_line + half, *layer_span(self.return_layer))
+
 
 def strap_resistance(piece, frequency, layers=None):
     """Series resistance of a strap; at DC the layers stacked under it carry current beside it, over its spread
@@ -191,9 +210,12 @@ def strap_resistance(piece, frequency, layers=None):
 
 
 def self_inductance(piece):
-    """Partial self inductance of a rectangular bar (Ruehli, Grover), or the loop inductance over a plane."""
+    """Partial self inductance of a rectangular bar (Ruehli, Grover), or the loop inductance over a plane. A piece
+    with a return strip takes it at the geometric mean distance of its cross-section from itself, like its mutuals."""
     if piece.plane:
         return plane_inductance(piece)
+    if piece.return_width is not None:
+        return filament_mutual(piece.span, piece.span, geometric_mean_distance(piece.section, piece.section))
     length, side = piece.length, piece.width + piece.thickness
     return MU0 * length / (2 * math.pi) * (math.log(2 * length / side) + 0.5 + 0.2235 * side / length)
 
@@ -242,23 +264,55 @@ def filament_mutual(span_a, span_b, d):
 
 def mutual_inductance(piece_a, piece_b):
     """Signed mutual of two pieces, zero unless they are parallel; a ground sheet under a piece
-    carries its return, so such a piece couples to nothing."""
+    carries its return, so such a piece couples to nothing. A piece with a return strip takes its
+    mutuals at the geometric mean distance of the cross-sections, as its self inductance does, so
+    that a bar cut into pieces end to end keeps its inductance."""
     if piece_a.axis != piece_b.axis or piece_a.plane or piece_b.plane:
         return 0.0
-    across = piece_a.across - piece_b.across
-    height = layer_height(piece_a.layer) - layer_height(piece_b.layer)
-    d = math.hypot(across, height)
+    if piece_a.return_width is not None or piece_b.return_width is not None:
+        d = geometric_mean_distance(piece_a.section, piece_b.section)
+    else:
+        d = math.hypot(piece_a.across - piece_b.across, layer_height(piece_a.layer) - layer_height(piece_b.layer))
     return piece_a.sign * piece_b.sign * filament_mutual(piece_a.span, piece_b.span, d)
 
 
+def gmd_term(u, v):
+    """Fourth integral of ln r over u and v, twice in each."""
+    if u == 0 and v == 0:
+        return 0.0
+    value = (u * u * v * v / 4 - u ** 4 / 24 - v ** 4 / 24) * math.log(math.hypot(u, v)) - 25 / 48 * u * u * v * v
+    if u:
+        value += u ** 3 * v / 6 * math.atan(v / u)
+    if v:
+        value += u * v ** 3 / 6 * math.atan(u / v)
+    return value
+
+
+def geometric_mean_distance(first, second):
+    """Geometric mean distance of two rectangular cross-sections (u0, u1, v0, v1) with parallel sides,
+    from the closed form of the mean of ln r over both areas (Grover, Hoer and Love)."""
+    scale = max(abs(value) for value in (*first, *second))
+    a0, a1, b0, b1 = (value / scale for value in first)
+    c0, c1, e0, e1 = (value / scale for value in second)
+    total = 0.0
+    for u, su in ((a1 - c1, 1), (a1 - c0, -1), (a0 - c1, -1), (a0 - c0, 1)):
+        for v, sv in ((b1 - e1, 1), (b1 - e0, -1), (b0 - e1, -1), (b0 - e0, 1)):
+            total += su * sv * gmd_term(u, v)
+    return scale * math.exp(total / ((a1 - a0) * (b1 - b0) * (c1 - c0) * (e1 - e0)))
+
+
 def return_mutual(piece, other):
-    """Signed mutual of a piece with the return of another: a filament in the other's plane along
-    its return line, over its span, carrying its current back."""
+    """Signed mutual of a piece with the return of another, over the other's span, carrying its current
+    back: a filament in the other's plane along its return line, or a strip of the return's width on the
+    return's layer, at the geometric mean distance of the two cross-sections."""
     if other.return_line is None or piece.axis != other.axis or piece.plane:
         return 0.0
-    across = piece.across - other.return_line
-    height = layer_height(piece.layer) - layer_height(other.layer)
-    return piece.sign * other.sign * filament_mutual(piece.span, other.span, math.hypot(across, height))
+    if other.return_width is not None:
+        distance = geometric_mean_distance(piece.section, other.return_section)
+    else:
+        across = piece.across - other.return_line
+        distance = math.hypot(across, layer_height(piece.layer) - layer_height(other.layer))
+    return piece.sign * other.sign * filament_mutual(piece.span, other.span, distance)
 
 
 def closed(pieces):
@@ -277,19 +331,24 @@ def loop_mutual(first, second):
 # Reading the GDS
 
 def parse_return(return_text, name, plane):
-    """Property 4, 'return C': the line (um across the axis) along which the piece's current returns."""
+    """Property 4, 'return C' or 'return C W LAYER': the line (um across the axis) along which the piece's
+    current returns, in the piece's plane, or the centre of a return strip W um wide on LAYER."""
     if return_text is None:
         return None
     words = return_text.split()
     try:
-        if len(words) != 2 or words[0] != "return":
+        if len(words) not in (2, 4) or words[0] != "return":
             raise ValueError
         line = float(words[1])
+        width = float(words[2]) if len(words) == 4 else None
+        layer = words[3] if len(words) == 4 else None
+        if width is not None and (width <= 0 or layer not in LAYERS):
+            raise ValueError
     except ValueError:
-        raise LumpError(f"lump {name}: property 4 is not 'return C': {return_text!r}") from None
+        raise LumpError(f"lump {name}: property 4 is not 'return C' or 'return C W METAL': {return_text!r}") from None
     if plane is not None:
         raise LumpError(f"lump {name}: a piece over a ground sheet returns in the sheet, not along a line")
-    return line
+    return line, width, layer
 
 
 def parse_stacked(stacked_text, name, layer):
@@ -426,9 +485,14 @@ def read_pieces(gds_path, names=None, cell=None):
             if piece.spread < piece.width:
                 raise LumpError(f"lump {name}: spread {spread:g} is narrower than its {layer} piece")
         if line is not None:
-            piece.return_line = line * scale
-            if abs(piece.across - piece.return_line) <= piece.width / 2:
-                raise LumpError(f"lump {name}: return line {line:g} lies on its own {layer} piece")
+            centre, width, other = line
+            piece.return_line = centre * scale
+            reach = piece.width / 2
+            if width is not None:
+                piece.return_width, piece.return_layer = width * scale, other
+                reach = (piece.width + piece.return_width) / 2 if other == layer else -1
+            if abs(piece.across - piece.return_line) <= reach:
+                raise LumpError(f"lump {name}: return {centre:g} lies on its own {layer} piece")
         pieces.append(piece)
 
     missing = [name for name in names if not any(p.lump == name for p in pieces)]

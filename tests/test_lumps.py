@@ -275,6 +275,12 @@ BAD_TAGS = {
     "return alone": [{"polygon": gdstk.rectangle((0, 0), (100, 10), layer=67), "return": "return 30"}],
     "return over a sheet": [strap("TopMetal1", 0, 0, 100, 10, "lump s12 x", plane="over Metal5", back="return 30")],
     "return on its own strap": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", back="return 4")],
+    "return strip of no width": [strap("Metal1", 0, 0, 100, 10, "lump s12 x", back="return 5 0 Metal2")],
+    "return strip on no metal": [strap("Metal1", 0, 0, 100, 10, "lump s12 x", back="return 5 10 Metal9")],
+    "return strip without its metal": [strap("Metal1", 0, 0, 100, 10, "lump s12 x", back="return 5 10")],
+    "return strip over its own strap": [strap("Metal5", 0, 0, 100, 10, "lump s12 x", back="return 10 4 Metal5")],
+    "return strip over a sheet": [strap("TopMetal1", 0, 0, 100, 10, "lump s12 x", plane="over Metal5",
+                                        back="return 5 10 TopMetal2")],
     "stacked unknown metal": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal9")],
     "stacked own layer": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal2")],
     "stacked twice": [strap("Metal2", 0, 0, 20, 2, "lump vss y", stacked="with Metal1 Metal1")],
@@ -591,6 +597,109 @@ def test_a_loop_does_not_couple_to_a_plain_strap(tmp_path):
     _, mutuals = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "mixed.gds", [first, second, third])))
     assert ("e3", "s12") not in mutuals and ("e2", "s12") not in mutuals
     assert mutuals[("e2", "e3")] > 0
+
+
+# Straps with a return strip
+
+def gauss_log_mean(first, second, points=48):
+    """Mean of ln r over two rectangles, by Gauss-Legendre quadrature in each of the four coordinates."""
+    nodes, weights = np.polynomial.legendre.leggauss(points)
+
+    def scaled(low, high):
+        return (high - low) / 2 * nodes + (high + low) / 2, (high - low) / 2 * weights
+
+    (ua, wua), (va, wva) = scaled(*first[:2]), scaled(*first[2:])
+    (ub, wub), (vb, wvb) = scaled(*second[:2]), scaled(*second[2:])
+    across = ua[:, None, None, None] - ub[None, None, :, None]
+    height = va[None, :, None, None] - vb[None, None, None, :]
+    weight = wua[:, None, None, None] * wva[None, :, None, None] * wub[None, None, :, None] * wvb[None, None, None, :]
+    area = (first[1] - first[0]) * (first[3] - first[2]) * (second[1] - second[0]) * (second[3] - second[2])
+    return float((weight * 0.5 * np.log(across ** 2 + height ** 2)).sum()) / area
+
+
+@pytest.mark.parametrize("first, second", [((0, 8, 0, 0.42), (1, 9, 10, 13)), ((0, 30, 0, 0.5), (0, 30, 4, 4.5)),
+                                           ((0, 5, 0, 1), (20, 25, 3, 4)), ((-3, 3, 0, 0.49), (10, 36, 4.2, 4.7))])
+def test_geometric_mean_distance_against_integration(first, second):
+    print(f"lumps: geometric mean distance of {first} and {second}")
+    found = lumps.geometric_mean_distance(first, second)
+    expected = math.exp(gauss_log_mean(first, second))
+    print(f"GMD {found:.6f} against {expected:.6f} um")
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert lumps.geometric_mean_distance(second, first) == pytest.approx(found, rel=1e-9)
+
+
+def test_geometric_mean_distance_of_known_shapes():
+    # A square of side a from itself: 0.44705 a; a thin strip of width w: exp(-3/2) w = 0.22313 w;
+    # two small squares far apart: their centre distance
+    print("lumps: geometric mean distance of a square, a thin strip and two far squares")
+    assert lumps.geometric_mean_distance((0, 2, 0, 2), (0, 2, 0, 2)) == pytest.approx(0.89410, rel=1e-4)
+    assert lumps.geometric_mean_distance((0, 10, 0, 1e-3), (0, 10, 0, 1e-3)) == pytest.approx(2.2313, rel=1e-3)
+    assert lumps.geometric_mean_distance((0, 1, 0, 1), (300, 301, 400, 401)) == pytest.approx(500, rel=1e-5)
+
+
+def test_return_strip_far_away_matches_the_return_line(tmp_path):
+    # Metal3 300 x 2 um, t = 0.49 um: L = 0.2 nH/mm x 300 um x (ln(600/2.49) + 0.5 + 0.2235 x 2.49/300) = 359.19 pH.
+    # A return 150 um from its centre line: M = 60 pH x (asinh(2) - sqrt(1.25) + 0.5) = 49.54 pH, so 309.65 pH.
+    # A 2 um return strip there is 150 um away in geometric mean too.
+    print("lumps: Metal3 strap with a narrow return strip 150 um away")
+    line = figures_of(write_gds(tmp_path / "line.gds", [strap("Metal3", 0, 0, 300, 2, "lump s12 x", back="return 151")]), "s12")
+    path = write_gds(tmp_path / "strip.gds", [strap("Metal3", 0, 0, 300, 2, "lump s12 x", back="return 151 2 Metal3")])
+    found = figures_of(path, "s12")
+    print(f"L {found.inductance * 1e12:.3f} pH with the strip, {line.inductance * 1e12:.3f} pH with the line")
+    assert line.inductance * 1e12 == pytest.approx(309.65, rel=1e-3)
+    assert found.inductance * 1e12 == pytest.approx(309.65, rel=2e-3)
+    assert found.r_dc == pytest.approx(line.r_dc, rel=1e-12)
+
+
+def test_return_strip_close_and_wide_holds_half_the_plates(tmp_path):
+    # Metal1 5000 x 100 um under a Metal2 strip as wide, gap 0.54 um, t 0.42 and 0.49 um. Two plates with even
+    # current have L = mu0 (g + (t1 + t2)/3) l / w, and the lower one holds half: mu0 x 0.8433 um x 5000 um / 200 um
+    # = 26.494 pH. The edges' fringing takes a little off.
+    print("lumps: Metal1 plate under a Metal2 return strip as wide, and the strip returned on the plate")
+    expected = MU0 * (0.54 + (0.42 + 0.49) / 3) * 1e-6 * 5000 / 200
+    ground = figures_of(write_gds(tmp_path / "ground.gds", [strap("Metal1", 0, 0, 5000, 100, "lump s12 x",
+                                                                  back="return 50 100 Metal2")]), "s12")
+    signal = figures_of(write_gds(tmp_path / "signal.gds", [strap("Metal2", 0, 0, 5000, 100, "lump s12 x",
+                                                                  back="return 50 100 Metal1")]), "s12")
+    print(f"ground {ground.inductance * 1e12:.3f} pH, signal {signal.inductance * 1e12:.3f} pH, "
+          f"half the plates {expected * 1e12:.3f} pH")
+    assert ground.inductance == pytest.approx(expected, rel=0.03)
+    assert ground.inductance + signal.inductance == pytest.approx(2 * expected, rel=0.04)
+    assert signal.inductance == pytest.approx(ground.inductance, rel=0.04)
+
+
+def test_return_strip_right_above_its_strap(tmp_path):
+    # Metal1 40 x 400 um along y under a TopMetal1 strip 30 um wide: the strip lies over the strap, which a return
+    # line may not, and the strap holds less than a plain bar and more than nothing
+    print("lumps: return strip on another metal over its own strap")
+    shape = strap("Metal1", 0, 0, 40, 400, "lump s23 y", back="return 20 30 TopMetal1")
+    found = figures_of(write_gds(tmp_path / "over.gds", [shape]), "s23")
+    bar = figures_of(write_gds(tmp_path / "bar.gds", [strap("Metal1", 0, 0, 40, 400, "lump s23 y")]), "s23")
+    print(f"L {found.inductance * 1e12:.3f} pH against {bar.inductance * 1e12:.3f} pH for the bar alone")
+    assert 0 < found.inductance < 0.2 * bar.inductance
+
+
+def test_a_strap_cut_into_pieces_keeps_its_inductance(tmp_path):
+    print("lumps: a Metal1 strap under a TopMetal2 return strip, whole and in six pieces")
+    whole = figures_of(write_gds(tmp_path / "whole.gds", [strap("Metal1", 0, 0, 60, 20, "lump s12 x",
+                                                                back="return 10 8 TopMetal2")]), "s12")
+    pieces = [strap("Metal1", 10 * k, 0, 10 * k + 10, 20, "lump s12 x", back="return 10 8 TopMetal2") for k in range(6)]
+    cut = figures_of(write_gds(tmp_path / "cut.gds", pieces), "s12")
+    print(f"L {whole.inductance * 1e12:.4f} pH whole, {cut.inductance * 1e12:.4f} pH in pieces")
+    assert cut.inductance == pytest.approx(whole.inductance, rel=1e-6)
+    assert cut.r_60 == pytest.approx(whole.r_60, rel=1e-9)
+
+
+def test_loops_with_far_return_strips_couple_as_with_lines(tmp_path):
+    print("lumps: two loops with narrow return strips far from their straps")
+    lines = [strap("Metal3", 0, 0, 300, 2, "lump s12 x", back="return 151"),
+             strap("Metal3", 0, 400, 300, 402, "lump s23 x", back="return 551")]
+    strips = [strap("Metal3", 0, 0, 300, 2, "lump s12 x", back="return 151 2 Metal3"),
+              strap("Metal3", 0, 400, 300, 402, "lump s23 x", back="return 551 2 Metal3")]
+    _, by_lines = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "lines.gds", lines)))
+    _, by_strips = lumps.lump_figures(lumps.read_pieces(write_gds(tmp_path / "strips.gds", strips)))
+    print(f"M {by_strips[('s12', 's23')] * 1e12:.4f} pH against {by_lines[('s12', 's23')] * 1e12:.4f} pH")
+    assert by_strips[("s12", "s23")] == pytest.approx(by_lines[("s12", "s23")], rel=2e-3)
 
 
 def test_stacked_layers_carry_current_at_dc_only(tmp_path):
