@@ -3,35 +3,35 @@ gemshunt stability and shared-ground loop gain
 .include supply.inc
 .include exposed.inc
 
-* 50 ohm ports on the amplifier
+* 50 ohm ports on the amplifier, each on its own ground pins
 vport1 RFIN VSSIN dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier on its own supply, with the AC grounds of stages two and three brought out and its
-* RF pins on ports 3 and 4. Every ground pin is on VSS_B, which lground_b lifts off the ports' reference
-* for the ground tolerance.
+* The same amplifier on its own supply and wired the same way, with the AC grounds of stages two and
+* three brought out. Each ground is driven against its own stage's ground node in the core, which is
+* the return of its array.
 lground_b VSS_B 0 0
-xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSS_B VSS_B gemshunt_exposed
+xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSSIN_B VSSOUT_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
 iref_b 0 IREF_B dc 100u
 ccomp_b COMP_B 0 10f
-vport3 RFIN_B 0 dc 0 ac 0 portnum 3 z0 50
-vport4 RFOUT_B 0 dc 0 ac 0 portnum 4 z0 50
-iagb2 0 AGB2_B dc 0 ac 0
-iagb3 0 AGB3_B dc 0 ac 0
-iagc2 0 AGC2_B dc 0 ac 0
-iagc3 0 AGC3_B dc 0 ac 0
+rin_b RFIN_B VSSIN_B 50
+rout_b RFOUT_B VSSOUT_B 50
+iagb2 xamp.xcore.vss2 AGB2_B dc 0 ac 0
+iagb3 xamp.xcore.vss3 AGB3_B dc 0 ac 0
+iagc2 xamp.xcore.vss2 AGC2_B dc 0 ac 0
+iagc3 xamp.xcore.vss3 AGC3_B dc 0 ac 0
 
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
 lground_a VSS_A 0 0
-xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSS_A VSS_A gemshunt_exposed
+xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSSIN_A VSSOUT_A gemshunt_exposed
 lbond_a VCC_A vbond_a 0.5n
 rbond_a vbond_a 0 0.2
-rin_a RFIN_A 0 50
-rout_a RFOUT_A 0 50
+rin_a RFIN_A VSSIN_A 50
+rout_a RFOUT_A VSSOUT_A 50
 ccomp_a COMP_A 0 10f
 riref_a IREF_A 0 1meg
 rtrim4_a TRIM4_A 0 1k
@@ -39,10 +39,23 @@ rtrim3_a TRIM3_A 0 1k
 rtrim2_a TRIM2_A 0 1k
 rtrim1_a TRIM1_A 0 1k
 rtrim0_a TRIM0_A 0 1k
-iagb2_a 0 AGB2_A dc 0 ac 0
-iagb3_a 0 AGB3_A dc 0 ac 0
-iagc2_a 0 AGC2_A dc 0 ac 0
-iagc3_a 0 AGC3_A dc 0 ac 0
+iagb2_a xoff.xcore.vss2 AGB2_A dc 0 ac 0
+iagb3_a xoff.xcore.vss3 AGB3_A dc 0 ac 0
+iagc2_a xoff.xcore.vss2 AGC2_A dc 0 ac 0
+iagc3_a xoff.xcore.vss3 AGC3_A dc 0 ac 0
+
+* The same amplifier as an integrator ties it: both RF pins on ports 3 and 4 against the ports' reference,
+* and every ground pin (VSS, VSSIN, VSSOUT) on VSS_L, which lground_l lifts off that reference for the
+* ground tolerance
+lground_l VSS_L 0 0
+xlift RFIN_L RFOUT_L VCC_L VSS_L IREF_L TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_L VSS_L VSS_L gemshunt
+vsupply_l vsrc_l 0 dc {vdd}
+lbond_l vsrc_l vbond_l 0.5n
+rbond_l vbond_l VCC_L 0.2
+iref_l 0 IREF_L dc 100u
+ccomp_l COMP_L 0 10f
+vport3 RFIN_L 0 dc 0 ac 0 portnum 3 z0 50
+vport4 RFOUT_L 0 dc 0 ac 0 portnum 4 z0 50
 
 * Couplings between the outer inductors of the first copy, zero for the specification's rows
 k_lc3_lb1 l.xdut.xlc3.l1 l.xdut.xlb1.l1 0
@@ -112,11 +125,6 @@ wrdata loop_agc3_no_l.txt v(AGC3_B) v(AGC3_A)
 alter iagc3 ac = 0
 alter iagc3_a ac = 0
 
-* Put the second copy's lumps back, from the first copy's
-foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3 s12 s23 vss vssin vssout
-  alter l.xamp.xcore.llump_$lump = @l.xdut.xcore.llump_{$lump}[inductance]
-end
-
 * Start each operating point from gmin stepping
 * Every sweep below repeats the same operating point, which gmin stepping finds two to three times
 * faster without the plain Newton start. ngspice crashes when noopiter is unset, so it is set only
@@ -124,10 +132,10 @@ end
 option noopiter
 
 * Bisect the ground lift and the first coupling together
-* lground_b lifts the second copy (ports 3 and 4) and k_lc3_lb1 couples inside the first (ports 1 and
+* lground_l lifts the fourth copy (ports 3 and 4) and k_lc3_lb1 couples inside the first (ports 1 and
 * 2), so the two share every sweep. Eight steps from 0 to 4 pH resolve 0.016 pH, and seven steps on
 * a log scale from 1e-4 to 0.3 resolve 6.5% of a coupling.
-set bisect_elements = ( lground_b k_lc3_lb1 )
+set bisect_elements = ( lground_l k_lc3_lb1 )
 set bisect_in = ( 3 1 )
 set bisect_out = ( 4 2 )
 set bisect_low = ( 0 1e-4 )
@@ -139,7 +147,7 @@ let ground_tolerance_ph = tolerance[0]*1e12
 let ground_mode_ghz = mode_ghz[0]
 let coupling_lc3_lb1 = tolerance[1]
 print ground_tolerance_ph ground_mode_ghz coupling_lc3_lb1
-alter lground_b = 0
+alter lground_l = 0
 alter k_lc3_lb1 = 0
 
 * Bisect the other two couplings, one at a time

@@ -179,15 +179,15 @@ def test_garbled_inputs_fail(tmp_path, case):
 
 
 def test_stab_bench_lifts_every_ground_pin_of_its_ports_copy():
-    print("bisect: ground pins of xamp in benches/stab.sp against benches/exposed.inc")
-    pins = re.search(r"(?m)^\.subckt gemshunt_exposed (.*)$", (ROOT / "benches" / "exposed.inc").read_text())[1].split()
+    print("bisect: ground pins of xlift in benches/stab.sp against circuits/gemshunt.sp")
+    pins = re.search(r"(?m)^\.subckt gemshunt (.*)$", (ROOT / "circuits" / "gemshunt.sp").read_text())[1].split()
     bench = (ROOT / "benches" / "stab.sp").read_text()
-    nodes = re.search(r"(?m)^xamp (.*) gemshunt_exposed$", bench)[1].split()
+    nodes = re.search(r"(?m)^xlift (.*) gemshunt$", bench)[1].split()
     grounds = [node for pin, node in zip(pins, nodes) if pin.upper().startswith(kit.GROUND)]
-    assert len(nodes) == len(pins) and grounds and set(grounds) == {"VSS_B"}
-    assert re.search(r"(?m)^lground_b VSS_B 0 0$", bench)
+    assert len(nodes) == len(pins) and len(grounds) == 3 and set(grounds) == {"VSS_L"}
+    assert re.search(r"(?m)^lground_l VSS_L 0 0$", bench)
     ports = re.findall(r"(?m)^vport(\d) (\w+) (\w+) .*portnum (\d) z0 50$", bench)
     print(ports)
     assert {(name, node, reference) for name, node, reference, _ in ports} == {
-        ("3", "RFIN_B", "0"), ("4", "RFOUT_B", "0"), ("1", "RFIN", "VSSIN"), ("2", "RFOUT", "VSSOUT")}
+        ("3", "RFIN_L", "0"), ("4", "RFOUT_L", "0"), ("1", "RFIN", "VSSIN"), ("2", "RFOUT", "VSSOUT")}
     assert all(name == number for name, _, _, number in ports)
