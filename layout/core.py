@@ -8,6 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from kit import GROUND  # noqa: E402
+from lumps import layer_height  # noqa: E402
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
@@ -120,9 +121,10 @@ class Drawing:
 
     def rect(self, layer, box, lump=None, share=None, over=None, return_line=None, stacked=(), spread=None):
         """One rectangle; lump is (NAME, AXIS) for the lumps script, share the fraction of it that counts, over the ground
-        sheet's layer, return_line the coordinate across the axis of the line along which its current returns,
-        stacked the other metals drawn under it that carry current beside it at DC, and spread the width across
-        the axis over which the joined ground beside it carries its current at DC."""
+        sheet's layer, return_line the coordinate across the axis of the line along which its current returns, or
+        (centre, width, metal) of a return strip on another metal, stacked the other metals joined to it that carry
+        current beside it at DC, and spread the width across the axis over which the joined ground beside it carries
+        its current at DC."""
         shape = box_rect(layer, box)
         if lump:
             shape.set_gds_property(1, f"lump {lump[0]} {lump[1]}")
@@ -130,7 +132,10 @@ class Drawing:
                 shape.set_gds_property(2, f"share {share:g}")
             if over is not None:
                 shape.set_gds_property(3, f"over {over}")
-            if return_line is not None:
+            if isinstance(return_line, tuple):
+                centre, width, metal = return_line
+                shape.set_gds_property(4, f"return {centre:g} {width:g} {LUMP_LAYERS[metal]}")
+            elif return_line is not None:
                 shape.set_gds_property(4, f"return {return_line:g}")
             if stacked:
                 shape.set_gds_property(5, "with " + " ".join(LUMP_LAYERS[metal] for metal in stacked))
@@ -196,6 +201,14 @@ ROOT = 1.7
 
 # Interstage room beyond the minimum, under the 60 um path limit
 SLACK = 8.0
+
+# Coupling capacitors: the MIM's side and bottom edge, the width of its Metal5 bottom plate, and the spans (y) of
+# the TopMetal2 feed to the top plate and of the Metal5 strap from the bottom plate
+CAP = 25.0
+CAP_Y = ROW_Y - 14
+PLATE = CAP + 1.2
+FEED = (ROW_Y + 2, ROW_Y + 10)
+STRAP = (ROW_Y - 9.5, ROW_Y - 4)
 
 
 def resistor(drawing, x, y, width, length, bottom, top):
@@ -274,19 +287,55 @@ def band(sheet):
     return (sheet[0], ARRAY_TOP - 2 * PITCH, sheet[2], ARRAY_TOP - 1)
 
 
-def sheet_lump(drawing, name, left, right):
-    """Tag the ground path between two stages: the top rows of the two arrays that meet between them and their top bridge.
+def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear, shared):
+    """A ground plane under the path from one stage's collector stack to the next stage's base stack, and the lump along it.
 
-    The current returns along the row above, whose signal carries it from one stage to the next. The bridge of the
-    second row is in parallel with the top one and is left out. At DC the current spreads over every row that the two
-    arrays share, in all their tile metals and through the bridge of each row."""
-    height = min(left[3] - left[1], right[3] - right[1])
-    bridges = round(height / PITCH) * 4.0
-    drawing.rect("metal5", band(left), (name, "x"), return_line=ROW_Y, stacked=METALS[:4], spread=height)
-    ty = ARRAY_TOP - PITCH
-    drawing.rect("metal5", (left[2], ty + 11.5, right[0], ty + 15.5), (name, "x"), return_line=ROW_Y, stacked=METALS[:4],
-                 spread=bridges)
-    drawing.rect("metal5", band(right), (name, "x"), return_line=ROW_Y, stacked=METALS[:4], spread=height)
+    rows are the x where the two rows' Metal1 grounds end and begin, collector and base the (x, bus width) of the two
+    node stacks, loads the boxes of the de-Q loads between them, clear the collector's Metal2 off the signal path and
+    shared the height of the rows that the arrays below share. Metal1 runs from the arrays' top to the core's edge,
+    joined to both rows and to the top tiles. Metal2 to Metal4 join it below the loads and under the TopMetal2 feed,
+    but not under the coupling capacitor, where they would load the next base."""
+    left, right = rows
+    bottom, top = ARRAY_TOP - 1, HEIGHT - 0.5
+    holes = [(x0 - 1, y0 - 1, x1 + 1, y1 + 1) for x0, y0, x1, y1 in loads]
+    floor = min(hole[1] for hole in holes)
+
+    # Lay Metal1 around the loads
+    # Metal wider than 30 um both ways needs slits (Slt.c), so a 1 um gap runs from load to load instead.
+    # Metal1 stays off the collector's drop and load strap, which would add to its capacitance and carry no signal.
+    cuts = [gdstk.rectangle(hole[:2], hole[2:]) for hole in holes]
+    cuts += [gdstk.rectangle((x0 - 0.5, y0 - 0.5), (x1 + 0.5, y1 + 0.5)) for x0, y0, x1, y1 in clear]
+    cuts.append(gdstk.rectangle((holes[0][2], floor - 1), (holes[1][0], floor)))
+    body = gdstk.rectangle((snap(left), snap(bottom)), (snap(right), snap(top)))
+    drawing.top.add(*gdstk.boolean(body, cuts, "not", layer=LAYERS["metal1"][0], datatype=LAYERS["metal1"][1]))
+
+    # Stack Metal1 to Metal4 along the arrays' top and under the feed
+    drawing.stack((left, bottom, right, floor - 1), "metal1", "metal4")
+    feed = (collector[0] + STACK + 1, max(hole[3] for hole in holes), cap_x - (PLATE - CAP) / 2 - 1, top)
+    drawing.stack(feed, "metal1", "metal4", metal=False)
+    for metal in METALS[1:3]:
+        drawing.rect(metal, feed)
+
+    # Tag the plane under each run of the signal
+    # Each piece is the band of the plane that the return current fills, as wide as the conductor above it and its
+    # height over the plane on each side, and as drawn where the plane is narrower.
+    tile_metals = METALS[:4]
+    spread = top - bottom + shared
+    stack_y = ROW_Y + 3.5 + collector[1] / 2
+    cap_y = CAP_Y + CAP / 2
+    base_y = ROW_Y - 3.5 - base[1] / 2
+    runs = [(collector[0], feed[0], "metal1", (stack_y, collector[1], "metal2"), (bottom, top)),
+            (feed[0], feed[2], "metal4", (sum(FEED) / 2, FEED[1] - FEED[0], "topmetal2"), (feed[1], top)),
+            (feed[2], cap_x + CAP / 2, "metal1", (cap_y, CAP, "topmetal1"), (floor, top)),
+            (cap_x + CAP / 2, cap_x + CAP, "metal1", (cap_y, PLATE, "metal5"), (floor, top)),
+            (cap_x + CAP, base[0], "metal1", (sum(STRAP) / 2, STRAP[1] - STRAP[0], "metal5"), (holes[1][3], top)),
+            (base[0], base[0] + STACK, "metal1", (base_y, base[1], "metal2"), (bottom, top))]
+    for x0, x1, metal, strip, (low, high) in runs:
+        centre, width, above = strip
+        reach = width / 2 + (layer_height(LUMP_LAYERS[above]) - layer_height(LUMP_LAYERS[metal])) * 1e6
+        box = (x0, max(low, centre - reach), x1, min(high, centre + reach))
+        others = [other for other in tile_metals if other != metal]
+        drawing.rect(metal, box, (name, "x"), return_line=strip, stacked=others, spread=spread)
 
 
 def ground_pins(drawing, name, span, signal, sheet, axis):
@@ -324,7 +373,8 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
 
     Both buses run on Metal3 over a Metal1 ground, under a Metal5 sheet that grounds the necks above. A row that
     is not shielded keeps Metal5 off its base bus and returns the emitters on the Metal1 ground instead.
-    Returns the row's ends and the span (y) where the necks above cross the opening."""
+    Returns the row's ends, the span (y) where the necks above cross the opening, and the box of the collector's
+    Metal2 drop to its load."""
     xs = [first + pitch * i for i in range(count)]
     last = xs[-1]
     base = (ROW_Y - 3.5 - base_bus, ROW_Y - 3.5)
@@ -367,7 +417,8 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     drawing.rect("metal3", (first - 0.9, collector[0], last + 0.9, collector[1]), ("wc" + tag, "x"), share=0.333, over="Metal1")
     drawing.rect("metal3", (last + 0.9, collector[0], collector_x, collector[1]), ("wc" + tag, "x"), over="Metal1")
     drawing.stack((collector_x, collector[0], collector_x + STACK, collector[1]), "metal2", "topmetal2")
-    drawing.rect("metal2", (collector_x + 3, ROW_Y - 8.5, collector_x + 7, collector[0]))
+    drop = (collector_x + 3, ROW_Y - 8.5, collector_x + 7, collector[0])
+    drawing.rect("metal2", drop)
     drawing.rect("topmetal2", (collector_x, collector[1], collector_x + STACK, HEIGHT))
     drawing.pin("topmetal2", (collector_x, HEIGHT - 2, collector_x + STACK, HEIGHT), "C" + tag)
 
@@ -386,37 +437,41 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
         drawing.rect("metal5", (x, bar[3] - 0.2, x + 3, ROW_Y + 1.2))
     if shielded:
         drawing.rect("metal5", (bar[0], ARRAY_TOP - 1, bar[2], ROW_Y - 2.63), ("e" + tag, "-y"), over="Metal1")
-        return first - RING, last + RING, []
+        return first - RING, last + RING, [], drop
 
     # Keep Metal5 below the base bus for the necks; the emitters return on the Metal1 ground
     # The bar reaches that ground only through the via1 columns on the rings, 6 for each device.
     # Close the gap over the bar, which the deck's wide-metal space (M5.f) refuses once the band over the bar stands alone.
     drawing.rect("metal5", (bar[0], ARRAY_TOP - 1, bar[2], base[0] - 1.0))
     drawing.rect("metal5", (bar[0], bar[3], bar[2], ROW_Y + 1.0))
-    return first - RING, last + RING, [(base[0] - 1.0, ROW_Y - 2.63)]
+    return first - RING, last + RING, [(base[0] - 1.0, ROW_Y - 2.63)], drop
 
 
-def coupling_cap(drawing, x, top_from, bottom_to, strap=(ROW_Y - 9.5, ROW_Y - 4)):
+def coupling_cap(drawing, x, top_from, bottom_to, strap=STRAP):
     """A 25 um cap_cmim in the row: top plate fed on TopMetal2 from top_from, bottom plate on Metal5 to bottom_to over the strap span (y)."""
-    drawing.place(drawing.kit.cmim, x, ROW_Y - 14)
-    drawing.rect("topmetal2", (min(top_from, x + 2.5), ROW_Y + 2, max(top_from, x + 22.5), ROW_Y + 10))
-    drawing.cuts("topvia2", (x + 3, ROW_Y + 2.5, x + 22, ROW_Y + 9.5), 0.9, 1.06, 0.0)
+    drawing.place(drawing.kit.cmim, x, CAP_Y)
+    drawing.rect("topmetal2", (min(top_from, x + 2.5), FEED[0], max(top_from, x + 22.5), FEED[1]))
+    drawing.cuts("topvia2", (x + 3, FEED[0] + 0.5, x + 22, FEED[1] - 0.5), 0.9, 1.06, 0.0)
     edge = x + 25 if bottom_to > x else x
     drawing.rect("metal5", (min(edge, bottom_to), strap[0], max(edge, bottom_to), strap[1]))
 
 
 def load(drawing, centre, width, length, node_x, landing=None):
     """A de-Q rppd beside a node stack: top head on Metal2 to the node, bottom head on TopMetal1 down into the array below.
+    Returns the box of its heads and body, and that of its Metal2 strap to the node.
 
     landing moves the drop to another x, for a load that sits over the wrong array."""
     bottom, top = resistor(drawing, centre - width / 2, ROW_Y - 10, width, length, "topmetal1", "metal2")
-    drawing.rect("metal2", (min(node_x, top[0]), top[1], max(node_x, top[2]), top[3]))
+    strap = (min(node_x, top[0]), top[1], max(node_x, top[2]), top[3])
+    drawing.rect("metal2", strap)
+    footprint = (bottom[0], ROW_Y - 13.43, bottom[2], top[3])
     if landing is None:
         drawing.rect("topmetal1", (bottom[0], ARRAY_TOP - 1.5, bottom[2], bottom[3]))
-        return
+        return footprint, strap
     drawing.rect("topmetal1", (bottom[0], ROW_Y - 19.5, bottom[2], bottom[3]))
     drawing.rect("topmetal1", (landing, ROW_Y - 19.5, bottom[2], ROW_Y - 17))
     drawing.rect("topmetal1", (landing, ARRAY_TOP - 1.5, landing + 2.4, ROW_Y - 17))
+    return footprint, strap
 
 
 # Sense units, top row first: S and s Rsense (s turned over), H half-LSB piece, D dummy, 1 to 9 the Rref chain in series order
@@ -572,17 +627,23 @@ def build():
     for left, right in zip(ARRAYS, ARRAYS[1:]):
         join_arrays(d, left, right)
 
-    # Tag the ground between the stages, and give each RF port its own ground pins into its stage's array
-    sheet_lump(d, "s12", sheets["gc1"], sheets["gb2"])
-    sheet_lump(d, "s23", sheets["gc2"], sheets["gb3"])
+    # Give each RF port its own ground pins into its stage's array
     ground_pins(d, "vssin", (0, 6), rfin, sheets["gb1"], "x")
     ground_pins(d, "vssout", (WIDTH - 6, WIDTH), rfout, sheets["gc3"], "-x")
 
     # Place the de-Q loads beside their nodes, each dropping onto its own array's sheet
-    load(d, c1 + STACK + 2.9, 2.0, 1.26, c1 + 5)
-    load(d, cc2 + 27.4, 2.0, 0.91, b2 + 5)
-    load(d, c2 + STACK + 2.9, 1.0, 2.13, c2 + 5)
-    load(d, cc3 + 27.4, 1.0, 1.04, b3 + 5)
+    rc1, strap1 = load(d, c1 + STACK + 2.9, 2.0, 1.26, c1 + 5)
+    rb2, _ = load(d, cc2 + 27.4, 2.0, 0.91, b2 + 5)
+    rc2, strap2 = load(d, c2 + STACK + 2.9, 1.0, 2.13, c2 + 5)
+    rb3, _ = load(d, cc3 + 27.4, 1.0, 1.04, b3 + 5)
+
+    # Ground each interstage path from below, joining the two rows
+    # At DC the plane carries the current between the stages together with every row that the arrays below share.
+    shared = {name: sheets[name][3] - sheets[name][1] for name in sheets}
+    interstage_ground(d, "s12", (q1[1], q2[0]), (c1, 6.0), cc2, (b2, 4.0), (rc1, rb2), (q1[3], strap1),
+                      min(shared["gc1"], shared["gb2"]))
+    interstage_ground(d, "s23", (q2[1], q3[0]), (c2, 4.0), cc3, (b3, 4.0), (rc2, rb3), (q2[3], strap2),
+                      min(shared["gc2"], shared["gb3"]))
 
     # Place the base feeds below their arrays
     bottom, top = resistor(d, 8.0, sheets["gb1"][1] - 14.0, 1.0, 3.6, "topmetal1", "topmetal1")

@@ -290,7 +290,7 @@ def gmd_term(u, v):
 
 def geometric_mean_distance(first, second):
     """Geometric mean distance of two rectangular cross-sections (u0, u1, v0, v1) with parallel sides,
-    from the closed form of the mean of ln r over both areas (Grover, Hoer and Love)."""
+    from the closed form of the mean of ln r over both areas."""
     scale = max(abs(value) for value in (*first, *second))
     a0, a1, b0, b1 = (value / scale for value in first)
     c0, c1, e0, e1 = (value / scale for value in second)

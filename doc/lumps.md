@@ -16,8 +16,8 @@ A strap is a rectangle on a metal drawing layer in the top cell, with GDS proper
 | 1 | `lump NAME AXIS` | the lump it belongs to, and the axis of its current (`x`, `y`, `-x` or `-y`) |
 | 2 | `share F` (optional) | fraction of the strap counted, 0 < F <= 1 |
 | 3 | `over LAYER` (optional) | a continuous ground sheet on LAYER lies under the whole strap |
-| 4 | `return C` (optional) | the current returns along a line C um across the axis, in the strap's plane |
-| 5 | `with LAYER ...` (optional) | other metals drawn under the whole strap and joined to it along its length |
+| 4 | `return C` or `return C W LAYER` (optional) | the current returns along a line C um across the axis, in the strap's plane, or in a strip W um wide centred there on LAYER |
+| 5 | `with LAYER ...` (optional) | other metals joined to the strap along its length that carry its current beside it at DC |
 | 6 | `spread W` (optional) | at DC the current spreads over W um across the axis, in a ground joined beside the strap |
 
 The straps of one lump are in series. Tag a return strap that carries the current back under or
@@ -38,13 +38,24 @@ A strap with a return line (property 4) holds its partial self inductance less i
 filament along that line over the strap's own span, which is its half of the loop that the two
 form. The section Stage grounds below gives the reason and the formula.
 
+A filament is only right while the return is far from the strap compared with both widths. Where the
+return runs right over the strap, as a signal over its ground plane does, give the return strip its
+width and metal (`return C W LAYER`). The strap then takes its self and mutual inductances from the
+geometric mean distances of the rectangular cross-sections (the closed form of the mean of ln r over
+two rectangles), so that it holds L_p - M with both terms from the same formula. Far from the strap
+this is the filament's figure. For a strap under a return strip as wide as itself, w wide and h away, it
+approaches the parallel-plate half mu0 h l / (2 w), where h for plates of even current is the gap
+plus a third of the two thicknesses. The strap's other mutuals are taken at geometric mean distances
+too, so that a strap cut into pieces end to end keeps its inductance. The return strip changes neither
+resistance.
+
 Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the bottom
 VSS pin's strap on Metal1 to TopMetal1), tag only the layer facing the return, because at 60 GHz it
 carries most of the current, and name the others in property 5. The DC resistance then takes all of
 them in parallel, while the 60 GHz resistance and the inductance take the tagged layer alone.
 
-A strap can lie in a ground that is joined beside it far beyond its width, as the top rows of two
-arrays lie in their whole tile stacks, which are bridged on every row. At 60 GHz the current stays
+A strap can lie in a ground that is joined beside it far beyond its width, as an interstage ground
+plane lies on the tile stacks of two arrays, which are bridged on every row. At 60 GHz the current stays
 near its return line and the drawn width holds, but at DC it spreads over the whole joined height.
 Property 6 gives the width that carries it (that height, or for a bridge the widths of the bridges of
 every joined row), and the DC resistance then counts the strap's length over it instead of over the
@@ -52,7 +63,8 @@ strap's width. The 60 GHz resistance and the inductance keep the drawn width.
 
 The script stops with an error, and writes nothing, on a tag on any layer other than a metal
 drawing layer, on a property it cannot read, on a return line together with a ground sheet, on a
-return line that lies on its own strap, on a polygon that is not an axis-aligned rectangle, on a
+return line that lies on its own strap, on a return strip that overlaps its strap on the strap's own
+metal, on a return strip of no width or on no metal, on a polygon that is not an axis-aligned rectangle, on a
 tag below the top cell, on two tagged straps that overlap on one layer, on a spread narrower than its
 strap, and on a lump that has no strap.
 
@@ -88,8 +100,8 @@ wiring capacitance. Five lumps join the grounds:
 
 | Lump | From | To | Path |
 |---|---|---|---|
-| `s12` | `vss1` | `vss2` | the top two rows of tiles of AGC1 and AGB2 and the bridge of the top row |
-| `s23` | `vss2` | `vss3` | the top two rows of tiles of AGC2 and AGB3 and the bridge of the top row |
+| `s12` | `vss1` | `vss2` | the ground plane under the path from C1's stack to B2's stack |
+| `s23` | `vss2` | `vss3` | the ground plane under the path from C2's stack to B3's stack |
 | `vss` | VSS | `vss1` | the bottom pin's strap on Metal1 to TopMetal1, as wide as AGC1's tiles, into AGC1 |
 | `vssin` | VSSIN | `vss1` | the joiner down from RFIN's lower ground pin and the top two rows of AGB1 |
 | `vssout` | VSSOUT | `vss3` | the joiner down from RFOUT's lower ground pin and the top two rows of AGC3 |
@@ -107,26 +119,45 @@ All the ground pins are labelled VSS, so LVS sees one ground, and only the lumpe
 apart. A testbench returns each RF port to its own ground pins and ties VSS to the ports'
 reference.
 
-The current between two stage grounds flows in the arrays' Metal5 sheets near their top edge and
-returns along the row of devices above them, whose signal carries it from one stage to the next.
-Each strap of a sheet lump is tagged with that row's centre line (y = 424 um) as its return, and
-holds
+The signal from one stage to the next leaves the collector stack (C1 at x = 117.1 um) on TopMetal2,
+crosses the coupling capacitor and reaches the base stack (B2 at x = 171.7 um) on its bottom plate's
+Metal5 strap, at y = 410 to 436 um. A ground plane lies under that path and carries its return. It
+is drawn on Metal1 from the arrays' top (y = 401 um) to the core's edge (y = 436.5 um) and from one
+row's ground to the next, joined to both rows and to the top tiles of the two arrays. Metal1 to
+Metal4 run together along the arrays' top and under the TopMetal2 feed, while only Metal1 lies under
+the coupling capacitor, because a higher metal under its Metal5 bottom plate would load the base. The
+plane keeps 1 um from the de-Q loads, their heads and their stacks, and 0.5 um from the collector's
+Metal2 drop and load strap. A 1 um gap from one load to the other keeps it below 30 um both ways.
+The plane from C2 to B3 is drawn the same way.
 
-L = L_p - M(l, d)
+Each run of the path is tagged on the plane under it, with the conductor above as its return strip:
 
-where L_p is the strap's partial self inductance and M the mutual of two filaments of its length l
-at the distance d from its centre line to the return (both formulas are in Bounding a lump by hand).
-This is the strap's half of the loop L_p + L_row - 2M that it forms with the row. The row's half is
-left out, since the row's own wiring lumps take their return in the ground under it. With a return
-22 um beyond the sheet's edge, half of a thin sheet's current flows within about that distance of
-the edge and the rest spreads deeper, so the lumps take the top two rows of tiles (53 um) as the
-band that carries it. By the hand method of Bounds of the ground lumps, one row would give `s12`
-34 pH and three rows 20 pH. The ground-pin lumps return along the same row line. The bottom pin's
-strap returns through the VCC pin, 85 um beside it.
+| Run | Conductor (return strip) | Plane piece |
+|---|---|---|
+| collector stack, 11 um | its Metal2, as wide as the collector bus | Metal1 |
+| TopMetal2 feed, 11.7 um | the feed, 8 um wide | Metal4 |
+| capacitor, first half, 14.1 um | the top plate, TopMetal1, 25 um wide | Metal1 |
+| capacitor, second half, 12.5 um | the bottom plate, Metal5, 26.2 um wide | Metal1 |
+| bottom plate strap, 5.3 um | the strap, Metal5, 5.5 um wide | Metal1 above the base load |
+| base stack, 10 um | its Metal2, 4 um wide | Metal1 |
+
+The current crosses the capacitor evenly over its plates, so it flows in the top plate over half of
+the capacitor's length and in the bottom plate over the other half. Each piece is the band of the
+plane that the return current fills: as wide as the conductor and its height over the plane (between
+mid-planes) on each side, or as the plane is drawn where that is narrower. A return current spreads
+about its height on each side of the conductor, and an even current over a much wider band would
+understate the plane's share. The base load sits under the bottom plate strap, so that run's piece is
+the plane above the load.
+
+At DC the current between the stages spreads over the plane and over every row that the two arrays
+share, so each piece names the other tile metals (Metal1 to Metal4) in property 5 and carries that
+whole height as its spread (358.7 um for `s12`, 412.7 um for `s23`). The ground-pin lumps return
+along the row's centre line (y = 424 um). The bottom pin's strap returns through the VCC pin, 85 um
+beside it.
 
 A lump with a return line is a closed loop. It couples only to other such lumps, with half of each
 one's mutual to the other's return taken off, the same share as in its self inductance:
-M = M(g1, g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines. It does not
+M = M(g1, g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines or strips. It does not
 couple to plain straps, whose returns are not drawn. Their partial mutual falls off only as 1/d, so
 it would couple the loop to currents that in truth return beside their own straps.
 
@@ -224,21 +255,43 @@ capacitors' own loss and the parallel paths to the lump.
 
 ## Bounds of the ground lumps
 
-Each ground lump is bounded by hand as straight bars from the drawn shapes: the bottom pin's strap as
-one bar, the joiner as a bar from the lower pin's centre down to the array's top edge, and the band as
-one bar 53 um wide along the whole path, with its return line 49.5 um from its centre. L is the bar
-formula less the return's mutual, and R counts squares at the 60 GHz sheet resistance of the tagged
-layer (100.8 mohm/sq on Metal4 and Metal5, 92.3 mohm/sq on TopMetal1), the top bridge of a sheet lump
-adding 0.45 square. The script couples a sheet lump's three straps end to end, which one bar leaves
-out, and comes out up to 7% above the hand figure. The rows `lump_*_l` and `lump_*_r` hold the
-figures between 0.8 and 1.3 times the hand inductance and 0.8 and 1.25 times the hand resistance.
+The bottom pin's strap and the ground-pin lumps are bounded by hand as straight bars from the drawn
+shapes: the strap as one bar, the joiner as a bar from the lower pin's centre down to the array's top
+edge, and the band as one bar 53 um wide along the whole path, with its return line 49.5 um from its
+centre. L is the bar formula less the return's mutual, and R counts squares at the 60 GHz sheet
+resistance of the tagged layer (117.8 mohm/sq on Metal1, 100.8 mohm/sq on Metal4 and Metal5,
+92.3 mohm/sq on TopMetal1).
+
+The sheet lumps are bounded run by run as microstrips. The plane holds half of each run's loop, from
+the microstrip formula above with the conductor's width and its gap over the plane (from the plane's
+top to the conductor's bottom). The bottom plate strap is taken over Metal1 at its own gap, although
+its base load holds the plane beside it. R counts the squares of the plane pieces and adds the Via1 to
+Via3 fields that join the feed's Metal4 piece to Metal1, once on the way in and once on the way out
+(840 vias a layer under the first feed, 792 under the second). The script couples the runs end to end,
+which the sum of halves leaves out, and comes out 1.5% (`s12`) and 2.5% (`s23`) above the hand figure.
+
+The rows `lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times the hand inductance and
+0.8 and 1.25 times the hand resistance.
 
 | Lump | Pieces (w x l in um) | L_p less M (pH) | Hand L (pH) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
-| `s12`, `s23` | band 53 x 108.2 on Metal5; bridge 4 x 1.8 | 43.4 - 19.1 | 24.4 | 251 | 19.5 to 31.5 | 200 to 315 |
 | `vss` | strap 53 x 76.4 on TopMetal1, return 92 um away | 25.7 - 6.0 | 19.7 | 133 | 15.7 to 25.6 | 106 to 166 |
 | `vssin` | joiner 6 x 16.5 on Metal4; band 53 x 80.2 on Metal5 | 7.3 + 28.0 - 11.3 | 24.1 | 430 | 19 to 31 | 345 to 535 |
 | `vssout` | joiner 6 x 9 on Metal4; band 53 x 53.2 on Metal5 | 3.0 + 15.0 - 5.3 | 12.8 | 252 | 10.2 to 16.6 | 200 to 315 |
+
+| Run | Conductor (w x l in um) | Gap (um) | Half loop, `s12` / `s23` (pH) | Plane piece (w in um), `s12` / `s23` |
+|---|---|---|---|---|
+| collector stack | Metal2, 6 or 4 x 11 | 0.54 | 0.49 / 0.67 | Metal1, 7.99 / 5.99 |
+| feed | TopMetal2, 8 x 11.7 | 6.68 over Metal4 | 2.27 | Metal4, 16.81 / 15.94 |
+| capacitor, first half | TopMetal1, 25 x 14.1 | 4.97 | 1.16 | Metal1, 26.93 |
+| capacitor, second half | Metal5, 26.2 x 12.5 | 3.63 | 0.78 | Metal1, 26.93 |
+| bottom plate strap | Metal5, 5.5 x 5.3 | 3.63 | 0.92 | Metal1, 4.75 / 4.62 |
+| base stack | Metal2, 4 x 10 | 0.54 | 0.61 | Metal1, 5.99 |
+
+| Lump | Hand L (pH) | Plane squares | Via fields (mohm) | Hand R (mohm) | L row (pH) | R row (mohm) |
+|---|---|---|---|---|---|---|
+| `s12` | 6.22 | 5.15 of Metal1, 0.70 of Metal4 | 64 | 741 | 5.0 to 8.1 | 590 to 925 |
+| `s23` | 6.41 | 5.64 of Metal1, 0.73 of Metal4 | 68 | 806 | 5.1 to 8.3 | 645 to 1010 |
 
 The bottom pin's strap is slit down its middle, because metal wider than 30 um both ways needs slits
 (Slt.c). The slits narrow it to 50 um over 60 um of its length, which adds 5% to its resistance.
@@ -254,21 +307,24 @@ area, so both bounds take the six in parallel (9.08 mohm/sq). The lower bound co
 76.4 um over the full 53 um width. The upper bound counts the 78.5 um that Metal1 to Metal5 run up to
 the bottom row of tiles, over the 50 um beside the slits, and adds the TopVia1 field (5,040 vias).
 
-A sheet lump's DC current spreads over every row that its two arrays share, so its straps carry that
-height as their spread (323.2 um for `s12`, 377.2 um for `s23`), and its bridge the 4 um bridges of
-every such row. The lower bound takes the tile metals Metal1 to Metal4 as continuous sheets under
-Metal5 (18.3 mohm/sq in all), and the band on AGB2 over its whole height. The upper bound takes Metal5
-alone over the shared rows and their bridges, in parallel with each row of tiles counted as its own
-strip of Metal1 to Metal4 (23.2 mohm/sq). In that strip the current spreads at 45 degrees from the
-4 um bridge on one side of a tile and gathers to the bridge on the other side (2.03 squares a tile),
-and each gap between tiles counts as its bridge (0.25 square inside an array, 0.5 between two arrays).
-The rows hold the figure between 0.95 times the lower bound and the upper bound.
+A sheet lump's DC current spreads over its plane and every row that the two arrays under it share,
+along the 64.6 um from the collector stack to the far side of the base stack. The lower bound takes the
+shared rows as continuous sheets of Metal1 to Metal5 (18.3 mohm/sq), in parallel with the plane's
+Metal1 to Metal4 along the arrays' top (7.57 um, 23.2 mohm/sq) and its Metal1 above without the holes
+(26.93 um). The upper bound takes the arrays' Metal5 sheets over the shared rows and the Metal5 bridges
+between the arrays, in parallel with each row of tiles counted as its own strip of Metal1 to Metal4. In
+that strip the current spreads at 45 degrees from the 4 um bridge on one side of a tile and gathers to
+the bridge on the other side (2.03 squares a tile, and the same share of that for the part of a tile
+that the run covers), and each gap between tiles counts as its bridge (0.25 square inside an array, 0.5
+between two arrays). The plane adds its Metal1 to Metal4 along the arrays' top and 15.43 um of Metal1
+above, which is all that it keeps beside the collector's drop. The rows hold the figure between 0.95
+times the lower bound and the upper bound.
 
 | Lump | Lower bound (mohm) | Upper bound (mohm) | DC row (mohm) |
 |---|---|---|---|
 | `vss` | 1.44 squares, 13.1 | 1.57 squares and 0.44 of TopVia1, 14.7 | 12.4 to 14.7 |
-| `s12` | 0.343 squares, 6.29 | 32.3 of Metal5 with 17.6 of tiles, 11.4 | 5.95 to 11.4 |
-| `s23` | 0.314 squares, 5.76 | 27.7 of Metal5 with 15.1 of tiles, 9.75 | 5.45 to 9.75 |
+| `s12` | 3.66 of the rows with 113 of the plane, 3.55 | 20.4 of Metal5 with 10.7 of tiles and 138 of the plane, 6.69 | 3.38 to 6.69 |
+| `s23` | 3.14 of the rows with 113 of the plane, 3.05 | 17.5 of Metal5 with 9.48 of tiles and 138 of the plane, 5.89 | 2.90 to 5.89 |
 
 The lumps hold no DC resistance for the height of the arrays between the bottom pin's strap and the
 row, because every plate of a stage's arrays is on that stage's ground node. The stages' supply
