@@ -305,7 +305,7 @@ def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear,
     # Metal1 stays off the collector's drop and load strap, which would add to its capacitance and carry no signal.
     cuts = [gdstk.rectangle(hole[:2], hole[2:]) for hole in holes]
     cuts += [gdstk.rectangle((x0 - 0.5, y0 - 0.5), (x1 + 0.5, y1 + 0.5)) for x0, y0, x1, y1 in clear]
-    cuts.append(gdstk.rectangle((holes[0][2], floor - 1), (holes[1][0], floor)))
+    cuts.append(gdstk.rectangle((holes[0][0], floor - 1), (holes[1][2], floor)))
     body = gdstk.rectangle((snap(left), snap(bottom)), (snap(right), snap(top)))
     drawing.top.add(*gdstk.boolean(body, cuts, "not", layer=LAYERS["metal1"][0], datatype=LAYERS["metal1"][1]))
 
