@@ -34,20 +34,25 @@ and it has no mutual inductance with other straps. The arrays are tagged this wa
 neck over Metal5 with share 1, and each TopMetal1 sheet over its Metal5 bottom plates with share
 1/3, because the sheet feeds capacitors spread along its length.
 
-A strap with a return line (property 4) holds its partial self inductance less its mutual with a
-filament along that line over the strap's own span, which is its half of the loop that the two
-form. The section Stage grounds below gives the reason and the formula.
+A strap with a return line (property 4) holds
+
+L = L_p - M(l, d)
+
+where L_p is its partial self inductance and M the mutual of two filaments of its length l at the
+distance d from its centre line to the return (both formulas are in Bounding a lump by hand). This is
+the strap's half of the loop L_p + L_r - 2M that it forms with its return. The return's half is left
+out, because the return is a signal path, and its share belongs to that path.
 
 A filament is only right while the return is far from the strap compared with both widths. Where the
 return runs right over the strap, as a signal over its ground plane does, give the return strip its
 width and metal (`return C W LAYER`). The strap then takes its self and mutual inductances from the
 geometric mean distances of the rectangular cross-sections (the closed form of the mean of ln r over
 two rectangles), so that it holds L_p - M with both terms from the same formula. Far from the strap
-this is the filament's figure. For a strap under a return strip as wide as itself, w wide and h away, it
-approaches the parallel-plate half mu0 h l / (2 w), where h for plates of even current is the gap
-plus a third of the two thicknesses. The strap's other mutuals are taken at geometric mean distances
-too, so that a strap cut into pieces end to end keeps its inductance. The return strip changes neither
-resistance.
+this is the filament's figure. For a strap under a return strip as wide as itself, w wide and h
+away, it approaches the parallel-plate half mu0 h l / (2 w), where h for plates of even current is
+the gap plus a third of the two thicknesses. The strap's other mutuals are taken at geometric mean
+distances too, so that a strap cut into pieces end to end keeps its inductance. The return strip
+changes neither resistance.
 
 Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the bottom
 VSS pin's strap on Metal1 to TopMetal1), tag only the layer facing the return, because at 60 GHz it
@@ -55,18 +60,18 @@ carries most of the current, and name the others in property 5. The DC resistanc
 them in parallel, while the 60 GHz resistance and the inductance take the tagged layer alone.
 
 A strap can lie in a ground that is joined beside it far beyond its width, as an interstage ground
-plane lies on the tile stacks of two arrays, which are bridged on every row. At 60 GHz the current stays
-near its return line and the drawn width holds, but at DC it spreads over the whole joined height.
-Property 6 gives the width that carries it (that height, or for a bridge the widths of the bridges of
-every joined row), and the DC resistance then counts the strap's length over it instead of over the
-strap's width. The 60 GHz resistance and the inductance keep the drawn width.
+plane lies on the tile stacks of two arrays, which are bridged on every row. At 60 GHz the current
+stays near its return line and the drawn width holds, but at DC it spreads over the whole joined
+height. Property 6 gives the width that carries it (that height, or for a bridge the widths of the
+bridges of every joined row), and the DC resistance then counts the strap's length over it instead
+of over the strap's width. The 60 GHz resistance and the inductance keep the drawn width.
 
-The script stops with an error, and writes nothing, on a tag on any layer other than a metal
-drawing layer, on a property it cannot read, on a return line together with a ground sheet, on a
-return line that lies on its own strap, on a return strip that overlaps its strap on the strap's own
-metal, on a return strip of no width or on no metal, on a polygon that is not an axis-aligned rectangle, on a
-tag below the top cell, on two tagged straps that overlap on one layer, on a spread narrower than its
-strap, and on a lump that has no strap.
+The script stops with an error, and writes nothing, on a tag on any layer other than a metal drawing
+layer, on a property it cannot read, on a return line together with a ground sheet, on a return line
+that lies on its own strap, on a return strip that overlaps its strap on the strap's own metal, on a
+return strip of no width or on no metal, on a polygon that is not an axis-aligned rectangle, on a
+tag below the top cell, on two tagged straps that overlap on one layer, on a spread narrower than
+its strap, and on a lump that has no strap.
 
 ## Running
 
@@ -147,7 +152,8 @@ plane that the return current fills: as wide as the conductor and its height ove
 mid-planes) on each side, or as the plane is drawn where that is narrower. A return current spreads
 about its height on each side of the conductor, and an even current over a much wider band would
 understate the plane's share. The base load sits under the bottom plate strap, so that run's piece is
-the plane above the load.
+the plane above the load. The path's own half of the loop is in no lump, because the wiring lumps of
+the two rows end at the node stacks and the feed, the capacitor and its strap are not tagged.
 
 At DC the current between the stages spreads over the plane and over every row that the two arrays
 share, so each piece names the other tile metals (Metal1 to Metal4) in property 5 and carries that
@@ -156,8 +162,8 @@ along the row's centre line (y = 424 um). The bottom pin's strap returns through
 beside it.
 
 A lump with a return line is a closed loop. It couples only to other such lumps, with half of each
-one's mutual to the other's return taken off, the same share as in its self inductance:
-M = M(g1, g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines or strips. It does not
+one's mutual to the other's return taken off, the same share as in its self inductance: M = M(g1,
+g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines or strips. It does not
 couple to plain straps, whose returns are not drawn. Their partial mutual falls off only as 1/d, so
 it would couple the loop to currents that in truth return beside their own straps.
 
@@ -265,10 +271,11 @@ resistance of the tagged layer (117.8 mohm/sq on Metal1, 100.8 mohm/sq on Metal4
 The sheet lumps are bounded run by run as microstrips. The plane holds half of each run's loop, from
 the microstrip formula above with the conductor's width and its gap over the plane (from the plane's
 top to the conductor's bottom). The bottom plate strap is taken over Metal1 at its own gap, although
-its base load holds the plane beside it. R counts the squares of the plane pieces and adds the Via1 to
-Via3 fields that join the feed's Metal4 piece to Metal1, once on the way in and once on the way out
-(840 vias a layer under the first feed, 792 under the second). The script couples the runs end to end,
-which the sum of halves leaves out, and comes out 1.5% (`s12`) and 2.5% (`s23`) above the hand figure.
+its base load holds the plane beside it. R counts the squares of the plane pieces and adds the Via1
+to Via3 fields that join the feed's Metal4 piece to Metal1, once on the way in and once on the way
+out (840 vias a layer under the first feed, 792 under the second). The script couples the runs end
+to end, which the sum of halves leaves out, and comes out 1.5% (`s12`) and 2.5% (`s23`) above the
+hand figure.
 
 The rows `lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times the hand inductance and
 0.8 and 1.25 times the hand resistance.
@@ -308,17 +315,17 @@ area, so both bounds take the six in parallel (9.08 mohm/sq). The lower bound co
 the bottom row of tiles, over the 50 um beside the slits, and adds the TopVia1 field (5,040 vias).
 
 A sheet lump's DC current spreads over its plane and every row that the two arrays under it share,
-along the 64.6 um from the collector stack to the far side of the base stack. The lower bound takes the
-shared rows as continuous sheets of Metal1 to Metal5 (18.3 mohm/sq), in parallel with the plane's
-Metal1 to Metal4 along the arrays' top (7.57 um, 23.2 mohm/sq) and its Metal1 above without the holes
-(26.93 um). The upper bound takes the arrays' Metal5 sheets over the shared rows and the Metal5 bridges
-between the arrays, in parallel with each row of tiles counted as its own strip of Metal1 to Metal4. In
-that strip the current spreads at 45 degrees from the 4 um bridge on one side of a tile and gathers to
-the bridge on the other side (2.03 squares a tile, and the same share of that for the part of a tile
-that the run covers), and each gap between tiles counts as its bridge (0.25 square inside an array, 0.5
-between two arrays). The plane adds its Metal1 to Metal4 along the arrays' top and 15.43 um of Metal1
-above, which is all that it keeps beside the collector's drop. The rows hold the figure between 0.95
-times the lower bound and the upper bound.
+along the 64.6 um from the collector stack to the far side of the base stack. The lower bound takes
+the shared rows as continuous sheets of Metal1 to Metal5 (18.3 mohm/sq), in parallel with the
+plane's Metal1 to Metal4 along the arrays' top (7.57 um, 23.2 mohm/sq) and its Metal1 above without
+the holes (26.93 um). The upper bound takes the arrays' Metal5 sheets over the shared rows and the
+Metal5 bridges between the arrays, in parallel with each row of tiles counted as its own strip of
+Metal1 to Metal4. In that strip the current spreads at 45 degrees from the 4 um bridge on one side
+of a tile and gathers to the bridge on the other side (2.03 squares a tile, and the same share of
+that for the part of a tile that the run covers), and each gap between tiles counts as its bridge
+(0.25 square inside an array, 0.5 between two arrays). The plane adds its Metal1 to Metal4 along the
+arrays' top and 15.43 um of Metal1 above, which is all that it keeps beside the collector's drop.
+The rows hold the figure between 0.95 times the lower bound and the upper bound.
 
 | Lump | Lower bound (mohm) | Upper bound (mohm) | DC row (mohm) |
 |---|---|---|---|
