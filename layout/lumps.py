@@ -487,11 +487,13 @@ def read_pieces(gds_path, names=None, cell=None):
         if line is not None:
             centre, width, other = line
             piece.return_line = centre * scale
-            reach = piece.width / 2
-            if width is not None:
+            offset = abs(piece.across - piece.return_line)
+            if width is None:
+                overlaps = offset <= piece.width / 2
+            else:
                 piece.return_width, piece.return_layer = width * scale, other
-                reach = (piece.width + piece.return_width) / 2 if other == layer else -1
-            if abs(piece.across - piece.return_line) <= reach:
+                overlaps = other == layer and offset <= (piece.width + piece.return_width) / 2
+            if overlaps:
                 raise LumpError(f"lump {name}: return {centre:g} lies on its own {layer} piece")
         pieces.append(piece)
 
