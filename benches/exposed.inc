@@ -6,10 +6,10 @@ xcore RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AG
 
 * shunt inductors, stagger-tuned about 60 GHz
 xlb1 B1 AGB1 ind_q12 l=58p
-xlc1 C1 AGC1 ind_q12 l=100p
-xlb2 B2 AGB2 ind_q12 l=145p
-xlc2 C2 AGC2 ind_q12 l=147p
-xlb3 B3 AGB3 ind_q12 l=105p
+xlc1 C1 AGC1 ind_q12 l=88p
+xlb2 B2 AGB2 ind_q12 l=130p
+xlc2 C2 AGC2 ind_q12 l=137p
+xlb3 B3 AGB3 ind_q12 l=98p
 xlc3 C3 AGC3 ind_q12 l=41p
 
 * bias and trim
