@@ -295,7 +295,9 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
        budgeted at k_min's frequency as well as in the band, and loading or less gain at 50 to
        52 GHz is the lever for 2 pH.
      - ``stab`` (row ground_tolerance, every corner, extracted), which stands in the pending list
-       until the next step of the plan (the output port and compression) brings the levers
+       until the next step of the plan (the output port and compression) brings the levers. On the
+       split drawn ground the sign-off run of 2026-12-21 reads 0 pH at every corner: with every
+       ground pin joined, k is below 1 at 50 GHz with no common inductance
    * - 26
      - ff_wcs, not fast_cold, is the worst case. It has 31.5 dB and k_min 2.08 (fast_cold 30.7 dB
        and 3.78), and tolerates about 0.14 pH against 0.19 pH at fast_cold. With the trial levers it
@@ -315,7 +317,10 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
        own stage. Every extracted RF bench runs on that netlist, and the common inductance stays a
        separate row.
      - ``stab``, ``ring`` and ``sparam`` on the split-ground extracted netlist, and
-       ``tests/test_lumps.py`` on the sheet lumps, with the ``lumps`` bench's rows
+       ``tests/test_lumps.py`` on the sheet lumps, with the ``lumps`` bench's rows. The first split
+       put 26 pH between the stages and failed S11, k and the loop rows at fast_cold; ground planes
+       under the interstage paths brought s12 and s23 to 6.3 and 6.6 pH, and the sign-off run of
+       2026-12-21 meets every row there (k_min 3.91 at fast_cold)
    * - 28
      - A partial rename flatters every figure, because any node left named GND stays at ground 0.
        With the emitter lumps' ends left on GND, typ reads k_min 0.88 at 1 pH instead of 0.42.

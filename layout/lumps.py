@@ -363,18 +363,22 @@ def parse_stacked(stacked_text, name, layer):
     return tuple(others)
 
 
+def keyword_number(text, keyword, name, attribute, form):
+    """The number of a property 'KEYWORD N'."""
+    words = text.split()
+    try:
+        if len(words) != 2 or words[0] != keyword:
+            raise ValueError
+        return float(words[1])
+    except ValueError:
+        raise LumpError(f"lump {name}: property {attribute} is not '{form}': {text!r}") from None
+
+
 def parse_spread(spread_text, name):
     """Property 6, 'spread W': the width (um) across the axis over which the strap's current spreads at DC."""
     if spread_text is None:
         return None
-    words = spread_text.split()
-    try:
-        if len(words) != 2 or words[0] != "spread":
-            raise ValueError
-        width = float(words[1])
-    except ValueError:
-        raise LumpError(f"lump {name}: property 6 is not 'spread W': {spread_text!r}") from None
-    return width
+    return keyword_number(spread_text, "spread", name, 6, "spread W")
 
 
 def parse_plane(plane_text, name, layer):
@@ -399,13 +403,7 @@ def parse_tag(lump_text, share_text, names):
         raise LumpError(f"lump {name}: axis {axis!r} is not x, y, -x or -y")
     share = 1.0
     if share_text is not None:
-        words = share_text.split()
-        try:
-            if len(words) != 2 or words[0] != "share":
-                raise ValueError
-            share = float(words[1])
-        except ValueError:
-            raise LumpError(f"lump {name}: property 2 is not 'share F': {share_text!r}") from None
+        share = keyword_number(share_text, "share", name, 2, "share F")
         if not 0 < share <= 1:
             raise LumpError(f"lump {name}: share {share} is not in (0, 1]")
     return name, axis[-1], -1 if axis.startswith("-") else 1, share

@@ -45,8 +45,8 @@ NAMED_SOURCES = {
 }
 
 MACRO_PINS = {
-    "RFIN": ("RF input", "50 ohm input, AC-coupled"),
-    "RFOUT": ("RF output", "50 ohm output, AC-coupled"),
+    "RFIN": ("RF input", "from a 50 ohm source, AC-coupled"),
+    "RFOUT": ("RF output", "into a 50 ohm load, AC-coupled; not matched to 50 ohm (S22 in the Touchstone files)"),
     "VCC": ("supply", "1.14 to 1.26 V"),
     kit.GROUND: ("ground", "RF and supply ground, with two pins beside each of RFIN and RFOUT for that port's return"),
     "IREF": ("input", "reference current, 100 uA sourced into the pin, the only reference"),
@@ -450,7 +450,10 @@ pin. Each RF pin sits between two {ground} pins, which must carry that port's ow
 | RFOUT | the two {ground} pins on either side of RFOUT, to stage three's ground | blocked by Cout |
 
 The stage grounds inside the macro are joined on a defined return path, so a port returned through
-other {ground} pins sends its current through the ground of another stage.
+other {ground} pins sends its current through the ground of another stage. The rows under Performance
+are met with each port connected this way, between its RF pin and its own two {ground} pins, and with
+the bottom {ground} pin on the supply's return. The figures below are those of the other connection,
+in which every {ground} pin is joined to the ports' reference.
 
 Any inductance that the {ground} pins and the ports' reference share lies in both ports' loops, and
 the amplifier's gain turns it into feedback from the output to the input. The six inductors lie
@@ -572,8 +575,8 @@ def noise_band(run, corners, work, nf_60g):
         folder = Path(run) / "spec" / "noise" / corner
         deck = need(folder / "run.sp", f"the noise deck at {corner}").read_text()
         cells = need(folder / "cells.spice", f"the noise bench's cells at {corner}")
-        deck, swept = re.subn(r"(?m)^noise v\(RFOUT\) vsource lin 1 60e9 60e9$",
-                              "noise v(RFOUT) vsource lin 29 57e9 64e9\nsetplot previous", deck)
+        deck, swept = re.subn(r"(?m)^noise v\(RFOUT,VSSOUT\) vsource lin 1 60e9 60e9$",
+                              "noise v(RFOUT,VSSOUT) vsource lin 29 57e9 64e9\nsetplot previous", deck)
         deck, written = re.subn(r"(?m)^print nf_60g_db$", "wrdata nf_band.txt nf_60g_db", deck)
         if (swept, written) != (1, 1):
             raise DatasheetError(f"{folder / 'run.sp'}: the noise line or its print is not the bench's")

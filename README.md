@@ -39,6 +39,9 @@ COMP -> trim logic (clk, rst_n, trim_start) -> TRIM4..0, trim_done
 Each de-Q rppd load (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain, because each
 common-emitter stage alone has a Rollett k near 0.3 at 60 GHz.
 
+RFIN and RFOUT each sit between two ground pins of their own (VSSIN and VSSOUT in the simulated
+netlist, the VSS net in the layout), and the bottom VSS pin carries the supply's return.
+
 ## Design choices
 
 The device tables (`make tables`, `doc/device_tables.txt`) set the densities. Stage one runs at
@@ -52,8 +55,8 @@ typ, at a falling fT).
 
 Each common-emitter stage alone has k near 0.3 at 60 GHz. An rppd de-Q load across each interstage
 tank (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain and keeps k above 2 at every
-corner. The inductors (41 to 147 pH) were tuned on the drawn core, whose RF nodes carry 28 to 59 fF
-of wiring capacitance.
+corner. The inductors (41 to 137 pH) were tuned on the drawn core, whose RF nodes carry 28 to 62 fF
+of wiring capacitance, and retuned once the interstage ground planes were drawn.
 
 Every inductor returns to a cap_cmim array of its own: AGB1 and AGC1 of 24 cells (22.6 pF), AGB2,
 AGB3, AGC2 and AGC3 of 28. An array shared by two inductors closes a loop around a stage through the
@@ -72,13 +75,27 @@ with gdstk from the kit's npn13G2 cell and sized cap_cmim and rppd devices. The 
 along the top edge beside their inductor pins, and the arrays hang below. The core measures
 358 x 437 um.
 
+The ground is one drawn net, VSS, and is laid out as three stage grounds. Each stage's emitters,
+substrate ring and two arrays share one stretch of the Metal1 to Metal5 ground, and a ground plane
+under each interstage path (from C1 to B2 and from C2 to B3) joins the stage grounds right under the
+signal, so that the interstage current returns beside its own path. RFIN and RFOUT each sit between
+two ground pins on the core's edge (ground-signal-ground), drawn into stage one's and stage three's
+ground, and the bottom VSS pin reaches AGC1's array through a strap as wide as the array on Metal1
+to TopMetal1, which carries the supply current back with a drop of about 0.3 mV.
+
 ![The drawn core](doc/layout.png)
 
 Extraction here gives capacitance only, and one drawn net is one node, so `layout/lumps.py` computes
 the resistance and inductance of the metal from tagged straps in the drawing (60 GHz sheet
 resistance from the finite-thickness skin effect, microstrip inductance over a ground sheet, partial
 inductance elsewhere), moves the named device terminals of the extraction onto new nodes and
-inserts the lumps between them. Every bench simulates that netlist as the core. LVS compares the
+inserts the lumps between them. The lumps script also splits the ground: each stage's emitters,
+substrate, array plates and wiring capacitance go onto a stage ground node (vss1 to vss3), the
+stage nodes are joined by sheet lumps (s12, s23) whose return runs on the signal path above the
+plane, and the bottom pin and the two pairs of RF ground pins reach their stages through lumps of
+their own (vss, vssin, vssout). The ground pins beside RFIN and RFOUT become the core's ports VSSIN
+and VSSOUT in that netlist. Every bench simulates it as the core, and returns each RF port to its
+own ground pins. LVS compares the
 drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with estimated wiring
 (`circuits/gemshunt_core_est.sp`) carries the same devices and is what `stab_schematic` simulates.
 `doc/lumps.md` gives the method and the hand bounds that the lumps rows hold.
@@ -87,40 +104,43 @@ drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with
 
 ## Results
 
-The extracted figures come from the `signoff run signoff/gemshunt.toml` of one clean-clone `.ci/run`
-on 2026-12-20 (commit c605200): the drawn core is simulated as its extraction with the wiring lumps,
+Every figure in this section comes from the `signoff run signoff/gemshunt.toml` of one clean-clone
+`.ci/run` on 2026-12-21 (commit 4798992). The drawn core is simulated as its extraction with the
+wiring lumps and the ground split by stage, with each RF port returned to its own ground pins,
 while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics (so the
-sign-off table calls these rows "met on the schematic"). The model rows compare the Verilog-A model
-with those transistors. The schematic figures come from `make schematic-figures` on the same day
-(the NF rows rerun after the noise bench was corrected): the same benches on the schematic core
-with its estimated wiring, nominal sample only. "Typical" is the typ corner (tt, 1.2 V, 27 C);
-"worst" is the worst of the four corners, and of the 20 mismatch samples where the row has them.
+sign-off table calls these rows "met on the schematic"). The schematic stability rows run on the
+schematic core with its estimated wiring, split the same way. The model rows compare the Verilog-A
+model with those transistors. "Typical" is the typ corner (tt, 1.2 V, 27 C); "worst" is the worst
+of the four corners, and of the 20 mismatch samples where the row has them.
 
-| Row | Limit | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Met |
-|---|---|---|---|---|---|---|
-| S21 at 60 GHz after trim | >= 12 dB | 22.98 dB | 16.06 dB (slow_hot) | 22.99 dB | 16.10 dB (slow_hot) | yes |
-| S21 departure, 57 to 64 GHz | <= 3 dB | 1.35 dB | 1.38 dB (slow_hot) | 1.00 dB | 1.09 dB (slow_hot) | yes |
-| S11, 57 to 64 GHz | <= -6 dB | -9.50 dB | -9.08 dB (fast_cold) | -9.96 dB | -8.82 dB (fast_cold) | yes |
-| NF at 60 GHz (.noise) | <= 7.0 dB | 4.62 dB | 6.66 dB (slow_hot) | 4.60 dB | 6.60 dB (slow_hot) | yes |
-| Rollett k, 1 to 200 GHz | > 1 | 10.0 | 4.37 (fast_cold) | 8.91 | 3.78 (fast_cold) | yes |
-| abs(delta), 1 to 200 GHz | < 1 | 0.989 | 0.989 (fast_cold) | 0.993 | 0.993 (typ) | yes |
-| Stage-one current after trim | <= 8% | 0.47% (nominal) | 2.74% (slow_cold, nominal) | 2.24% (worst of 20) | 4.71% (slow_cold, sample 8) | yes |
-| Stage-one current before trim | printed | 0.47% (nominal) | 4.21% (slow_cold, nominal) | 12.3% (worst of 20) | 15.5% (fast_cold, sample 4) | printed |
-| Stage-one current after the SAR transient | <= 8% | | | 0.48% | 2.55% (fast_cold) | yes |
-| Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | | | 0.00% | 0.00% | yes |
-| Supply power at 1.2 V, 27 C | <= 30 mW | 21.95 mW | typ only | 21.96 mW (18.3 mA) | typ only | yes |
-| Model against transistors, S21 at 60 GHz | <= 1.0 dB | | | 0.05 dB | 0.06 dB (fast_cold) | yes |
-| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | | | 0.23 dB | 0.31 dB (fast_cold) | yes |
-| Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | | | 1.11 dB | 1.18 dB (fast_cold) | yes |
-| NF, stretch | <= 5.5 dB | 4.62 dB | typ only | 4.60 dB | typ only | yes |
-| Input P1dB, stretch (from the model) | >= -22 dBm | | | -26.3 dBm (model) | typ only | no |
-| Logic bench, failed checks | 0 | | | 0 of 9,783 checks | | yes |
-| Logic outputs unknown after reset | 0 | | | 0 | | yes |
-| Routing violations after the stock flow | 0 | | | 0 | | yes |
-| Setup and hold slack, slow corner | >= 0 | | | 8.81 ns, 0.389 ns | | yes |
-| Setup and hold slack, fast corner | >= 0 | | | 9.49 ns, 0.104 ns | | yes |
-| On-chip variation derate in the flow's timing | >= 5% | | | 5% | | yes |
-| Core area | reported | | | 156,446 um2 | | |
+| Row | Limit | Typical | Worst | Met |
+|---|---|---|---|---|
+| S21 at 60 GHz after trim | >= 12 dB | 22.82 dB | 15.85 dB (slow_hot) | yes |
+| S21 departure, 57 to 64 GHz | <= 3 dB | 1.58 dB | 1.58 dB (typ) | yes |
+| S11, 57 to 64 GHz | <= -6 dB | -10.49 dB | -9.75 dB (fast_cold) | yes |
+| NF at 60 GHz (.noise) | <= 7.0 dB | 4.70 dB | 6.71 dB (slow_hot) | yes |
+| Rollett k, 1 to 200 GHz | > 1 | 11.1 | 3.91 (fast_cold) | yes |
+| abs(delta), 1 to 200 GHz | < 1 | 0.992 | 0.992 (fast_cold) | yes |
+| Rollett k, schematic with estimated wiring | > 1 | 8.49 | 3.45 (fast_cold) | yes |
+| abs(delta), schematic with estimated wiring | < 1 | 0.985 | 0.986 (fast_cold) | yes |
+| Stage-one current after trim | <= 8% | 2.59% (worst of 20) | 4.90% (slow_cold, sample 3) | yes |
+| Stage-one current before trim | printed | 11.9% (worst of 20) | 14.8% (fast_cold, sample 4) | printed |
+| Stage-one current after the SAR transient | <= 8% | 0.04% | 1.87% (fast_cold) | yes |
+| Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | 0.00% | 0.00% | yes |
+| Supply power at 1.2 V, 27 C | <= 30 mW | 21.92 mW | typ only | yes |
+| Model against transistors, S21 at 60 GHz | <= 1.0 dB | 0.07 dB | 0.10 dB (fast_cold) | yes |
+| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | 0.22 dB | 0.31 dB (fast_cold) | yes |
+| Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | 1.12 dB | 1.18 dB (fast_cold) | yes |
+| Ground tolerance, common inductance of every ground pin (project row) | >= 1 pH | 0 pH | 0 pH (every corner) | no, pending |
+| NF, stretch | <= 5.5 dB | 4.70 dB | typ only | yes |
+| Input P1dB, stretch (from the model) | >= -22 dBm | -26.1 dBm (model) | typ only | no |
+| Logic bench, failed checks | 0 | 0 of 9,783 checks | | yes |
+| Logic outputs unknown after reset | 0 | 0 | | yes |
+| Routing violations after the stock flow | 0 | 0 | | yes |
+| Setup and hold slack, slow corner | >= 0 | 8.81 ns, 0.389 ns | | yes |
+| Setup and hold slack, fast corner | >= 0 | 9.49 ns, 0.104 ns | | yes |
+| On-chip variation derate in the flow's timing | >= 5% | 5% | | yes |
+| Core area | reported | 156,446 um2 | | |
 
 The abs(delta) row holds at 1 GHz, where the shunt inductors short both ports and abs(delta)
 approaches abs(S11 S22) of two nearly lossless shorts. The logic and flow rows have no corner of the
@@ -128,29 +148,52 @@ amplifier: the logic runs in Icarus, and the flow times the routed logic at the 
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 
 The same run holds the project's own rows at every corner: every inner RF node rings down by at
-least 71 dB after a 2 ps kick, the code sweep is monotonic in every sample, stage one reaches 90% of
+least 78 dB after a 2 ps kick, the code sweep is monotonic in every sample, stage one reaches 90% of
 its current within 502 ns of the start of the supply ramp, the VB1 and VB23 feeds keep at least 79
 and 101 mV over saturation in every sample, the comparator has 1.54 mV of offset at 3 sigma and
-decides within 77 ns, and the six arrays' R and L lie within their hand bounds (3.1 to 4.6 pH, 190
-to 457 mohm at 60 GHz). Each stage-two and stage-three ground has abs(T) of at most 0.086 in the
-band (row ground_loop_band, at most 0.1) and 0.21 at any frequency at fast_cold (row ground_loop,
-at most 1), 0.50 with the drawn inductances taken out. The four planted faults are caught: a trim
-leg wired to the wrong side of its switch (row trim_monotonic), stage three's collector inductor
-returned to the base array (row model_compression, through the refitted model), the comparator's
-sense inverted in the trim logic (row logic_bench), and a half-LSB unit drawn as a dummy (LVS). The
-crossings of the specification's ranges are in `doc/corners.md`; every row holds there too, with NF
-at ss_bcs (6.83 dB) the thinnest margin.
+decides within 77 ns, and the 25 wiring and ground lumps lie within their hand bounds. Each
+stage-two and stage-three ground, driven against its own stage's ground node, has abs(T) of at most
+0.084 in the band (row ground_loop_band, at most 0.1) and 0.42 at any frequency (row ground_loop, at
+most 1). The four planted faults are caught: a trim leg wired to the wrong side of its switch (row
+trim_monotonic), stage three's collector inductor returned to the base array (row
+model_compression, through the refitted model), the comparator's sense inverted in the trim logic
+(row logic_bench), and a half-LSB unit drawn as a dummy (LVS). The crossings of the specification's
+ranges are in `doc/corners.md`.
 
-Across the band the noise figure rises to 6.95 dB at 64 GHz at slow_hot (the datasheet's NF curve);
-the specification holds NF at 60 GHz, where it is 6.60 dB. The stretch row on input P1dB is not met. Stage three limits the output near -5 dBm, and the
-remedies (four times stage three's current, or 6 dB less gain) break the power row or the gain row
-at slow_hot (`doc/compression.md`).
+### Ground and coupling tolerance
+
+The stab bench also finds, by bisection on its merged decade and linear sweeps, the largest common
+inductance between the ports' reference and every ground pin (VSS, VSSIN and VSSOUT joined) for
+which k > 1 and abs(delta) < 1 from 1 to 200 GHz, and the largest coupling coefficient between the
+outside inductors LC3 and LB1, LC3 and LB2, and LC2 and LB1 in the specification's wiring:
+
+| Corner | Ground tolerance | Least k at zero lift, at | LC3 to LB1 | LC3 to LB2 | LC2 to LB1 |
+|---|---|---|---|---|---|
+| typ | 0 pH | 50.1 GHz | 0.0062 | 0.019 | 0.026 |
+| slow_cold | 0 pH | 50.1 GHz | 0.0085 | 0.025 | 0.030 |
+| slow_hot | 0 pH | 51 GHz | 0.014 | 0.059 | 0.076 |
+| fast_cold | 0 pH | 50 GHz | 0.0023 | 0.0035 | 0.0048 |
+
+With its ground pins joined, the amplifier is unstable on the split drawn ground even with no
+common inductance: the output current then returns partly through the input pins' ground, and the
+circuit tolerated only 0.17 pH at fast_cold on the ideal ground of the earlier benches. The row
+ground_tolerance stands in `signoff/pending` until the output port's tuning and loading, stage-three
+degeneration and less gain at 50 to 52 GHz are built. In the specification's wiring (each port on
+its own ground pins), every row is met. The couplings bound where the integrator may place the
+inductors; coupling within a stage (LC1 with LB1) is harmless.
+
+Across the band the noise figure rises to 7.06 dB at 64 GHz at slow_hot (the datasheet's NF curve);
+the specification holds NF at 60 GHz, where it is 6.71 dB. The stretch row on input P1dB is not met.
+Stage three limits the output near -4.4 dBm at typ, and the remedies (four times stage three's current, or
+6 dB less gain) break the power row or the gain row at slow_hot (`doc/compression.md`).
 
 ![S21 and S11 at every corner](doc/sparam_corners.png)
 
 The gain derivation (`make derive`) predicts S21 at 60 GHz from each stage's real terminations and
 each inductor's effective Q with its own array's R and L, on the drawn core with the lumps' figures
-and the extraction's node capacitance. From the runs of 2026-12-20:
+and the extraction's node capacitance. The tables below are from the runs of 2026-12-20, on the
+drawn core before its ground was split and its interstage tanks retuned (LC1 100 pH, LB2 145 pH, LC2
+147 pH, LB3 105 pH); they have not been rerun, and the derivation does not model the split ground:
 
 | Corner | Predicted | ngspice, extracted | Difference |
 |---|---|---|---|
@@ -169,7 +212,7 @@ On the schematic core at typ it sweeps every R_GND against ngspice:
 | 30 | 2.9 | 1.0 | 12.44 dB | 13.09 dB |
 | 100 | 1.1 | 0.3 | 5.03 dB | 7.46 dB |
 
-The retuned inductors are small (41 to 147 pH, wL of 15 to 55 ohm), so the drawn R_GND of 0.19 to
+The inductors of that circuit were small (41 to 147 pH, wL of 15 to 55 ohm), so the drawn R_GND of 0.19 to
 0.46 ohm already holds the effective Q of LC3 near 9, and a threefold R_GND costs 1.2 dB. The
 relation holds within 0.2 dB while Q_eff stays above about 2.5.
 
@@ -219,19 +262,21 @@ specification and to the project's own rows. The last line of each run is its ve
 SIGNOFF PASS is signed off. Each configuration also plants its faults in a copy of the project and
 requires a passing row to fail: the half-LSB unit drawn as a dummy in the core's, and the swapped
 trim leg, stage three's collector inductor on the wrong array and the comparator's sense inverted
-in the logic in the amplifier's. Rows not met and parts not built would stand in `signoff/pending`,
-which `make test` prints before the runs; it is empty, and both runs end in SIGNOFF PASS. On a
-clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's benches, the
-drawing, extraction and lumps, unit tests and both sign-off runs) took 14 min 37 s on 8 cores at
-commit 9c8813d, of which the amplifier's benches took 6 min 54 s and its three planted faults
-5 min 41 s (13 min 48 s at commit c605200, whose figures are those above and equal these).
+in the logic in the amplifier's. Rows not met and parts not built stand in `signoff/pending`, which
+`make test` prints before the runs. It holds one row, ground_tolerance (0 pH at every corner, see
+Results), so the core's run ends in SIGNOFF PASS and the amplifier's in SIGNOFF OPEN with that row
+alone open (59 of its 60 items pass). On a clean clone with an empty HOME, the whole `.ci/run`
+(Python set-up, the logic's benches, the drawing, extraction and lumps, unit tests and both sign-off
+runs) took 16 min 34 s on 8 cores at commit 4798992, of which the amplifier's benches took 8 min 19 s
+and its three planted faults 5 min 33 s.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN, RFOUT | RF | 50 ohm input and output, AC-coupled |
-| VCC, VSS | supply | 1.14 to 1.26 V on VCC, VSS the RF and supply ground |
+| RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is not matched to 50 ohm (its S22 is in the datasheet's Touchstone files) |
+| VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its bottom pin carries the supply return |
+| VSSIN, VSSOUT | ground | the two VSS pins on either side of RFIN (VSSIN) and of RFOUT (VSSOUT), each drawn into its own stage's ground; they carry the ports' returns and are the VSS net in the layout |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
 | TRIM4..TRIM0 | input | trim code, CMOS levels; code 0 gives -25% and code 31 +25% of the stage-one target |
 | COMP | output | high while stage one's current is below target (Ic1 x Rsense < Iref x Rref) |
@@ -269,10 +314,11 @@ across the hand-over (project row sar_handover, a quarter of an LSB).
 at each port, a transadmittance with the response of a parallel tank about f0, a tanh limit on the
 output current, and a white noise current at the input. The bench `model` fits it at each corner
 from transistor runs of the same corner (S-parameters, noise, and two one-tone transients), runs the
-model in ngspice, and checks its input P1dB on the transistors (`doc/model.md`). The model's input
-P1dB is -26.3 dBm at typ and -33.1 dBm at fast_cold, against -26.9 and -33.8 dBm from the
-transistor sweep of `scripts/p1db.py` on the drawn core, so the model is 0.6 to 0.7 dB optimistic;
-transistors driven at the model's P1dB compress by 1.1 to 1.2 dB.
+model in ngspice, and checks its input P1dB on the transistors (`doc/model.md`). In the sign-off run
+of 2026-12-21 on the split ground, the model's input P1dB is -26.1 dBm at typ and -33.1 dBm at
+fast_cold (output P1dB -4.4 and -3.6 dBm), and transistors driven at the model's P1dB compress by
+1.1 to 1.2 dB. Before the ground split, the transistor sweep of `scripts/p1db.py` on the drawn core
+gave -26.9 and -33.8 dBm, 0.6 to 0.7 dB under the model of that circuit; it has not been rerun.
 
 ## Files
 
@@ -286,5 +332,5 @@ transistors driven at the model's P1dB compress by 1.1 to 1.2 dB.
 | `flow/` | the stock OpenROAD flow's configuration, constraint and script for the trim logic |
 | `scripts/` | device tables, measurements (scikit-rf), the model fit, gain derivation, compression, plots, the datasheet, studies |
 | `signoff/` | the two configurations, the project's copy of the locked limits, and the pending list |
-| `tests/` | unit tests of the measurements, the stability bisection (in ngspice), the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs and the planted faults |
+| `tests/` | unit tests of the measurements, the stability bisection (in ngspice), the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs, a netlist with a node left on the old ground name, and the planted faults |
 | `doc/` | the datasheet (generated), design review, design failures, corners, compression, lumps, model, logic, flow, device tables, plots |

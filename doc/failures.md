@@ -69,6 +69,41 @@ below has a loop inductance near 6 pH. Pieces that run over a continuous ground 
 sheet's layer in their tag, and their inductance is that of a microstrip (Wheeler and Hammerstad),
 with no mutual to other pieces.
 
+**The split ground put 26 pH between the stages (fast_cold, extracted).** When the lumps script
+first split the drawn ground by stage, nothing lay under the interstage paths from C1 to B2 and
+from C2 to B3, so the return of each interstage current ran in the arrays' top rows about 50 um
+below the row, and the sheet lumps s12 and s23 came to 26 pH each. With each port returned to its
+own ground pins, S11 at fast_cold rose to -5.3 dB and S21 to 32.3 dB (`signoff sim
+signoff/gemshunt.toml sparam --corner fast_cold`). Once the bottom VSS strap was widened (below),
+k_min fell to 0.57 at 72 GHz and the in-band loop of AGC3 read 0.71 (`stab`, fast_cold). Trial
+runs with s12 and s23 scaled down showed that 8 pH or less was needed. A ground plane on Metal1
+(Metal1 to Metal4 beside the capacitors) now lies under each interstage path, joined to both rows'
+grounds and to the arrays' top tiles, and the lumps script takes the return of each plane piece on
+the signal strip above it, with its width and metal. s12 and s23 are 6.3 and 6.6 pH. The plane
+adds 5 to 7 fF to C1, B2, C2 and B3, which put the S21 departure at 2.2 dB and NF at the ss_bcs
+crossing at 7.08 dB, so LC1, LB2, LC2 and LB3 were retuned from 100, 145, 147 and 105 pH to 88,
+130, 137 and 98 pH (NF 6.92 dB at ss_bcs, `signoff sim benches/crossings.toml noise --corner
+ss_bcs`).
+
+**The stage grounds sat 6 to 9 mV above the bias mirror's (typ, extracted).** The bottom VSS pin
+reached AGC1's array through an 8 um Metal1 and Metal2 strap of 485 mohm, and every stage's current
+returned through it, while D1 and D23 sit on the pin. Q1 ran about 24% low before trim, the search
+ended at codes 26 to 28 of 31, and the trimmed error at slow_cold (nominal sample) grew from 2.7% to
+4.6%. The strap now runs on Metal1 to TopMetal1 across the width of AGC1's two tile columns, with
+slits, and is 13 mohm, so the stage grounds sit 0.2 to 0.3 mV above the pin in the lumped netlist
+and the codes are back at 16 and 17. A resistor-grid solve of the drawn ground net, run once
+outside the project, put the arrays' tops about 1 mV above the pin, because the arrays' own height
+is in no lump at DC.
+
+**The amplifier is unstable with all its ground pins joined (every corner, extracted).** With VSS,
+VSSIN and VSSOUT on one node and both ports on that node, k is below 1 at 49 to 50 GHz at every
+corner with no common inductance at all (least k -0.30 at typ, -0.72 at fast_cold, `stab`). The
+output current then shares the input pins' return through vssout, s23, s12 and vssin, and the
+amplifier tolerated only 0.17 pH of common inductance at fast_cold even on an ideal ground. With
+every ground lump scaled to a tenth, k is still 0.75 at fast_cold. The row ground_tolerance stays
+pending at 0 pH. The levers are the output port's tuning and loading, stage-three degeneration and
+less gain at 50 to 52 GHz, which the next step of the plan brings.
+
 ## Bias and trim
 
 **A replica does not track stage one (typ, 20 samples).** The replica scheme of the first plan was
