@@ -35,15 +35,16 @@ signoff sim -j 3 benches/crossings.toml bias comp startup trim sparam noise stab
 
 `make crossings` first builds the drawn core's extraction with its wiring lumps
 (`build/layout/gemshunt_core_lumped.sp`), which the configuration simulates as the core. The run
-takes under two minutes on three cores. The comparator's offset row is a 3-sigma figure over 20
+takes about ten minutes on three cores, most of it in the stab bench's bisections. The comparator's offset row is a 3-sigma figure over 20
 samples at typ, so it is not judged on the nominal sample here.
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on 2026-12-20 at commit 8833014 (with the noise figure taken from the added noise over a 290 K source and the sar bench
-playing the tester's hand-over), with the drawn core's extraction and its lumps (one array for each
-inductor, inductors retuned on the drawn core); the bias mirror, DAC and comparator are schematics.
-Every row is met at every crossing.
+Every figure below comes from one run of `make crossings` on 2026-12-21 at commit 8636a32, with
+the drawn core's extraction, its wiring lumps and its ground split by stage, each RF port returned
+to its own ground pins; the bias mirror, DAC and comparator are schematics. Every row is met at
+every crossing but ground_tolerance, which is pending at the locked corners too, so the make target
+ends with a miss.
 
 | Row | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -52,28 +53,39 @@ Every row is met at every crossing.
 | comp_delay_rise | <= 100 ns | 29.9 ns | 32.6 ns | 34.4 ns | 28.1 ns |
 | comp_delay_fall | <= 100 ns | 68.6 ns | 70.1 ns | 76.6 ns | 57.9 ns |
 | startup | <= 1000 ns | 469 ns | 457 ns | 491 ns | 441 ns |
-| ic1_trim | <= 8% | 0.71% | 2.01% | 0.99% | 1.29% |
+| ic1_trim | <= 8% | 0.26% | 1.56% | 0.21% | 0.63% |
 | trim_monotonic | 0 falling steps | 0 | 0 | 0 | 0 |
-| sar_trim | <= 8% | 0.81% | 2.01% | 0.53% | 1.29% |
-| sar_handover | <= 0.4% | 0.00% | 0.00% | 0.00% | 0.00% |
-| s21_60g | >= 12 dB | 20.99 dB | 25.46 dB | 15.28 dB | 31.50 dB |
-| s21_flatness | <= 3 dB | 0.59 dB | 1.20 dB | 1.03 dB | 0.81 dB |
-| s11_band | <= -6 dB | -9.19 dB | -10.12 dB | -10.26 dB | -8.44 dB |
-| nf_60g | <= 7.0 dB | 4.43 dB | 4.59 dB | 6.83 dB | 2.88 dB |
-| k_min | > 1 | 9.00 | 7.80 | 24.0 | 2.08 |
-| delta_max | < 1 | 0.9928 | 0.9932 | 0.9935 | 0.9925 |
-| ring_down | <= -40 dB | -72.6 dB | -71.8 dB | -69.3 dB | -74.1 dB |
+| sar_trim | <= 8% | 0.26% | 1.56% | 0.21% | 0.63% |
+| s21_60g | >= 12 dB | 20.91 dB | 25.25 dB | 15.08 dB | 31.45 dB |
+| s21_flatness | <= 3 dB | 1.28 dB | 1.73 dB | 1.42 dB | 1.65 dB |
+| s11_band | <= -6 dB | -9.82 dB | -10.86 dB | -10.89 dB | -9.34 dB |
+| nf_60g | <= 7.0 dB | 4.54 dB | 4.69 dB | 6.92 dB | 2.98 dB |
+| k_min | > 1 | 11.07 | 9.70 | 30.9 | 1.87 |
+| delta_max | < 1 | 0.9915 | 0.9921 | 0.9924 | 0.9912 |
+| ring_down | <= -40 dB | -79.6 dB | -79.0 dB | -78.5 dB | -78.4 dB |
+| ground_tolerance | >= 1 pH | 0 pH | 0 pH | 0 pH | 0 pH |
+
+The stab bench also prints the ground loops, which the crossings' configuration holds to no row:
+abs(T) in the band of 0.074 at slow_cold_high, 0.089 at fast_hot_low, 0.063 at ss_bcs and 0.097 at
+ff_wcs, and at most 0.46 at any frequency. The coupling tolerances at ff_wcs
+are 0.0020 (LC3 to LB1), 0.00095 (LC3 to LB2) and 0.0014 (LC2 to LB1), the least of every corner
+and crossing.
 
 ## What the crossings show
 
 Two crossings are harder than any locked corner on RF rows. ss_bcs (slow bipolars with fast
-passives, hot, low supply) has the least gain and the most noise: 15.3 dB of S21, 0.8 dB under
-slow_hot, and 6.83 dB of NF, only 0.17 dB inside the row, against 6.60 dB at slow_hot. The fast
+passives, hot, low supply) has the least gain and the most noise: 15.1 dB of S21, 0.8 dB under
+slow_hot, and 6.92 dB of NF, only 0.08 dB inside the row, against 6.71 dB at slow_hot. The fast
 capacitors detune the input tank away from the noise match while the slow bipolars give the least
-gain. ff_wcs (fast bipolars with slow passives, cold, high supply) has the least stability margin,
-k of 2.08 at 47 GHz against 3.78 at fast_cold, and the worst S11 (-8.44 dB). Both still meet their
-rows, so no block was changed for them; the NF margin at ss_bcs is the thinnest figure of the
-design.
+gain. The ground planes under the interstage paths first raised it to 7.08 dB, and the interstage
+tanks were retuned for their capacitance (see the design failures). ff_wcs (fast bipolars with slow
+passives, cold, high supply) has the least stability margin, k of 1.87 at 48 GHz against 3.91 at
+fast_cold, the worst S11 (-9.34 dB) and the least coupling tolerance. The NF margin at ss_bcs is
+the thinnest figure of the design.
+
+With every ground pin joined (the ground tolerance's wiring), k with no common inductance is
+-0.25 at slow_cold_high, -0.40 at fast_hot_low, 0.69 at ss_bcs and -0.77 at ff_wcs, at 49 to
+51 GHz.
 
 Before the VB23 feed was reworked (see the design failures), ss_bcs left the feed only 28 mV of
 headroom at the nominal sample. The bias rows now keep at least 125 mV at every crossing.
