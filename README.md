@@ -158,7 +158,8 @@ most 1). The four planted faults are caught: a trim leg wired to the wrong side 
 trim_monotonic), stage three's collector inductor returned to the base array (row
 model_compression, through the refitted model), the comparator's sense inverted in the trim logic
 (row logic_bench), and a half-LSB unit drawn as a dummy (LVS). The crossings of the specification's
-ranges are in `doc/corners.md`.
+ranges are in `doc/corners.md`: every row holds there too but ground_tolerance, with NF at ss_bcs
+(6.92 dB) the thinnest margin and k at ff_wcs (1.87) the least.
 
 ### Ground and coupling tolerance
 
