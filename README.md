@@ -269,7 +269,7 @@ Results), so the core's run ends in SIGNOFF PASS and the amplifier's in SIGNOFF 
 alone open (59 of its 60 items pass). On a clean clone with an empty HOME, the whole `.ci/run`
 (Python set-up, the logic's benches, the drawing, extraction and lumps, unit tests and both sign-off
 runs) took 16 min 34 s on 8 cores at commit 4798992, of which the amplifier's benches took 8 min 19 s
-and its three planted faults 5 min 33 s.
+and its three planted faults 5 min 33 s, and 16 min 20 s at commit 5e2cfd0 with identical figures.
 
 ## Ports
 
