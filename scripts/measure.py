@@ -14,20 +14,25 @@ BAND = (57e9, 64e9)
 CENTRE = 60e9
 # The decade sweep covers 1 to 200 GHz; the linear one adds 1 GHz steps from 20 GHz to 200 GHz itself
 STAB_SWEEPS = ("stab_dec.txt", "stab_lin.txt")
+STAB_SPAN = (1e9, 200e9)
+# The same sweeps of the copy with each port on its own ground pins
+OWN_PINS_SWEEPS = ("stab_own_dec.txt", "stab_own_lin.txt")
 # AC grounds of stages two and three, whose loops the stability bench measures
 GROUNDS = ("agb2", "agb3", "agc2", "agc3")
 
 
 def sparam_figures(net):
-    """S21 at 60 GHz, its largest departure across the band, and the worst S11 in the band."""
+    """S21 at 60 GHz, its largest departure across the band, and the worst S11 and S22 in the band."""
     centre = rf.at(net, CENTRE)
     low, high = rf.at(net, BAND[0]), rf.at(net, BAND[1])
     s21 = rf.db20(net.s[:, 1, 0])
     s11 = rf.db20(net.s[:, 0, 0])
+    s22 = rf.db20(net.s[:, 1, 1])
     return {
         "s21_60g_db": s21[centre],
         "s21_dev_db": float(np.max(np.abs(s21[low:high + 1] - s21[centre]))),
         "s11_max_db": float(np.max(s11[low:high + 1])),
+        "s22_max_db": float(np.max(s22[low:high + 1])),
     }
 
 
@@ -51,6 +56,28 @@ def k_min_frequency(net):
     """Frequency of the least Rollett k."""
     k, _ = rf.rollett(net)
     return float(net.f[int(np.argmin(k))])
+
+
+def s22_at_least_k(net):
+    """S22 in dB at the frequency of the least Rollett k."""
+    k, _ = rf.rollett(net)
+    return float(rf.db20(net.s[int(np.argmin(k)), 1, 1]))
+
+
+def stab_sweep(folder, names):
+    """One network from a copy's decade and linear sweeps, which must reach both ends of 1 to 200 GHz."""
+    frequency, s = merged_sweeps([kit.read_sparams(Path(folder) / name) for name in names])
+    if frequency[0] > STAB_SPAN[0] * 1.001 or frequency[-1] < STAB_SPAN[1] * 0.999:
+        raise ValueError(f"{', '.join(names)}: the sweeps span {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz, "
+                         f"not {STAB_SPAN[0] / 1e9:g} to {STAB_SPAN[1] / 1e9:g} GHz")
+    return rf.network(frequency, s)
+
+
+def own_pins_figures(net):
+    """Least k, largest abs(delta) and the frequency of that k, for the copy on its own ground pins."""
+    figures = stability_figures(net)
+    return {"k_min_own_pins": figures["k_min"], "delta_max_own_pins": figures["delta_max"],
+            "k_min_own_pins_ghz": k_min_frequency(net) / 1e9}
 
 
 def loop_figure(node, array, frequency=None, band=None):
@@ -82,15 +109,20 @@ def main():
     parser.add_argument("folder", help="the run's folder ($SIGNOFF_DIR)")
     parser.add_argument("--without-inductance", action="store_true",
                         help="stab: also read the loops measured with the lumped inductances taken out")
+    parser.add_argument("--own-pins", action="store_true",
+                        help="stab: also read the copy with each port on its own ground pins")
     args = parser.parse_args()
     folder = Path(args.folder)
     if args.kind == "sparam":
         frequency, s = kit.read_sparams(folder / "sparam.txt")
         figures = sparam_figures(rf.network(frequency, s))
     else:
-        frequency, s = merged_sweeps([kit.read_sparams(folder / name) for name in STAB_SWEEPS])
-        figures = stability_figures(rf.network(frequency, s))
-        figures["k_min_ghz"] = k_min_frequency(rf.network(frequency, s)) / 1e9
+        net = stab_sweep(folder, STAB_SWEEPS)
+        figures = stability_figures(net)
+        figures["k_min_ghz"] = k_min_frequency(net) / 1e9
+        figures["s22_kmin_db"] = s22_at_least_k(net)
+        if args.own_pins:
+            figures.update(own_pins_figures(stab_sweep(folder, OWN_PINS_SWEEPS)))
         for name in GROUNDS:
             frequency, (node, array) = read_impedances(folder / f"loop_{name}.txt")
             figures[f"loop_t_{name}"] = loop_figure(node, array)

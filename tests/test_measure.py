@@ -149,3 +149,75 @@ def test_least_k_is_found_where_the_feedback_peaks():
         net.s[:, 0, 1] = s12
         expected = 56e9 if first > second else 70e9
         assert measure.k_min_frequency(net) == pytest.approx(expected)
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
+
+def test_worst_s22_is_the_largest_in_band_either_order():
+    print("measure: worst S22 across the band")
+    for ramp in (np.linspace(0.05, 0.5, len(FREQUENCY)), np.linspace(0.5, 0.05, len(FREQUENCY))):
+        s = amplifier(20.0).s.copy()
+        s[:, 1, 1] = ramp
+        figures = measure.sparam_figures(rf.network(FREQUENCY, s))
+        inside = (FREQUENCY >= 57e9) & (FREQUENCY <= 64e9)
+        assert figures["s22_max_db"] == pytest.approx(20 * np.log10(ramp[inside].max()), abs=1e-9)
+
+
+def test_s22_is_read_from_the_output_port_in_20_log():
+    # S22 of 0.5 is -6.02 dB; 10 log would read -3.01 dB, and S11 (0.05) would read -26 dB
+    net = amplifier(20.0, s11=0.05, s22=0.5)
+    assert measure.sparam_figures(net)["s22_max_db"] == pytest.approx(-6.0206, abs=1e-3)
+    swapped = rf.network(FREQUENCY, net.s[:, ::-1, ::-1])
+    assert measure.sparam_figures(swapped)["s22_max_db"] == pytest.approx(-26.0206, abs=1e-3)
+
+
+def test_s22_is_taken_where_k_is_least_either_order():
+    # S22 falls from 0.8 to 0.2 across the sweep, and the larger reverse gain puts least k at 56 or 70 GHz
+    print("measure: S22 at the frequency of least k")
+    s22 = np.linspace(0.8, 0.2, len(FREQUENCY))
+    for first, second in ((5e-2, 2e-2), (2e-2, 5e-2)):
+        s = amplifier(20.0, s11=0.3).s.copy()
+        s[:, 1, 1] = s22
+        s[np.argmin(abs(FREQUENCY - 56e9)), 0, 1] = first
+        s[np.argmin(abs(FREQUENCY - 70e9)), 0, 1] = second
+        where = np.argmin(abs(FREQUENCY - (56e9 if first > second else 70e9)))
+        assert measure.s22_at_least_k(rf.network(FREQUENCY, s)) == pytest.approx(20 * np.log10(s22[where]), abs=1e-9)
+
+
+def test_own_pins_figures_of_a_matched_attenuator():
+    s = np.zeros((len(FREQUENCY), 2, 2), complex)
+    s[:, 0, 1] = s[:, 1, 0] = 0.5
+    s[np.argmin(abs(FREQUENCY - 63e9)), 0, 1] = 0.6
+    figures = measure.own_pins_figures(rf.network(FREQUENCY, s))
+    assert figures["k_min_own_pins"] == pytest.approx((1 + 0.09) / (2 * 0.3))
+    assert figures["delta_max_own_pins"] == pytest.approx(0.3)
+    assert figures["k_min_own_pins_ghz"] == pytest.approx(63.0)
+
+
+def write_sweep(path, frequency, s):
+    columns = []
+    for i, j in ((0, 0), (1, 0), (0, 1), (1, 1)):
+        columns += [frequency, s[:, i, j].real, s[:, i, j].imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_stability_sweeps_are_read_and_merged(tmp_path):
+    print("measure: a copy's decade and linear sweeps read back")
+    decade = np.geomspace(1e9, 200e9, 24)
+    linear = np.linspace(20e9, 200e9, 19)
+    for name, frequency in (("dec.txt", decade), ("lin.txt", linear)):
+        s = np.zeros((len(frequency), 2, 2), complex)
+        s[:, 0, 1], s[:, 1, 0] = 0.5, 0.5
+        write_sweep(tmp_path / name, frequency, s)
+    net = measure.stab_sweep(tmp_path, ("dec.txt", "lin.txt"))
+    assert len(net.f) == len(np.unique(np.concatenate([decade, linear])))
+    assert measure.stability_figures(net)["k_min"] == pytest.approx(2.125)
+
+
+@pytest.mark.parametrize("name", ["stab_short_dec.txt", "stab_truncated_dec.txt", "stab_garbled_dec.txt",
+                                  "stab_missing_dec.txt"])
+def test_short_garbled_or_missing_stability_sweeps_fail(name):
+    print(f"measure: {name} must fail")
+    with pytest.raises((ValueError, OSError)):
+        measure.stab_sweep(CASES, (name,))
