@@ -36,8 +36,8 @@ TRANSISTOR_HEAD = """{title}
 .include {root}/benches/supply.inc
 """
 
-SPARAM = """vport1 RFIN VSSIN dc 0 ac 1 portnum 1 z0 50
-vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
+SPARAM = """vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 .control
 op
 .include {root}/benches/search.inc
@@ -48,13 +48,13 @@ wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
 """
 
 # Noiseless source and load: F = 1 + added noise over a 50 ohm source at 290 K
-NOISE = """vsource src {input_ground} dc 0 ac 1
+NOISE = """vsource src 0 dc 0 ac 1
 rsource src RFIN 50 noisy=0
-rload RFOUT {output_ground} 50 noisy=0
+rload RFOUT 0 50 noisy=0
 .control
 op
 .include {root}/benches/search.inc
-noise v(RFOUT,{output_ground}) vsource lin 1 60e9 60e9
+noise v(RFOUT) vsource lin 1 60e9 60e9
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 print nf_db
 .endc
@@ -72,7 +72,7 @@ def environment():
 
 def transistor_deck(env, title, body):
     head = TRANSISTOR_HEAD.format(title=title, header=env["SIGNOFF_HEADER"], cells=env["SIGNOFF_NETLIST"], root=ROOT)
-    return head + body.format(root=ROOT, input_ground="VSSIN", output_ground="VSSOUT")
+    return head + body.format(root=ROOT)
 
 
 def transistor_tone(env, folder, level_dbm):
@@ -124,7 +124,7 @@ def model_sparam(folder, osdi, parameters):
 
 def model_noise(folder, osdi, parameters):
     body = "\n".join([card(parameters), "n1 RFIN RFOUT 0 lna", NOISE.replace(".include {root}/benches/search.inc\n", "")
-                      .replace("op\n", "").format(input_ground=0, output_ground=0)])
+                      .replace("op\n", "")])
     values = kit.values(model_run(folder, osdi, "noise", body))
     if "nf_db" not in values:
         raise SystemExit("model: the model's noise run printed no nf_db")

@@ -1,8 +1,8 @@
 gemshunt supply power
 .include ../circuits/gemshunt.sp
 .include supply.inc
-rin RFIN VSSIN 50
-rout RFOUT VSSOUT 50
+rin RFIN 0 50
+rout RFOUT 0 50
 
 .control
 * Take the power at the code that the search finds, from a transient, because an operating

@@ -15,10 +15,11 @@ vtrim0 TRIM0 0 dc 0
 ccomp COMP 0 10f
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
+* Every ground pin on the macro's ground, and both RF ports on ground 0
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 VSSIN VSSOUT gemshunt_exposed
-rin RFIN VSSIN 50
-rout RFOUT VSSOUT 50
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP B1 C1 B2 C2 B3 C3 AGB2 AGB3 AGC2 AGC3 VSS VSS gemshunt_exposed
+rin RFIN 0 50
+rout RFOUT 0 50
 
 * Kick every inner RF node with a 2 ps current pulse, so that every natural frequency is excited
 ikb1 0 B1 dc 0 pulse(0 1m 20p 1p 1p 2p 1)

@@ -47,12 +47,13 @@ cstatic2 trim_static2 0 2p
 cstatic1 trim_static1 0 2p
 cstatic0 trim_static0 0 2p
 
+* Every ground pin on the macro's ground, and both RF ports on ground 0
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSS VSS gemshunt
 xlogic clk rst_n trim_start COMP trim_static4 trim_static3 trim_static2 trim_static1 trim_static0
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 code4 code3 code2 code1 code0 trim_done VCC trim_logic
-rin RFIN VSSIN 50
-rout RFOUT VSSOUT 50
+rin RFIN 0 50
+rout RFOUT 0 50
 
 .control
 save v(clk) v(trim_done) v(trim_start) v(strobe) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(vsrc)

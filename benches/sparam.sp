@@ -2,9 +2,9 @@ gemshunt S-parameters after trim
 .include ../circuits/gemshunt.sp
 .include supply.inc
 
-* 50 ohm ports, each on its own ground pins
-vport1 RFIN VSSIN dc 0 ac 1 portnum 1 z0 50
-vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
+* 50 ohm ports on the ports' reference
+vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 op

@@ -3,22 +3,22 @@ gemshunt stability and shared-ground loop gain
 .include supply.inc
 .include exposed.inc
 
-* 50 ohm ports on the amplifier, each on its own ground pins
-vport1 RFIN VSSIN dc 0 ac 0 portnum 1 z0 50
-vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
+* 50 ohm ports on the amplifier, both on the ports' reference
+vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
+vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 * The same amplifier on its own supply and wired the same way, with the AC grounds of stages two and
 * three brought out. Each ground is driven against its own stage's ground node in the core, which is
 * the return of its array.
 lground_b VSS_B 0 0
-xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSSIN_B VSSOUT_B gemshunt_exposed
+xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSS_B VSS_B gemshunt_exposed
 vsupply_b vsrc_b 0 dc {vdd}
 lbond_b vsrc_b vbond_b 0.5n
 rbond_b vbond_b VCC_B 0.2
 iref_b 0 IREF_B dc 100u
 ccomp_b COMP_B 0 10f
-rin_b RFIN_B VSSIN_B 50
-rout_b RFOUT_B VSSOUT_B 50
+rin_b RFIN_B 0 50
+rout_b RFOUT_B 0 50
 iagb2 xamp.xcore.vss2 AGB2_B dc 0 ac 0
 iagb3 xamp.xcore.vss3 AGB3_B dc 0 ac 0
 iagc2 xamp.xcore.vss2 AGC2_B dc 0 ac 0
@@ -27,11 +27,11 @@ iagc3 xamp.xcore.vss3 AGC3_B dc 0 ac 0
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
 lground_a VSS_A 0 0
-xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSSIN_A VSSOUT_A gemshunt_exposed
+xoff RFIN_A RFOUT_A VCC_A VSS_A IREF_A TRIM4_A TRIM3_A TRIM2_A TRIM1_A TRIM0_A COMP_A B1_A C1_A B2_A C2_A B3_A C3_A AGB2_A AGB3_A AGC2_A AGC3_A VSS_A VSS_A gemshunt_exposed
 lbond_a VCC_A vbond_a 0.5n
 rbond_a vbond_a 0 0.2
-rin_a RFIN_A VSSIN_A 50
-rout_a RFOUT_A VSSOUT_A 50
+rin_a RFIN_A 0 50
+rout_a RFOUT_A 0 50
 ccomp_a COMP_A 0 10f
 riref_a IREF_A 0 1meg
 rtrim4_a TRIM4_A 0 1k
@@ -44,9 +44,8 @@ iagb3_a xoff.xcore.vss3 AGB3_A dc 0 ac 0
 iagc2_a xoff.xcore.vss2 AGC2_A dc 0 ac 0
 iagc3_a xoff.xcore.vss3 AGC3_A dc 0 ac 0
 
-* The same amplifier as an integrator ties it: both RF pins on ports 3 and 4 against the ports' reference,
-* and every ground pin (VSS, VSSIN, VSSOUT) on VSS_L, which lground_l lifts off that reference for the
-* ground tolerance
+* The same amplifier, wired as the first copy on ports 3 and 4, with its ground VSS_L, which lground_l
+* lifts off the ports' reference for the ground tolerance
 lground_l VSS_L 0 0
 xlift RFIN_L RFOUT_L VCC_L VSS_L IREF_L TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_L VSS_L VSS_L gemshunt
 vsupply_l vsrc_l 0 dc {vdd}
@@ -57,10 +56,30 @@ ccomp_l COMP_L 0 10f
 vport3 RFIN_L 0 dc 0 ac 0 portnum 3 z0 50
 vport4 RFOUT_L 0 dc 0 ac 0 portnum 4 z0 50
 
+* The same amplifier as a probed die, printed beside the specification's rows: each RF pin is driven
+* against its own ground pins through 50 ohm, and the bottom VSS pin alone sits on the ports' reference
+lground_o VSS_O 0 0
+xown RFIN_O RFOUT_O VCC_O VSS_O IREF_O TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_O VSSIN_O VSSOUT_O gemshunt
+vsupply_o vsrc_o 0 dc {vdd}
+lbond_o vsrc_o vbond_o 0.5n
+rbond_o vbond_o VCC_O 0.2
+iref_o 0 IREF_O dc 100u
+ccomp_o COMP_O 0 10f
+
 * Couplings between the outer inductors of the first copy, zero for the specification's rows
 k_lc3_lb1 l.xdut.xlc3.l1 l.xdut.xlb1.l1 0
 k_lc3_lb2 l.xdut.xlc3.l1 l.xdut.xlb2.l1 0
 k_lc2_lb1 l.xdut.xlc2.l1 l.xdut.xlb1.l1 0
+
+* Drive the probed die from plain sources, not S-parameter ports
+* Every sp sweep solves once for each port, so two more ports would slow every sweep of the
+* bisections, which never read this copy. The sources stand last in the deck, because placed beside
+* xown they made the gmin stepping of every later operating point fall back to true gmin stepping,
+* three to four times slower.
+rterm_in_o RFIN_O DRIVE_IN_O 50
+vdrive_in_o DRIVE_IN_O VSSIN_O dc 0 ac 0
+rterm_out_o RFOUT_O DRIVE_OUT_O 50
+vdrive_out_o DRIVE_OUT_O VSSOUT_O dc 0 ac 0
 
 .control
 op
@@ -69,6 +88,39 @@ sp dec 40 1e9 200e9 0
 wrdata stab_dec.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 181 20e9 200e9 0
 wrdata stab_lin.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* Drive the probed die from each RF pin in turn, on the same two grids
+* With 1 V behind 50 ohm at the driven pin and 50 ohm at the other, S11 = 2 V(in) - 1, S21 = 2 V(out),
+* S22 = 2 V(out) - 1 and S12 = 2 V(in), each port's voltage taken against its own ground pins.
+alter vdrive_in_o ac = 1
+ac dec 40 1e9 200e9
+let own_s11 = 2*(v(RFIN_O) - v(VSSIN_O)) - 1
+let own_s21 = 2*(v(RFOUT_O) - v(VSSOUT_O))
+set from_input = $curplot
+alter vdrive_in_o ac = 0
+alter vdrive_out_o ac = 1
+ac dec 40 1e9 200e9
+let own_s11 = {$from_input}.own_s11
+let own_s21 = {$from_input}.own_s21
+let own_s12 = 2*(v(RFIN_O) - v(VSSIN_O))
+let own_s22 = 2*(v(RFOUT_O) - v(VSSOUT_O)) - 1
+wrdata stab_own_dec.txt own_s11 own_s21 own_s12 own_s22
+alter vdrive_out_o ac = 0
+alter vdrive_in_o ac = 1
+ac lin 181 20e9 200e9
+let own_s11 = 2*(v(RFIN_O) - v(VSSIN_O)) - 1
+let own_s21 = 2*(v(RFOUT_O) - v(VSSOUT_O))
+set from_input = $curplot
+alter vdrive_in_o ac = 0
+alter vdrive_out_o ac = 1
+ac lin 181 20e9 200e9
+let own_s11 = {$from_input}.own_s11
+let own_s21 = {$from_input}.own_s21
+let own_s12 = 2*(v(RFIN_O) - v(VSSIN_O))
+let own_s22 = 2*(v(RFOUT_O) - v(VSSOUT_O)) - 1
+wrdata stab_own_lin.txt own_s11 own_s21 own_s12 own_s22
+alter vdrive_out_o ac = 0
+
 * Drive each AC ground of both copies in turn
 alter iagb2 ac = 1
 alter iagb2_a ac = 1

@@ -16,14 +16,15 @@ ccomp COMP 0 10f
 * Read the corner's temperature back, for the search at the test condition
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
-* The macro's ground pin on ground 0 through an explicit element, zero for the specification's rows
-* Each RF port returns to its own ground pins, VSSIN beside RFIN and VSSOUT beside RFOUT.
+* Every ground pin (VSS, VSSIN, VSSOUT) joined on the macro's ground, as on an integrator's ground
+* plane, and that node on ground 0 through an explicit element, zero for the specification's rows.
+* Both RF ports return to ground 0, the ports' reference.
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt_est
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSS VSS gemshunt_est
 
-* 50 ohm ports on the amplifier, each on its own ground pins
-vport1 RFIN VSSIN dc 0 ac 0 portnum 1 z0 50
-vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50
+* 50 ohm ports on the amplifier, both on the ports' reference
+vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
+vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 * The same amplifier on its own supply, with the AC grounds of stages two and three brought out
 lground_b VSS_B 0 0

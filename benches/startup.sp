@@ -1,8 +1,8 @@
 gemshunt start-up from a supply ramp
 .include ../circuits/gemshunt.sp
 .include supply.inc
-rin RFIN VSSIN 50
-rout RFOUT VSSOUT 50
+rin RFIN 0 50
+rout RFOUT 0 50
 
 .control
 save v(vsrc) v(COMP) @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xq1_5.qnpn13g2[ic] @q.xdut.xcore.xq1_6.qnpn13g2[ic] @q.xdut.xcore.xq1_7.qnpn13g2[ic] @q.xdut.xcore.xq1_8.qnpn13g2[ic]

@@ -44,8 +44,8 @@ def stimulus(vdd):
         weight = 2 ** bit
         lines.append(f"btrim{bit} TRIM{bit} 0 v = {vdd}*(floor(v(code)/{weight}+0.01) - 2*floor(v(code)/{2 * weight}+0.01))")
     lines.append("lground VSS 0 0")
-    lines.append("xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt")
-    lines += ["rin RFIN VSSIN 50", "rout RFOUT VSSOUT 50"]
+    lines.append("xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSS VSS gemshunt")
+    lines += ["rin RFIN 0 50", "rout RFOUT 0 50"]
     return "\n".join(lines) + "\n"
 
 

@@ -575,8 +575,8 @@ def noise_band(run, corners, work, nf_60g):
         folder = Path(run) / "spec" / "noise" / corner
         deck = need(folder / "run.sp", f"the noise deck at {corner}").read_text()
         cells = need(folder / "cells.spice", f"the noise bench's cells at {corner}")
-        deck, swept = re.subn(r"(?m)^noise v\(RFOUT,VSSOUT\) vsource lin 1 60e9 60e9$",
-                              "noise v(RFOUT,VSSOUT) vsource lin 29 57e9 64e9\nsetplot previous", deck)
+        deck, swept = re.subn(r"(?m)^noise v\(RFOUT\) vsource lin 1 60e9 60e9$",
+                              "noise v(RFOUT) vsource lin 29 57e9 64e9\nsetplot previous", deck)
         deck, written = re.subn(r"(?m)^print nf_60g_db$", "wrdata nf_band.txt nf_60g_db", deck)
         if (swept, written) != (1, 1):
             raise DatasheetError(f"{folder / 'run.sp'}: the noise line or its print is not the bench's")

@@ -111,7 +111,7 @@ def amplifier_run(corner, folder, core=None):
     cells = "\n".join(f'.include "{path}"' for path in files)
     deck = "\n".join([
         "gemshunt derivation reference", kit.header(corner), cells, supply,
-        "vport1 RFIN VSSIN dc 0 ac 1 portnum 1 z0 50", "vport2 RFOUT VSSOUT dc 0 ac 0 portnum 2 z0 50",
+        "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50", "vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
         ".control", "op", search,
         "echo ic1 = $&i(l.xdut.xlc1.l1)", "echo ic2 = $&i(l.xdut.xlc2.l1)", "echo ic3 = $&i(l.xdut.xlc3.l1)",
         "echo vc1 = $&v(xdut.c1)", "echo vc2 = $&v(xdut.c2)", "echo vc3 = $&v(xdut.c3)",

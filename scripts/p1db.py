@@ -31,20 +31,21 @@ vtrim0 TRIM0 0 dc 0
 ccomp COMP 0 10f
 btemp ntemp 0 v=temper
 rtemp ntemp 0 1meg
+* Every ground pin on the macro's ground, and both RF ports on ground 0
 lground VSS 0 0
-xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSSIN VSSOUT gemshunt
+xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSS VSS gemshunt
 
 * One tone from a 50 ohm source into a 50 ohm load
-vsig src VSSIN dc 0 sin(0 {amplitude} {tone})
+vsig src 0 dc 0 sin(0 {amplitude} {tone})
 rsource src RFIN 50
-rload RFOUT VSSOUT 50
+rload RFOUT 0 50
 
 .control
 op
 .include {root}/benches/search.inc
-save v(RFOUT) v(VSSOUT)
+save v(RFOUT)
 tran 0.25p {stop} 0 0.25p
-wrdata tone.txt v(RFOUT,VSSOUT)
+wrdata tone.txt v(RFOUT)
 .endc
 .end
 """

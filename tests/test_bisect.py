@@ -189,5 +189,5 @@ def test_stab_bench_lifts_every_ground_pin_of_its_ports_copy():
     ports = re.findall(r"(?m)^vport(\d) (\w+) (\w+) .*portnum (\d) z0 50$", bench)
     print(ports)
     assert {(name, node, reference) for name, node, reference, _ in ports} == {
-        ("3", "RFIN_L", "0"), ("4", "RFOUT_L", "0"), ("1", "RFIN", "VSSIN"), ("2", "RFOUT", "VSSOUT")}
+        ("3", "RFIN_L", "0"), ("4", "RFOUT_L", "0"), ("1", "RFIN", "0"), ("2", "RFOUT", "0")}
     assert all(name == number for name, _, _, number in ports)
