@@ -116,3 +116,91 @@ def test_ground_names_in_comments_and_names_are_not_nodes(tmp_path):
     deck = tmp_path / "names.sp"
     deck.write_text("* GND in a comment\nr_gnd a VSS 1  $ was on GND\nrgnd2 a b 1\n")
     assert ground_nodes(deck) == []
+
+
+# The amplifier's cells, each with the file that gives its ports
+AMPLIFIERS = {
+    "gemshunt": ROOT / "circuits" / "gemshunt.sp",
+    "gemshunt_exposed": ROOT / "benches" / "exposed.inc",
+    "gemshunt_est": ROOT / "benches" / "est.inc",
+    "gemshunt_exposed_est": ROOT / "benches" / "est.inc",
+}
+# The stability bench's probed-die copy, the one instance left with each port on its own ground pins
+OWN_PINS = {("benches/stab.sp", "xown")}
+# Files whose instances of the amplifier must each be found, so that the search cannot pass on nothing
+RUN_THE_AMPLIFIER = ["benches/supply.inc", "benches/stab.sp", "benches/stab_schematic.sp", "benches/ring.sp",
+                     "benches/sar.sp", "benches/trim.py", "scripts/p1db.py"]
+INSTANCE = re.compile(r"""(?:^|["'])\s*(x\w+)\s+([^"'\n]*?)\s+(gemshunt\w*)\s*(?=["'\n]|$)""", re.IGNORECASE | re.MULTILINE)
+
+
+def amplifier_ports():
+    ports = {}
+    for name, path in AMPLIFIERS.items():
+        found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.+)$", path.read_text())
+        assert found, f"no .subckt {name} in {path}"
+        ports[name] = found[1].split()
+    return ports
+
+
+def amplifier_instances(path):
+    """Every instance of the amplifier's cells in a deck, include or script, as (instance, cell, nodes)."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    return [(match[1], match[3], match[2].split()) for match in INSTANCE.finditer(text)
+            if match[3] in AMPLIFIERS]
+
+
+def miswired(path, ports):
+    """Instances whose VSSIN or VSSOUT is not on their VSS node, and instances that cannot be read."""
+    found = []
+    for instance, cell, nodes in amplifier_instances(path):
+        if len(nodes) != len(ports[cell]):
+            found.append((instance, f"{len(nodes)} nodes for the {len(ports[cell])} ports of {cell}"))
+            continue
+        by_port = dict(zip(ports[cell], nodes))
+        apart = [port for port in (f"{kit.GROUND}IN", f"{kit.GROUND}OUT") if by_port[port] != by_port[kit.GROUND]]
+        if apart:
+            found.append((instance, f"{' and '.join(apart)} not on {by_port[kit.GROUND]}"))
+    return found
+
+
+def bench_sources():
+    files = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
+    files += sorted((ROOT / "benches" / "blocks").glob("*.sp")) + sorted((ROOT / "benches").glob("*.py"))
+    return files + sorted((ROOT / "scripts").glob("*.py"))
+
+
+def test_every_bench_joins_the_ground_pins():
+    ports = amplifier_ports()
+    files = bench_sources()
+    found = {str(path.relative_to(ROOT)): amplifier_instances(path) for path in files}
+    count = sum(len(instances) for instances in found.values())
+    print(f"wiring: {count} instances of the amplifier in {len(files)} benches and scripts, "
+          f"VSSIN and VSSOUT against VSS")
+    assert [name for name in RUN_THE_AMPLIFIER if not found.get(name)] == []
+    wrong = {}
+    for path in files:
+        name = str(path.relative_to(ROOT))
+        left = [item for item in miswired(path, ports) if (name, item[0]) not in OWN_PINS]
+        if left:
+            wrong[name] = left
+    assert wrong == {}
+
+
+def test_the_probed_die_copy_is_on_its_own_pins():
+    ports = amplifier_ports()
+    stab = ROOT / "benches" / "stab.sp"
+    names = {instance for _, instance in OWN_PINS}
+    assert names <= {instance for instance, _, _ in amplifier_instances(stab)}
+    assert {instance for instance, _ in miswired(stab, ports)} == names
+
+
+def test_ports_left_on_their_own_ground_pins_are_found():
+    print("wiring: tests/cases/wiring/own_returns.sp must show two instances off the joined ground")
+    found = miswired(ROOT / "tests" / "cases" / "wiring" / "own_returns.sp", amplifier_ports())
+    assert found == [("xdut", "VSSIN and VSSOUT not on VSS"), ("xring", "VSSOUT not on VSS_R")]
+
+
+def test_an_instance_of_the_wrong_length_is_found(tmp_path):
+    deck = tmp_path / "short.sp"
+    deck.write_text("xdut RFIN RFOUT VCC VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP VSS gemshunt\n")
+    assert miswired(deck, amplifier_ports()) == [("xdut", "12 nodes for the 13 ports of gemshunt")]
