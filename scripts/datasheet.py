@@ -48,7 +48,7 @@ MACRO_PINS = {
     "RFIN": ("RF input", "from a 50 ohm source, AC-coupled"),
     "RFOUT": ("RF output", "into a 50 ohm load, AC-coupled; not matched to 50 ohm (S22 in the Touchstone files)"),
     "VCC": ("supply", "1.14 to 1.26 V"),
-    kit.GROUND: ("ground", "RF and supply ground, with two pins beside each of RFIN and RFOUT for that port's return"),
+    kit.GROUND: ("ground", "RF and supply ground at the bottom pin, which carries the supply's return"),
     "IREF": ("input", "reference current, 100 uA sourced into the pin, the only reference"),
     "TRIM4": ("input", "trim code MSB, from the trim logic's trim[4]"),
     "TRIM3": ("input", "trim code, from trim[3]"),
@@ -56,8 +56,8 @@ MACRO_PINS = {
     "TRIM1": ("input", "trim code, from trim[1]"),
     "TRIM0": ("input", "trim code LSB, from trim[0]"),
     "COMP": ("output", "high while stage one's current is below target, to the trim logic's comp"),
-    "VSSIN": ("ground", "RFIN's own ground pins, above and below RFIN, into stage one's ground"),
-    "VSSOUT": ("ground", "RFOUT's own ground pins, above and below RFOUT, into stage three's ground"),
+    "VSSIN": ("ground", "the two VSS pins above and below RFIN, drawn into stage one's ground; join them to the ground plane with every other VSS pin"),
+    "VSSOUT": ("ground", "the two VSS pins above and below RFOUT, drawn into stage three's ground; join them to the ground plane with every other VSS pin"),
 }
 
 LOGIC_PINS = {
@@ -79,6 +79,9 @@ COUPLINGS = {
     "stab.coupling_lc3_lb2": ("LC3", "LB2"),
     "stab.coupling_lc2_lb1": ("LC2", "LB1"),
 }
+# The probed die, each port on its own ground pins, printed beside the rows
+OWN_PINS_K = "stab.k_min_own_pins"
+OWN_PINS_DELTA = "stab.delta_max_own_pins"
 
 PLOTS = {
     "sparam": "sparam_corners.png",
@@ -410,15 +413,18 @@ def figure_by_corner(config, values, figure, corners):
 
 def integration(config, values, lines, corners):
     """Ground tolerance, the frequency of least k past it and the coupling tolerances at every corner,
-    with the status of the tolerance's row."""
+    with the status of the tolerance's row, and the probed die's least k and largest abs(delta)."""
     row, tolerance = figure_by_corner(config, values, GROUND_TOLERANCE, corners)
     mode_row, mode = figure_by_corner(config, values, GROUND_MODE, corners)
     couplings = {figure: figure_by_corner(config, values, figure, corners)[1] for figure in COUPLINGS}
+    own_k_row, own_k = figure_by_corner(config, values, OWN_PINS_K, corners)
+    own_delta_row, own_delta = figure_by_corner(config, values, OWN_PINS_DELTA, corners)
     status = {line["row"]["name"]: line["status"] for line in lines}
     if row["name"] not in status:
         raise DatasheetError(f"row {row['name']} is not among the run's rows")
     return {"row": row, "status": status[row["name"]], "tolerance": tolerance, "mode": mode,
-            "mode_unit": mode_row.get("unit", ""), "couplings": couplings}
+            "mode_unit": mode_row.get("unit", ""), "couplings": couplings,
+            "own_pins": {"rows": (own_k_row["name"], own_delta_row["name"]), "k": own_k, "delta": own_delta}}
 
 
 def integration_markdown(figures, source, run):
@@ -440,29 +446,36 @@ def integration_markdown(figures, source, run):
         placement.append(f"- {first} and {second}: {number(figures['couplings'][figure][corner])} ({corner})")
     placement = "\n".join(placement)
     status = re.sub(r"^pending: (.+)$", r"pending (\1)", figures["status"])
+    own = figures["own_pins"]
+    own_table = ["| Corner | Least k | Largest abs(delta) |", "|---|---|---|"]
+    own_table += [f"| {corner} | {number(own['k'][corner])} | {number(own['delta'][corner])} |" for corner in tolerance]
+    own_table = "\n".join(own_table)
     ground = kit.GROUND
-    return f"""RFIN and RFOUT are DC-blocked inside the macro (Cin and Cout), so no DC current flows in either
-pin. Each RF pin sits between two {ground} pins, which must carry that port's own ground return:
+    return f"""Join every {ground} pin to your ground plane: the bottom {ground} pin, which carries the supply's
+return, and the two {ground} pins on either side of each RF pin (VSSIN and VSSOUT in the pin table).
+Return the RF source and load to the same plane. The rows under Performance are simulated this way,
+with every {ground} pin on one node and both ports returned to that node.
 
-| RF pin | Ground return | DC |
-|---|---|---|
-| RFIN | the two {ground} pins on either side of RFIN, to stage one's ground | blocked by Cin |
-| RFOUT | the two {ground} pins on either side of RFOUT, to stage three's ground | blocked by Cout |
+| Pin | Connect to |
+|---|---|
+| RFIN | a 50 ohm source returned to the ground plane |
+| RFOUT | a 50 ohm load returned to the ground plane |
+| {ground}, bottom pin | the ground plane |
+| VSSIN, VSSOUT | the ground plane |
 
-The stage grounds inside the macro are joined on a defined return path, so a port returned through
-other {ground} pins sends its current through the ground of another stage. The rows under Performance
-are met with each port connected this way, between its RF pin and its own two {ground} pins, and with
-the bottom {ground} pin on the supply's return. The figures below are those of the other connection,
-in which every {ground} pin is joined to the ports' reference.
+RFIN and RFOUT are DC-blocked inside the macro (Cin and Cout), so no DC current flows in either RF
+pin. Each pair of RF ground pins is drawn into its own stage's ground, and the stage grounds are
+joined inside the macro, so part of the supply's return also leaves through VSSIN and VSSOUT.
 
-Any inductance that the {ground} pins and the ports' reference share lies in both ports' loops, and
-the amplifier's gain turns it into feedback from the output to the input. The six inductors lie
-outside the drawn core, and a magnetic coupling from stage three's or stage two's collector inductor
-back to an earlier base inductor closes a loop in the same way. The stab bench finds each tolerance
-by bisection: the largest common inductance between every {ground} pin, joined, and the ports'
-reference, and the largest coupling coefficient of each pair, for which Rollett k stays above 1 and
-|delta| below 1 from 1 to 200 GHz. Just past the ground tolerance, k is least at the frequency in the
-third column. Figures from the {source}, from {run}:
+The ground tolerance is the integration rule for the ground. Any inductance that the joined {ground}
+pins and the ports' reference share lies in both ports' loops, and the amplifier's gain turns it into
+feedback from the output to the input. The six inductors lie outside the drawn core, and a magnetic
+coupling from stage three's or stage two's collector inductor back to an earlier base inductor closes
+a loop in the same way. The stab bench finds each tolerance by bisection: the largest common
+inductance between every {ground} pin, joined, and the ports' reference, and the largest coupling
+coefficient of each pair, for which Rollett k stays above 1 and |delta| below 1 from 1 to 200 GHz.
+Just past the ground tolerance, k is least at the frequency in the third column. Figures from the
+{source}, from {run}:
 
 {table}
 
@@ -474,6 +487,15 @@ Place LC3 away from LB1 and LB2, and LC2 away from LB1, so that each pair's coup
 under the least of its column:
 
 {placement}
+
+A probed die is connected another way: each port lands between its RF pin and its own two {ground}
+pins on a probe of its own, the probes' grounds meet only at the instrument, and the bottom {ground}
+pin carries the supply's return. The stab bench prints that case beside the rows (rows
+`{own['rows'][0]}` and `{own['rows'][1]}`, which hold no limit), from the same run:
+
+{own_table}
+
+Figures from a probed die hold for that connection only, and never stand in for the rows above.
 
 The run holds its own corners only. `make crossings` prints the same figures at the crossings of the
 specification's ranges."""
@@ -691,7 +713,8 @@ logic's static trim pins, which hold it without a clock.
 Every figure here comes from {run} ({c['verdict']}).
 In that run the drawn core is simulated as its extraction with the wiring resistance and inductance
 lumped from its geometry, while the inductors, bias mirror, DAC and comparator, which are not drawn,
-are schematics.
+are schematics. Every RF bench joins all of the macro's ground pins on one node and returns both
+ports to it, as your ground plane does.
 
 ## Pins
 

@@ -26,6 +26,10 @@ ROWS = [
     {"name": "coupling_lc3_lb1", "figure": "stab.coupling_lc3_lb1", "stretch": True, "origin": "project"},
     {"name": "coupling_lc3_lb2", "figure": "stab.coupling_lc3_lb2", "stretch": True, "origin": "project"},
     {"name": "coupling_lc2_lb1", "figure": "stab.coupling_lc2_lb1", "stretch": True, "origin": "project"},
+    {"name": "k_min_own_pins", "figure": "stab.k_min_own_pins", "stretch": True,
+     "about": "least Rollett k, each port on its own ground pins", "origin": "project"},
+    {"name": "delta_max_own_pins", "figure": "stab.delta_max_own_pins", "stretch": True,
+     "about": "largest abs(delta), each port on its own ground pins", "origin": "project"},
 ]
 CONFIG = {
     "rows": ROWS,
@@ -101,7 +105,8 @@ def test_table_gives_every_row_its_status():
     status = datasheet.read_table(CASES / "table.md", ROWS)
     assert status == {"gain": "met", "noise": "met", "error": "met", "before": "measured", "area": "measured",
                       "model_fit": "not measured", "ground_tolerance": "not met", "ground_mode": "measured",
-                      "coupling_lc3_lb1": "measured", "coupling_lc3_lb2": "measured", "coupling_lc2_lb1": "measured"}
+                      "coupling_lc3_lb1": "measured", "coupling_lc3_lb2": "measured", "coupling_lc2_lb1": "measured",
+                      "k_min_own_pins": "measured", "delta_max_own_pins": "measured"}
 
 
 @pytest.mark.parametrize("name", ["table_unknown_status.md", "table_missing_row.md", "table_short_row.md", "table_missing.md"])
@@ -149,18 +154,26 @@ def test_integration_figures_at_every_corner(tmp_path):
     assert figures["mode"] == {"typ": 51.5, "slow": 52.0, "fast": 51.0}
     assert figures["couplings"]["stab.coupling_lc2_lb1"] == {"typ": 0.05, "slow": 0.2, "fast": 0.02}
     assert figures["status"] == "pending: the output port's levers are not built yet"
+    assert figures["own_pins"]["rows"] == ("k_min_own_pins", "delta_max_own_pins")
+    assert figures["own_pins"]["k"] == {"typ": 11.25, "slow": 15.5, "fast": 3.75}
+    assert figures["own_pins"]["delta"] == {"typ": 0.99, "slow": 0.985, "fast": 0.995}
 
 
 def test_integration_section_gives_the_rules_and_their_source(tmp_path):
     figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
     text = datasheet.integration_markdown(figures, "extracted core with wiring lumps, whole circuit", "the case's run")
     assert "\n| fast | 0.25 pH | 51 GHz | 0.002 | 0.004 | 0.02 |\n" in text
-    assert "\n| RFIN | the two VSS pins on either side of RFIN" in text
+    assert "\n| RFIN | a 50 ohm source returned to the ground plane |\n" in text
+    assert "\n| VSSIN, VSSOUT | the ground plane |\n" in text
+    assert "own ground pins" not in text.split("A probed die")[0]
+    assert "\n| fast | 3.75 | 0.995 |\n" in text and "\n| slow | 15.5 | 0.985 |\n" in text
     prose = " ".join(text.split())
     assert "under 0.25 pH, the least of the corners (fast)" in prose
     assert "\n- LC3 and LB1: 0.002 (fast)\n- LC3 and LB2: 0.004 (fast)\n- LC2 and LB1: 0.02 (fast)\n" in text
     assert "and is pending (the output port's levers are not built yet) in this run" in prose
     assert "Figures from the extracted core with wiring lumps, whole circuit, from the case's run" in prose
+    assert "The ground tolerance is the integration rule for the ground." in prose
+    assert "(rows `k_min_own_pins` and `delta_max_own_pins`, which hold no limit)" in prose
 
 
 def test_a_missing_integration_figure_fails(tmp_path):
@@ -168,6 +181,14 @@ def test_a_missing_integration_figure_fails(tmp_path):
     lines = summary(tmp_path)
     found = datasheet.read_values(CASES / "values_missing_coupling.csv", ROWS, CORNERS)
     with pytest.raises(DatasheetError, match="coupling_lc2_lb1.*fast"):
+        datasheet.integration(CONFIG, found, lines, CORNERS)
+
+
+def test_a_missing_probed_die_figure_fails(tmp_path):
+    print("datasheet: values_missing_own_pins.csv must fail the integration section")
+    lines = summary(tmp_path)
+    found = datasheet.read_values(CASES / "values_missing_own_pins.csv", ROWS, CORNERS)
+    with pytest.raises(DatasheetError, match="delta_max_own_pins.*slow"):
         datasheet.integration(CONFIG, found, lines, CORNERS)
 
 

@@ -11,3 +11,5 @@
 | coupling_lc3_lb1 | no limit | 0.02 |  | slow | 0.002 | 0.02 | measured on the schematic (stretch) |
 | coupling_lc3_lb2 | no limit | 0.03 |  | slow | 0.004 | 0.03 | measured on the schematic (stretch) |
 | coupling_lc2_lb1 | no limit | 0.2 |  | slow | 0.02 | 0.2 | measured on the schematic (stretch) |
+| least Rollett k, each port on its own ground pins | no limit | 15.5 |  | slow | 3.75 | 15.5 | measured on the schematic (stretch) |
+| largest abs(delta), each port on its own ground pins | no limit | 0.995 |  | fast | 0.985 | 0.995 | measured on the schematic (stretch) |
