@@ -7,22 +7,23 @@ gemshunt stability and shared-ground loop gain
 vport1 RFIN 0 dc 0 ac 0 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
-* The same amplifier on its own supply and wired the same way, with the AC grounds of stages two and
-* three brought out. Each ground is driven against its own stage's ground node in the core, which is
-* the return of its array.
-lground_b VSS_B 0 0
-xamp RFIN_B RFOUT_B VCC_B VSS_B IREF_B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_B B1_B C1_B B2_B C2_B B3_B C3_B AGB2_B AGB3_B AGC2_B AGC3_B VSS_B VSS_B gemshunt_exposed
-vsupply_b vsrc_b 0 dc {vdd}
-lbond_b vsrc_b vbond_b 0.5n
-rbond_b vbond_b VCC_B 0.2
-iref_b 0 IREF_B dc 100u
-ccomp_b COMP_B 0 10f
-rin_b RFIN_B 0 50
-rout_b RFOUT_B 0 50
-iagb2 xamp.xcore.vss2 AGB2_B dc 0 ac 0
-iagb3 xamp.xcore.vss3 AGB3_B dc 0 ac 0
-iagc2 xamp.xcore.vss2 AGC2_B dc 0 ac 0
-iagc3 xamp.xcore.vss3 AGC3_B dc 0 ac 0
+* The same amplifier, wired as the first copy on ports 3 and 4, with its ground VSS_L, which lground_l
+* lifts off the ports' reference for the ground tolerance. At zero lift it also gives the loop gains
+* of the AC grounds of stages two and three: each ground is driven against its own stage's ground
+* node in the core, which is the return of its array.
+lground_l VSS_L 0 0
+xlift RFIN_L RFOUT_L VCC_L VSS_L IREF_L TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_L VSS_L VSS_L gemshunt
+vsupply_l vsrc_l 0 dc {vdd}
+lbond_l vsrc_l vbond_l 0.5n
+rbond_l vbond_l VCC_L 0.2
+iref_l 0 IREF_L dc 100u
+ccomp_l COMP_L 0 10f
+vport3 RFIN_L 0 dc 0 ac 0 portnum 3 z0 50
+vport4 RFOUT_L 0 dc 0 ac 0 portnum 4 z0 50
+iagb2 xlift.xcore.vss2 xlift.agb2 dc 0 ac 0
+iagb3 xlift.xcore.vss3 xlift.agb3 dc 0 ac 0
+iagc2 xlift.xcore.vss2 xlift.agc2 dc 0 ac 0
+iagc3 xlift.xcore.vss3 xlift.agc3 dc 0 ac 0
 
 * The same amplifier unpowered, with every passive part in place, gives the impedance that the
 * AC grounds would have with no gain behind them; VCC returns through its own bond wire
@@ -43,18 +44,6 @@ iagb2_a xoff.xcore.vss2 AGB2_A dc 0 ac 0
 iagb3_a xoff.xcore.vss3 AGB3_A dc 0 ac 0
 iagc2_a xoff.xcore.vss2 AGC2_A dc 0 ac 0
 iagc3_a xoff.xcore.vss3 AGC3_A dc 0 ac 0
-
-* The same amplifier, wired as the first copy on ports 3 and 4, with its ground VSS_L, which lground_l
-* lifts off the ports' reference for the ground tolerance
-lground_l VSS_L 0 0
-xlift RFIN_L RFOUT_L VCC_L VSS_L IREF_L TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP_L VSS_L VSS_L gemshunt
-vsupply_l vsrc_l 0 dc {vdd}
-lbond_l vsrc_l vbond_l 0.5n
-rbond_l vbond_l VCC_L 0.2
-iref_l 0 IREF_L dc 100u
-ccomp_l COMP_L 0 10f
-vport3 RFIN_L 0 dc 0 ac 0 portnum 3 z0 50
-vport4 RFOUT_L 0 dc 0 ac 0 portnum 4 z0 50
 
 * The same amplifier as a probed die, printed beside the specification's rows: each RF pin is driven
 * against its own ground pins through 50 ohm, and the bottom VSS pin alone sits on the ports' reference
@@ -121,62 +110,6 @@ let own_s22 = 2*(v(RFOUT_O) - v(VSSOUT_O)) - 1
 wrdata stab_own_lin.txt own_s11 own_s21 own_s12 own_s22
 alter vdrive_out_o ac = 0
 
-* Drive each AC ground of both copies in turn
-alter iagb2 ac = 1
-alter iagb2_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agb2.txt v(AGB2_B) v(AGB2_A)
-alter iagb2 ac = 0
-alter iagb2_a ac = 0
-alter iagb3 ac = 1
-alter iagb3_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agb3.txt v(AGB3_B) v(AGB3_A)
-alter iagb3 ac = 0
-alter iagb3_a ac = 0
-alter iagc2 ac = 1
-alter iagc2_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agc2.txt v(AGC2_B) v(AGC2_A)
-alter iagc2 ac = 0
-alter iagc2_a ac = 0
-alter iagc3 ac = 1
-alter iagc3_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agc3.txt v(AGC3_B) v(AGC3_A)
-alter iagc3 ac = 0
-alter iagc3_a ac = 0
-
-* Take the lumped inductances out of both copies and measure the loops again
-foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3 s12 s23 vss vssin vssout
-  alter l.xamp.xcore.llump_$lump = 1e-18
-  alter l.xoff.xcore.llump_$lump = 1e-18
-end
-alter iagb2 ac = 1
-alter iagb2_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agb2_no_l.txt v(AGB2_B) v(AGB2_A)
-alter iagb2 ac = 0
-alter iagb2_a ac = 0
-alter iagb3 ac = 1
-alter iagb3_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agb3_no_l.txt v(AGB3_B) v(AGB3_A)
-alter iagb3 ac = 0
-alter iagb3_a ac = 0
-alter iagc2 ac = 1
-alter iagc2_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agc2_no_l.txt v(AGC2_B) v(AGC2_A)
-alter iagc2 ac = 0
-alter iagc2_a ac = 0
-alter iagc3 ac = 1
-alter iagc3_a ac = 1
-ac dec 40 1e9 200e9
-wrdata loop_agc3_no_l.txt v(AGC3_B) v(AGC3_A)
-alter iagc3 ac = 0
-alter iagc3_a ac = 0
-
 * Start each operating point from gmin stepping
 * Every sweep below repeats the same operating point, which gmin stepping finds two to three times
 * faster without the plain Newton start. ngspice crashes when noopiter is unset, so it is set only
@@ -216,5 +149,63 @@ foreach pair lc3_lb2 lc2_lb1
   print coupling_$pair
   alter k_$pair = 0
 end
+
+* Drive each AC ground of the lifted copy and of the unpowered one in turn
+* The loops come last, because taking the lumped inductances out below changes the lifted copy for
+* the rest of the run.
+alter iagb2 ac = 1
+alter iagb2_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agb2.txt v(xlift.agb2) v(AGB2_A)
+alter iagb2 ac = 0
+alter iagb2_a ac = 0
+alter iagb3 ac = 1
+alter iagb3_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agb3.txt v(xlift.agb3) v(AGB3_A)
+alter iagb3 ac = 0
+alter iagb3_a ac = 0
+alter iagc2 ac = 1
+alter iagc2_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agc2.txt v(xlift.agc2) v(AGC2_A)
+alter iagc2 ac = 0
+alter iagc2_a ac = 0
+alter iagc3 ac = 1
+alter iagc3_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agc3.txt v(xlift.agc3) v(AGC3_A)
+alter iagc3 ac = 0
+alter iagc3_a ac = 0
+
+* Take the lumped inductances out of both copies and measure the loops again
+foreach lump wb1 wc1 wb2 wc2 wb3 wc3 e1 e2 e3 gb1 gc1 gb2 gb3 gc2 gc3 sense tap vsense feed2 feed3 s12 s23 vss vssin vssout
+  alter l.xlift.xcore.llump_$lump = 1e-18
+  alter l.xoff.xcore.llump_$lump = 1e-18
+end
+alter iagb2 ac = 1
+alter iagb2_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agb2_no_l.txt v(xlift.agb2) v(AGB2_A)
+alter iagb2 ac = 0
+alter iagb2_a ac = 0
+alter iagb3 ac = 1
+alter iagb3_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agb3_no_l.txt v(xlift.agb3) v(AGB3_A)
+alter iagb3 ac = 0
+alter iagb3_a ac = 0
+alter iagc2 ac = 1
+alter iagc2_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agc2_no_l.txt v(xlift.agc2) v(AGC2_A)
+alter iagc2 ac = 0
+alter iagc2_a ac = 0
+alter iagc3 ac = 1
+alter iagc3_a ac = 1
+ac dec 40 1e9 200e9
+wrdata loop_agc3_no_l.txt v(xlift.agc3) v(AGC3_A)
+alter iagc3 ac = 0
+alter iagc3_a ac = 0
 .endc
 .end
