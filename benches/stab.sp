@@ -55,20 +55,18 @@ rbond_o vbond_o VCC_O 0.2
 iref_o 0 IREF_O dc 100u
 ccomp_o COMP_O 0 10f
 
-* Couplings between the outer inductors of the first copy, zero for the specification's rows
-k_lc3_lb1 l.xdut.xlc3.l1 l.xdut.xlb1.l1 0
-k_lc3_lb2 l.xdut.xlc3.l1 l.xdut.xlb2.l1 0
-k_lc2_lb1 l.xdut.xlc2.l1 l.xdut.xlb1.l1 0
-
 * Drive the probed die from plain sources, not S-parameter ports
 * Every sp sweep solves once for each port, so two more ports would slow every sweep of the
-* bisections, which never read this copy. The sources stand last in the deck, because placed beside
-* xown they made the gmin stepping of every later operating point fall back to true gmin stepping,
-* three to four times slower.
+* bisections, which never read this copy.
 rterm_in_o RFIN_O DRIVE_IN_O 50
 vdrive_in_o DRIVE_IN_O VSSIN_O dc 0 ac 0
 rterm_out_o RFOUT_O DRIVE_OUT_O 50
 vdrive_out_o DRIVE_OUT_O VSSOUT_O dc 0 ac 0
+
+* Couplings between the outer inductors of the first copy, zero for the specification's rows
+k_lc3_lb1 l.xdut.xlc3.l1 l.xdut.xlb1.l1 0
+k_lc3_lb2 l.xdut.xlc3.l1 l.xdut.xlb2.l1 0
+k_lc2_lb1 l.xdut.xlc2.l1 l.xdut.xlb1.l1 0
 
 .control
 op
