@@ -21,16 +21,18 @@ xq3_2 C3 B3 VSS VSS npn13G2 Nx=1
 xq3_3 C3 B3 VSS VSS npn13G2 Nx=1
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
-xcin B1 RFIN cap_cmim w=25u l=25u
+* The port capacitors keep a 25 um cap's area, drawn tall across their paths to keep the port grounds short.
+xcin B1 RFIN cap_cmim w=23u l=27.2u
 xcc2 C1 B2 cap_cmim w=25u l=25u
 xcc3 C2 B3 cap_cmim w=25u l=25u
-xcout C3 RFOUT cap_cmim w=25u l=25u
+xcout C3 RFOUT cap_cmim w=19u l=33u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
 xrc1 C1 AGC1 VSS rppd w=2u l=1.26u  $ 198 ohm
 xrb2 B2 AGB2 VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
 xrc2 C2 VCC VSS rppd w=1u l=2.13u  $ 617 ohm
 xrb3 B3 AGB3 VSS rppd w=1u l=1.04u  $ 338 ohm
+xrc3 C3 VCC VSS rppd w=2u l=0.8u  $ about 140 ohm, loads the output node
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
 xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u

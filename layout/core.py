@@ -67,6 +67,8 @@ class Kit:
         self.resistors = {}
         self.cmim = self.make_cmim(25.0)
         self.cmim_short = self.make_cmim(25.0, 24.0)
+        self.cmim_in = self.make_cmim(*CIN)
+        self.cmim_out = self.make_cmim(*COUT)
 
     def rppd(self, width, length):
         """rppd body from (0, 0) to (width, length), heads below and above, as the kit's PCell draws it."""
@@ -87,8 +89,11 @@ class Kit:
     def make_cmim(self, width, length=None):
         """cap_cmim of width x length um: MIM from (0, 0), Metal5 bottom plate, Vmim field, TopMetal1 top plate."""
         length = width if length is None else length
-        name = f"cmim_{width:g}" if length == width else f"cmim_{width:g}x{length:g}"
-        cell = self.library.new_cell(name.replace(".", "p"))
+        name = (f"cmim_{width:g}" if length == width else f"cmim_{width:g}x{length:g}").replace(".", "p")
+        for cell in self.library.cells:
+            if cell.name == name:
+                return cell
+        cell = self.library.new_cell(name)
         cell.add(box_rect("mim", (0, 0, width, length)))
         cell.add(box_rect("metal5", (-0.6, -0.6, width + 0.6, length + 0.6)))
         columns, left = self.vmim_row(width)
@@ -200,7 +205,24 @@ WIDTH = 358.0
 ROOT = 1.7
 
 # Interstage room beyond the minimum, under the 60 um path limit
-SLACK = 8.0
+SLACK = 13.1
+
+# Ground pin column on each RF edge, and the 1 um gap in each port plane's Metal1 above the arrays' top strip,
+# which keeps every Metal1 region under 30 um one way (Slt.c)
+COLUMN = 6.0
+PLANE_GAP = (ARRAY_TOP + 3.6, ARRAY_TOP + 4.6)
+
+# Input and output coupling capacitors (w x l um), tall across their paths so that the port grounds stay short;
+# each keeps the area of a 25 um cap_cmim
+CIN = (23.0, 27.2)
+COUT = (19.0, 33.0)
+
+# Stage one's base lead from its stack to the first emitter, which takes the room that the interstage paths leave
+LEAD = 6.0
+
+# C3 de-Q rppd (width, length um), and stage three's collector stack (width, height um), narrow along the output
+RC3 = (2.0, 0.8)
+C3_STACK = (6.0, 8.0)
 
 # Coupling capacitors: the MIM's side and bottom edge, the width of its Metal5 bottom plate, and the spans (y) of
 # the TopMetal2 feed to the top plate and of the Metal5 strap from the bottom plate
@@ -282,9 +304,19 @@ def join_arrays(drawing, left, right):
         drawing.rect("metal5", box)
 
 
-def band(sheet):
-    """The top two rows of tiles of an array's Metal5 sheet, stopped under the row's ground."""
-    return (sheet[0], ARRAY_TOP - 2 * PITCH, sheet[2], ARRAY_TOP - 1)
+def tag_runs(drawing, name, axis, runs, stacked, spread):
+    """Tag the ground plane under each run of a signal path, with the conductor above as its return strip.
+
+    runs are (x0, x1, metal, (centre, width, conductor), (low, high)). Each piece is the band of the plane that the
+    return current fills, as wide as the conductor and its height over the plane on each side, and as drawn (low to
+    high) where the plane is narrower. stacked are the metals that carry the current beside it at DC, spread the
+    width over which they carry it."""
+    for x0, x1, metal, strip, (low, high) in runs:
+        centre, width, above = strip
+        reach = width / 2 + (layer_height(LUMP_LAYERS[above]) - layer_height(LUMP_LAYERS[metal])) * 1e6
+        box = (x0, max(low, centre - reach), x1, min(high, centre + reach))
+        others = [other for other in stacked if other != metal]
+        drawing.rect(metal, box, (name, axis), return_line=strip, stacked=others, spread=spread)
 
 
 def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear, shared):
@@ -317,9 +349,6 @@ def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear,
         drawing.rect(metal, feed)
 
     # Tag the plane under each run of the signal
-    # Each piece is the band of the plane that the return current fills, as wide as the conductor above it and its
-    # height over the plane on each side, and as drawn where the plane is narrower.
-    tile_metals = METALS[:4]
     spread = top - bottom + shared
     stack_y = ROW_Y + 3.5 + collector[1] / 2
     cap_y = CAP_Y + CAP / 2
@@ -330,49 +359,72 @@ def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear,
             (cap_x + CAP / 2, cap_x + CAP, "metal1", (cap_y, PLATE, "metal5"), (floor, top)),
             (cap_x + CAP, base[0], "metal1", (sum(STRAP) / 2, STRAP[1] - STRAP[0], "metal5"), (holes[1][3], top)),
             (base[0], base[0] + STACK, "metal1", (base_y, base[1], "metal2"), (bottom, top))]
-    for x0, x1, metal, strip, (low, high) in runs:
-        centre, width, above = strip
-        reach = width / 2 + (layer_height(LUMP_LAYERS[above]) - layer_height(LUMP_LAYERS[metal])) * 1e6
-        box = (x0, max(low, centre - reach), x1, min(high, centre + reach))
-        others = [other for other in tile_metals if other != metal]
-        drawing.rect(metal, box, (name, "x"), return_line=strip, stacked=others, spread=spread)
+    tag_runs(drawing, name, "x", runs, METALS[:4], spread)
 
 
-def ground_pins(drawing, name, span, signal, sheet, axis):
-    """Ground pins below and above an RF pin on the core's edge, and the lump from them into the stage's array.
-
-    span is the pins' x, signal the RF pin's y. The pins meet on Metal1 to Metal4 under the RF strap and drop into
-    the array on Metal5. The lump runs down that joiner from the lower pin and along the array's top rows to the
-    stage's middle, and returns along the row. The upper pin's longer path is in parallel and is left out."""
+def ground_column(drawing, span, signal, supply=None):
+    """Ground pins on the core's edge below and above an RF pin, stacked from TopMetal2 onto a column of Metal1 to
+    Metal4 from the arrays' top to the top edge, and the supply's ground pin on TopMetal1 below them. span is the
+    column's x, signal the RF pin's y and supply the supply pin's y on TopMetal1."""
     x0, x1 = span
     lower = (x0, signal[0] - 7.0, x1, signal[0] - 2.0)
     upper = (x0, signal[1] + 2.0, x1, signal[1] + 7.0)
-
-    # Join the pins under the RF strap
-    joiner = (x0, ARRAY_TOP - 1, x1, upper[3])
-    for metal in METALS[:4]:
-        drawing.rect(metal, joiner)
-    for via in VIAS[:3]:
-        drawing.cuts(via[0], joiner, *via[1:])
-
-    # Reach the array's Metal5 sheet under the lower pin, and stack each pin
-    drawing.stack((x0, ARRAY_TOP - 1, x1, lower[3]), "metal4", "metal5")
-    drawing.stack((x0, upper[1], x1, upper[3]), "metal4", "metal5", metal=False)
+    drawing.stack((x0, ARRAY_TOP - 1, x1, HEIGHT - 0.5), "metal1", "metal4")
     for pin in (lower, upper):
-        drawing.stack(pin, "metal5", "topmetal2")
+        drawing.stack(pin, "metal4", "topmetal2")
         edge = (x0, pin[1], x0 + 2, pin[3]) if x0 == 0 else (x1 - 2, pin[1], x1, pin[3])
         drawing.pin("topmetal2", edge, GROUND)
+    if supply is None:
+        return
 
-    # Tag the path from the lower pin
-    drawing.rect("metal4", (x0, ARRAY_TOP - 1, x1, (lower[1] + lower[3]) / 2), (name, "-y"), stacked=METALS[:3])
-    drawing.rect("metal5", band(sheet), (name, axis), return_line=ROW_Y)
+    # Stack the supply pin from the arrays' top, with every cut that its area holds
+    # The supply current crosses this stack, and no TopVia2 is needed on a TopMetal1 pin.
+    drawing.stack((x0, ARRAY_TOP - 1, x1, supply[1]), "metal4", "metal5")
+    pin = (x0, supply[0], x1, supply[1])
+    drawing.rect("topmetal1", pin)
+    drawing.cuts("topvia1", pin, *VIAS[4][1:])
+    drawing.pin("topmetal1", (x0, supply[0], x0 + 2, supply[1]) if x0 == 0 else (x1 - 2, supply[0], x1, supply[1]), GROUND)
 
 
-def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, collector_bus, shielded=True):
+def port_plane(drawing, span, gaps, strips, holes=(), clear=()):
+    """A ground plane under an RF port's path: Metal1 from the arrays' top to the top edge over span (x), with Metal1 to
+    Metal4 over each box in strips.
+
+    Metal1 is split by PLANE_GAP along each of gaps (x), beside the port's capacitor and never under it, because the
+    plane is wider than 30 um both ways (Slt.c). It keeps 1 um from the holes of loads and 0.5 um from the clear boxes
+    of the collector's drop."""
+    cuts = [gdstk.rectangle((snap(x0 - 1), snap(y0 - 1)), (snap(x1 + 1), snap(y1 + 1))) for x0, y0, x1, y1 in holes]
+    cuts += [gdstk.rectangle((snap(x0 - 0.5), snap(y0 - 0.5)), (snap(x1 + 0.5), snap(y1 + 0.5))) for x0, y0, x1, y1 in clear]
+    cuts += [gdstk.rectangle((snap(x0), PLANE_GAP[0]), (snap(x1), PLANE_GAP[1])) for x0, x1 in gaps]
+    body = gdstk.rectangle((snap(span[0]), ARRAY_TOP - 1), (snap(span[1]), HEIGHT - 0.5))
+    drawing.top.add(*gdstk.boolean(body, cuts, "not", layer=LAYERS["metal1"][0], datatype=LAYERS["metal1"][1]))
+    for box in strips:
+        drawing.stack(box, "metal1", "metal4")
+
+
+def port_cap(drawing, cell, x, y, link, strap_to, strap):
+    """An RF port's coupling capacitor, its MIM from (x, y): TopMetal2 over the whole top plate, joined to the node's
+    TopMetal2 by the link box, and the bottom plate on a Metal5 strap over the span strap (y) to strap_to."""
+    drawing.place(cell, x, y)
+    polygon = next(p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["topmetal1"])
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    plate = (x + x0, y + y0, x + x1, y + y1)
+    drawing.rect("topmetal2", plate)
+    drawing.cuts("topvia2", plate, *VIAS[5][1:])
+    drawing.rect("topmetal2", link)
+    (mx0, _), (mx1, _) = next(p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["mim"]).bounding_box()
+    edge = x + mx1 if strap_to > x else x + mx0
+    drawing.rect("metal5", (min(edge, strap_to), strap[0], max(edge, strap_to), strap[1]))
+
+
+def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, collector_bus, shielded=True,
+          collector_stack=None, drop_to=ROW_Y - 8.5):
     """A row of one-emitter npn13G2 at ROW_Y between its base stack (left) and collector stack (right).
 
     Both buses run on Metal3 over a Metal1 ground, under a Metal5 sheet that grounds the necks above. A row that
     is not shielded keeps Metal5 off its base bus and returns the emitters on the Metal1 ground instead.
+    collector_stack is the collector stack's (width, height), by default STACK wide and as high as its bus, and
+    drop_to the bottom of the collector's Metal2 drop to its load.
     Returns the row's ends, the span (y) where the necks above cross the opening, and the box of the collector's
     Metal2 drop to its load."""
     xs = [first + pitch * i for i in range(count)]
@@ -416,8 +468,10 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     # Collect the collectors into their stack and rise on TopMetal2 to the pin
     drawing.rect("metal3", (first - 0.9, collector[0], last + 0.9, collector[1]), ("wc" + tag, "x"), share=0.333, over="Metal1")
     drawing.rect("metal3", (last + 0.9, collector[0], collector_x, collector[1]), ("wc" + tag, "x"), over="Metal1")
-    drawing.stack((collector_x, collector[0], collector_x + STACK, collector[1]), "metal2", "topmetal2")
-    drop = (collector_x + 3, ROW_Y - 8.5, collector_x + 7, collector[0])
+    width, height = collector_stack or (STACK, collector_bus)
+    drawing.stack((collector_x, collector[0], collector_x + width, collector[0] + height), "metal2", "topmetal2")
+    middle = collector_x + width / 2
+    drop = (middle - 2, drop_to, middle + 2, collector[0])
     drawing.rect("metal2", drop)
     drawing.rect("topmetal2", (collector_x, collector[1], collector_x + STACK, HEIGHT))
     drawing.pin("topmetal2", (collector_x, HEIGHT - 2, collector_x + STACK, HEIGHT), "C" + tag)
@@ -544,47 +598,13 @@ def sense_block(drawing):
     return plate
 
 
-# Slits down the middle of the ground strap, which is wider than 30 um both ways (Slt.c)
-SLIT = 3.0
-SLITS = [(3.0, 23.0), (27.0, 47.0), (51.0, 71.0)]
-
-
-def ground_strap(drawing, sheet, return_line):
-    """The bottom VSS pin's strap up to the array above it, as wide as the array's tiles.
-
-    Metal1 to Metal5 run into the bottom row of tiles and the Metal5 sheet, and TopMetal1 stops below the top plates.
-    The strap is tagged on TopMetal1, which faces the VCC feeds on TopMetal2, with the other metals stacked."""
-    left, right = sheet[0] + 0.1, sheet[2] - 0.1
-    tiles, plates = sheet[1] + 0.1, sheet[1] - 2.0
-    middle = (left + right) / 2
-    low, high = middle - SLIT / 2, middle + SLIT / 2
-
-    # Run every metal from the edge to the array
-    for metal in METALS[:5]:
-        drawing.rect(metal, (left, 0, right, tiles))
-    drawing.rect("topmetal1", (left, 0, right, plates), ("vss", "y"), return_line=return_line, stacked=METALS[:5])
-
-    # Join the metals on both sides of the slits, 1 um clear of them (Slt.h3 asks it of TopVia1)
-    for span in ((left, low - 1.0), (high + 1.0, right)):
-        drawing.stack((span[0], 0, span[1], tiles), "metal1", "metal5", metal=False)
-        drawing.cuts("topvia1", (span[0], 0, span[1], plates), *VIAS[4][1:])
-
-    # Slit each metal down the middle
-    for metal in METALS[:6]:
-        for bottom, end in SLITS:
-            drawing.rect(metal + "slit", (low, bottom, high, end))
-
-    # Label the pin along the whole bottom edge
-    drawing.pin("topmetal1", (left, 0, right, 2), GROUND)
-
-
 def build():
     d = Drawing("gemshunt_core")
 
     # Place the row from RFIN to RFOUT
-    cin = 12.0
-    b1 = cin + 28.0
-    first = b1 + STACK + 1.7 + RING
+    cin = COLUMN + 2.0
+    b1 = cin + CIN[0] + 3.0
+    first = b1 + STACK + 1.7 + RING + LEAD
     c1 = first + 7 * 8.2 + RING + 1.7
     q1 = stage(d, "1", first, 8.2, 8, b1, c1, 8.0, 6.0, shielded=False)
     cc2 = c1 + 16.3 + SLACK
@@ -596,18 +616,26 @@ def build():
     b3 = cc3 + 27.4 + 2.9
     first = b3 + STACK + 1.7 + RING
     c3 = first + 2 * 11.85 + RING + 1.7
-    q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0)
-    cout = c3 + STACK + 2.6
-    print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + 25.6:g}")
+    # Stage three's collector drop ends on the top head of C3's load, which hangs under the stack
+    top_head = ROW_Y - 10 + RC3[1] + 1.23
+    q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0, collector_stack=C3_STACK, drop_to=top_head)
+    cout = c3 + C3_STACK[0] + 1.6
+    print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + COUT[0]:g}")
+    if cout + COUT[0] > WIDTH - COLUMN - 2.0:
+        raise SystemExit("the output capacitor reaches into RFOUT's ground pins (TM2.b)")
 
-    # Place the coupling caps and RF ports
-    # RFIN sits 4 um under the input capacitor's feed, which leaves room for a ground pin above it (TM2.a, TM2.b)
+    # Place the port capacitors and the RF pins on their bottom plates' straps
+    # Each RF pin leaves room for a ground pin on either side of it (TM2.a, TM2.b).
+    top = HEIGHT - 1.0
     rfin = (ROW_Y - 2, ROW_Y + 6)
-    rfout = (ROW_Y - 9.5, ROW_Y - 4)
-    coupling_cap(d, cin, b1 + 5, 0.0, strap=rfin)
+    centre = top - COUT[1] / 2
+    rfout = (centre - 4, centre + 4)
+    cin_y = ROW_Y + 7.0 - CIN[1]
+    port_cap(d, d.kit.cmim_in, cin, cin_y, (cin + CIN[0] - 1, FEED[0], b1 + 1, FEED[1]), 0.0, rfin)
+    link = (c3 + C3_STACK[0] - 1, ROW_Y + 3.5, cout + 1, ROW_Y + 3.5 + C3_STACK[1])
+    port_cap(d, d.kit.cmim_out, cout, top - COUT[1], link, WIDTH, rfout)
     coupling_cap(d, cc2, c1 + 5, b2 + 1)
     coupling_cap(d, cc3, c2 + 5, b3 + 1)
-    coupling_cap(d, cout, c3 + 5, WIDTH)
     d.stack((0, rfin[0], 4, rfin[1]), "metal5", "topmetal2")
     d.pin("topmetal2", (0, rfin[0], 2, rfin[1]), "RFIN")
     d.stack((WIDTH - 4, rfout[0], WIDTH, rfout[1]), "metal5", "topmetal2")
@@ -627,15 +655,54 @@ def build():
     for left, right in zip(ARRAYS, ARRAYS[1:]):
         join_arrays(d, left, right)
 
-    # Give each RF port its own ground pins into its stage's array
-    ground_pins(d, "vssin", (0, 6), rfin, sheets["gb1"], "x")
-    ground_pins(d, "vssout", (WIDTH - 6, WIDTH), rfout, sheets["gc3"], "-x")
-
     # Place the de-Q loads beside their nodes, each dropping onto its own array's sheet
+    # C3's load hangs from the collector's drop under its stack, so that the output capacitor sits right at the stack.
     rc1, strap1 = load(d, c1 + STACK + 2.9, 2.0, 1.26, c1 + 5)
     rb2, _ = load(d, cc2 + 27.4, 2.0, 0.91, b2 + 5)
     rc2, strap2 = load(d, c2 + STACK + 2.9, 1.0, 2.13, c2 + 5)
     rb3, _ = load(d, cc3 + 27.4, 1.0, 1.04, b3 + 5)
+    rc3, _ = load(d, c3 + C3_STACK[0] / 2, *RC3, c3 + C3_STACK[0] / 2)
+
+    # Ground each RF port from its pins to its stage under its own path
+    # RFIN's column also carries the supply's ground pin, below the lower ground pin.
+    # The supply pin keeps the TopMetal1 space from AGB1's sheet (TM1.b).
+    vss_pin = (ARRAY_TOP + 1.3, rfin[0] - 9)
+    ground_column(d, (0, COLUMN), rfin, vss_pin)
+    ground_column(d, (WIDTH - COLUMN, WIDTH), rfout)
+    strip_top = ARRAY_TOP + 1
+    plate = (cin - 0.6, cin + CIN[0] + 0.6)
+    port_plane(d, (0, q1[0]), [(COLUMN, plate[0]), (plate[1], b1 + STACK)],
+               [(COLUMN, ARRAY_TOP - 1, b1 + STACK, strip_top)])
+    plate = (cout - 0.6, cout + COUT[0] + 0.6)
+    port_plane(d, (q3[1], WIDTH), [(plate[1], WIDTH - COLUMN)],
+               [(q3[1], ARRAY_TOP - 1, plate[0] - 0.5, strip_top),
+                (plate[1] + 0.5, ARRAY_TOP - 1, WIDTH - COLUMN, HEIGHT - 0.5)],
+               holes=[rc3], clear=[q3[3]])
+
+    # Join RFIN's column to AGB1's Metal5 sheet down the array's left edge, so that every row of AGB1 carries DC
+    d.rect("metal5", (0, sheets["gb1"][1], COLUMN, vss_pin[1]))
+
+    # Tag each port's ground along the runs of its signal, from its pins to its stage's row
+    # The return under a capacitor reaches past the plane into the top tiles of the array below, which the plane joins.
+    # At DC the current spreads over the plane and every row of that array.
+    band = (ARRAY_TOP - 1, HEIGHT - 0.5)
+    tiles = (ARRAY_TOP - PITCH + 0.5, HEIGHT - 0.5)
+    spread = {name: band[1] - band[0] + sheets[name][3] - sheets[name][1] for name in ("gb1", "gc3")}
+    middle = cin_y + CIN[1] / 2
+    tag_runs(d, "vssin", "x", [
+        (0, cin - 0.6, "metal4", (sum(rfin) / 2, rfin[1] - rfin[0], "metal5"), band),
+        (cin - 0.6, cin + CIN[0] / 2, "metal1", (middle, CIN[1] + 1.2, "metal5"), tiles),
+        (cin + CIN[0] / 2, cin + CIN[0] + 0.6, "metal1", (middle, CIN[1], "topmetal1"), tiles),
+        (cin + CIN[0] + 0.6, b1, "metal1", (sum(FEED) / 2, FEED[1] - FEED[0], "topmetal2"), band),
+        (b1, b1 + STACK, "metal1", (ROW_Y - 7.5, 8.0, "metal2"), band)], METALS[:4], spread["gb1"])
+    middle = top - COUT[1] / 2
+    tag_runs(d, "vssout", "-x", [
+        (c3, c3 + C3_STACK[0], "metal1", ((link[1] + link[3]) / 2, C3_STACK[1], "metal2"), band),
+        (c3 + C3_STACK[0], plate[0], "metal1", ((link[1] + link[3]) / 2, link[3] - link[1], "topmetal2"), band),
+        (plate[0], cout + COUT[0] / 2, "metal1", (middle, COUT[1], "topmetal1"), tiles),
+        (cout + COUT[0] / 2, plate[1], "metal1", (middle, COUT[1] + 1.2, "metal5"), tiles),
+        (plate[1], WIDTH, "metal4", (sum(rfout) / 2, rfout[1] - rfout[0], "metal5"), band)], METALS[:4], spread["gc3"])
+    d.rect("topmetal1", (0, vss_pin[0], COLUMN, vss_pin[1]), ("vss", "x"), stacked=METALS[:5])
 
     # Ground each interstage path from below, joining the two rows
     # At DC the plane carries the current between the stages together with every row that the arrays below share.
@@ -688,10 +755,6 @@ def build():
         d.rect("topmetal2", (30, strip[0], centre, strip[1]), (tag, "x"))
         d.rect("topmetal2", (landing[0], strip[1], landing[1], sheets[name][1] + 11.6), (tag, "y"))
         d.cuts("topvia2", (landing[0], sheets[name][1] + 0.5, landing[1], sheets[name][1] + 11.6), 0.9, 1.06, 0.5)
-
-    # Draw the ground pin into the AGC1 array's ground
-    # The supply current that the pin carries returns through the VCC pin.
-    ground_strap(d, sheets["gc1"], sum(supply) / 2)
     return d
 
 

@@ -38,10 +38,11 @@ LAYERS = {
 # Entries: model, nets of the leading terminals (and any size the group must have, as "l=24u"),
 # either way round, new name, count, {position: node}
 # Each stage's emitters, substrate and array plates go onto its own ground, vss1 to vss3, and the
-# extracted ground stays as the bottom VSS pin. The substrate moves because the drawn ring ties it to
+# extracted ground stays as the VSS pin. The substrate moves because the drawn ring ties it to
 # the row's Metal1 ground, where the collector-substrate current returns. The rppd bodies stay.
 # The wiring capacitance of each RF node and array pin to ground moves too, because that ground is
 # the stage's own metal under it; left on the pin, it would join the stages behind their lumps.
+# RFIN and RFOUT sit over their ports' planes, mostly near the pins, so theirs go to VSSIN and VSSOUT.
 # CAPACITOR as the model finds a capacitor element (C name, two nodes, value).
 CAPACITOR = "C"
 MOVES = [
@@ -59,11 +60,12 @@ MOVES = [
     ("rppd", ("B2", "AGB2"), True, "xrb2", 1, {2: "agb2p"}),
     ("rppd", ("B3", "AGB3"), True, "xrb3", 1, {2: "agb3p"}),
     ("rppd", ("C2", "VCC"), True, "xrc2", 1, {2: "agc2p"}),
+    ("rppd", ("C3", "VCC"), True, "xrc3", 1, {2: "agc3p"}),
 ] + [
     (CAPACITOR, (net, GROUND), True, f"cw{net.lower()}", 1, {2: node})
-    for net, node in [("RFIN", "vss1"), ("B1", "vss1"), ("C1", "vss1"), ("AGB1", "vss1"), ("AGC1", "vss1"),
+    for net, node in [("RFIN", "VSSIN"), ("B1", "vss1"), ("C1", "vss1"), ("AGB1", "vss1"), ("AGC1", "vss1"),
                       ("B2", "vss2"), ("C2", "vss2"), ("AGB2", "vss2"),
-                      ("B3", "vss3"), ("C3", "vss3"), ("AGB3", "vss3"), ("RFOUT", "vss3")]
+                      ("B3", "vss3"), ("C3", "vss3"), ("AGB3", "vss3"), ("RFOUT", "VSSOUT")]
 ]
 
 # Lumps: the two nodes of each, current flowing from the first to the second along the pieces' axes
@@ -90,7 +92,7 @@ LUMP_NODES = {
     "feed3": ("VCC", "agc3p"),
     "s12": ("vss1", "vss2"),
     "s23": ("vss2", "vss3"),
-    "vss": (GROUND, "vss1"),
+    "vss": (GROUND, "VSSIN"),
     "vssin": ("VSSIN", "vss1"),
     "vssout": ("VSSOUT", "vss3"),
 }

@@ -357,6 +357,7 @@ def test_insert_moves_terminals_and_appends_ports():
     assert "xagc2 agc2p vss2 cap_cmim l=24u" in lumped
     assert "xrs_2 vrs rsb VSS rppd" in lumped
     assert "xrc2 C2 agc2p VSS rppd" in lumped
+    assert "xrc3 agc3p C3 VSS rppd" in lumped
     assert "xrr1 VCC a_812_1404# VSS" in lumped
     for name in lumps.LUMP_NODES:
         assert re.search(rf"(?m)^rlump_{name}_dc ", lumped)
@@ -745,8 +746,9 @@ def test_stage_grounds_and_ground_ports_in_the_case_netlist():
     for line in ("xagb1 agb1p vss1 cap_cmim", "xagb2 agb2p vss2 cap_cmim", "xagb3 agb3p vss3 cap_cmim",
                  "rlump_e1_ex lump_e1_2 vss1", "rlump_e2_ex lump_e2_2 vss2", "rlump_e3_ex lump_e3_2 vss3",
                  "rlump_s12_dc vss1 lump_s12_1", "rlump_s23_ex lump_s23_2 vss3", "rlump_vss_dc VSS lump_vss_1",
-                 "rlump_vssin_dc VSSIN lump_vssin_1", "rlump_vssout_ex lump_vssout_2 vss3",
-                 "cwb1 B1 vss1 9.81f", "cwc2 C2 vss2 8.09f", "cwrfout RFOUT vss3 15.3f", "cwagb1 vss1 AGB1 1.53f",
+                 "rlump_vss_ex lump_vss_2 VSSIN", "rlump_vssin_dc VSSIN lump_vssin_1",
+                 "rlump_vssout_ex lump_vssout_2 vss3", "cwb1 B1 vss1 9.81f", "cwc2 C2 vss2 8.09f",
+                 "cwrfin RFIN VSSIN 14.7f", "cwrfout RFOUT VSSOUT 15.3f", "cwagb1 vss1 AGB1 1.53f",
                  "C8 B1 C1 0.412f", "C11 VCC VSS 4.06f", "C13 VREFD VSS 0.66f"):
         assert line in lumped, line
     assert "xrf1 AGB1 VB1 VSS rppd" in lumped
