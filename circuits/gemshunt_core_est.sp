@@ -29,22 +29,23 @@ rle2 e2r vss2 0.066
 le3 e3 e3r 2.2p
 rle3 e3r vss3 0.066
 
-* stage grounds: the sheets between the stages, the bottom VSS pin's strap, and each RF port's ground pins
-* The bottom pin's lump carries the whole supply current, so it keeps its DC resistance.
-ls12 vss1 s12r 26p
-rs12 s12r vss2 0.25
-ls23 vss2 s23r 26p
-rs23 s23r vss3 0.25
-lvss VSS vssr 48p
-rvss vssr vss1 0.49
-lvssin VSSIN vssinr 24p
-rvssin vssinr vss1 0.43
-lvssout VSSOUT vssoutr 12.8p
-rvssout vssoutr vss3 0.25
+* stage grounds: the planes between the stages, and each RF port's ground pins over the plane under its path
+* The VSS pin stands on RFIN's ground column, and the supply current of every stage crosses vss and vssin,
+* so they keep their DC resistance.
+ls12 vss1 s12r 7.3p
+rs12 s12r vss2 0.71
+ls23 vss2 s23r 7.5p
+rs23 s23r vss3 0.77
+lvss VSS vssr 1.2p
+rvss vssr VSSIN 0.006
+lvssin VSSIN vssinr 1.7p
+rvssin vssinr vss1 0.004
+lvssout VSSOUT vssoutr 1.2p
+rvssout vssoutr vss3 0.21
 
-* RF wiring from the device rows to the inductor pins, with the buses' capacitance to ground
-rwb1 b1d b1w 0.44
-lwb1 b1w B1 8.8p
+* RF wiring from the device rows to the inductor pins, with each node's capacitance to ground and the AC grounds
+rwb1 b1d b1w 0.51
+lwb1 b1w B1 9.8p
 rwc1 c1d c1w 0.40
 lwc1 c1w C1 4.7p
 rwb2 b2d b2w 0.45
@@ -55,26 +56,28 @@ rwb3 b3d b3w 0.45
 lwb3 b3w B3 8.2p
 rwc3 c3d c3w 0.31
 lwc3 c3w C3 3.2p
-cwb1 B1 vss1 59f
-cwc1 C1 vss1 56f
-cwb2 B2 vss2 34f
-cwc2 C2 vss2 29f
-cwb3 B3 vss3 35f
-cwc3 C3 vss3 28f
-cwin RFIN vss1 15f
-cwout RFOUT vss3 14f
+cwb1 B1 vss1 63f
+cwc1 C1 vss1 60f
+cwb2 B2 vss2 39f
+cwc2 C2 vss2 33f
+cwb3 B3 vss3 40f
+cwc3 C3 vss3 32f
+cwin RFIN VSSIN 21f
+cwout RFOUT VSSOUT 21f
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
-xcin B1 RFIN cap_cmim w=25u l=25u
+* The port capacitors keep a 25 um cap's area, drawn tall across their paths to keep the port grounds short.
+xcin B1 RFIN cap_cmim w=23u l=27.2u
 xcc2 C1 B2 cap_cmim w=25u l=25u
 xcc3 C2 B3 cap_cmim w=25u l=25u
-xcout C3 RFOUT cap_cmim w=25u l=25u
+xcout C3 RFOUT cap_cmim w=19u l=33u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
 xrc1 C1 agc1p VSS rppd w=2u l=1.26u  $ 198 ohm
 xrb2 B2 agb2p VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
 xrc2 C2 agc2p VSS rppd w=1u l=2.13u  $ 617 ohm
 xrb3 B3 agb3p VSS rppd w=1u l=1.04u  $ 338 ohm
+xrc3 C3 agc3p VSS rppd w=2u l=0.8u  $ about 140 ohm, loads the output node
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
 xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u
@@ -130,8 +133,8 @@ xagb1 agb1p vss1 cap_cmim w=25u l=25u m=24
 lgc1 AGC1 agc1l 4.2p
 rgc1 agc1l agc1p 0.29
 xagc1 agc1p vss1 cap_cmim w=25u l=25u m=24
-lgb2 AGB2 agb2l 4.6p
-rgb2 agb2l agb2p 0.45
+lgb2 AGB2 agb2l 4.7p
+rgb2 agb2l agb2p 0.47
 xagb2 agb2p vss2 cap_cmim w=25u l=25u m=28
 lgb3 AGB3 agb3l 4.6p
 rgb3 agb3l agb3p 0.45
@@ -140,6 +143,6 @@ lgc2 AGC2 agc2l 4.6p
 rgc2 agc2l agc2p 0.45
 xagc2 agc2p vss2 cap_cmim w=25u l=24u m=28
 lgc3 AGC3 agc3l 4.6p
-rgc3 agc3l agc3p 0.46
+rgc3 agc3l agc3p 0.45
 xagc3 agc3p vss3 cap_cmim w=25u l=25u m=28
 .ends gemshunt_core_est
