@@ -40,7 +40,7 @@ lvss VSS vssr 1.2p
 rvss vssr VSSIN 0.006
 lvssin VSSIN vssinr 1.7p
 rvssin vssinr vss1 0.004
-lvssout VSSOUT vssoutr 1.2p
+lvssout VSSOUT vssoutr 1.0p
 rvssout vssoutr vss3 0.21
 
 * RF wiring from the device rows to the inductor pins, with each node's capacitance to ground and the AC grounds
@@ -63,7 +63,7 @@ cwc2 C2 vss2 33f
 cwb3 B3 vss3 40f
 cwc3 C3 vss3 32f
 cwin RFIN VSSIN 21f
-cwout RFOUT VSSOUT 21f
+cwout RFOUT VSSOUT 29f
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
 * The port capacitors keep a 25 um cap's area, drawn tall across their paths to keep the port grounds short.

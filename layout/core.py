@@ -679,6 +679,11 @@ def build():
                 (plate[1] + 0.5, ARRAY_TOP - 1, WIDTH - COLUMN, HEIGHT - 0.5)],
                holes=[rc3], clear=[q3[3]])
 
+    # Raise the output plane to Metal3 under the output capacitor
+    # This loads RFOUT with about 8 fF more and takes a third off the capacitor's share of vssout. RFIN keeps
+    # Metal1 alone, because capacitance there costs S11.
+    d.stack((plate[0], ARRAY_TOP - 1, plate[1], HEIGHT - 0.5), "metal1", "metal3")
+
     # Join RFIN's column to AGB1's Metal5 sheet down the array's left edge, so that every row of AGB1 carries DC
     d.rect("metal5", (0, sheets["gb1"][1], COLUMN, vss_pin[1]))
 
@@ -699,8 +704,8 @@ def build():
     tag_runs(d, "vssout", "-x", [
         (c3, c3 + C3_STACK[0], "metal1", ((link[1] + link[3]) / 2, C3_STACK[1], "metal2"), band),
         (c3 + C3_STACK[0], plate[0], "metal1", ((link[1] + link[3]) / 2, link[3] - link[1], "topmetal2"), band),
-        (plate[0], cout + COUT[0] / 2, "metal1", (middle, COUT[1], "topmetal1"), tiles),
-        (cout + COUT[0] / 2, plate[1], "metal1", (middle, COUT[1] + 1.2, "metal5"), tiles),
+        (plate[0], cout + COUT[0] / 2, "metal3", (middle, COUT[1], "topmetal1"), tiles),
+        (cout + COUT[0] / 2, plate[1], "metal3", (middle, COUT[1] + 1.2, "metal5"), tiles),
         (plate[1], WIDTH, "metal4", (sum(rfout) / 2, rfout[1] - rfout[0], "metal5"), band)], METALS[:4], spread["gc3"])
     d.rect("topmetal1", (0, vss_pin[0], COLUMN, vss_pin[1]), ("vss", "x"), stacked=METALS[:5])
 
