@@ -54,9 +54,9 @@ the gap plus a third of the two thicknesses. The strap's other mutuals are taken
 distances too, so that a strap cut into pieces end to end keeps its inductance. The return strip
 changes neither resistance.
 
-Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the bottom
-VSS pin's strap on Metal1 to TopMetal1), tag only the layer facing the return, because at 60 GHz it
-carries most of the current, and name the others in property 5. The DC resistance then takes all of
+Straps side by side in parallel are not modelled. Where a path runs on stacked layers (the plane
+under an interstage feed, on Metal1 to Metal4), tag only the layer facing the return, because at
+60 GHz it carries most of the current, and name the others in property 5. The DC resistance then takes all of
 them in parallel, while the 60 GHz resistance and the inductance take the tagged layer alone.
 
 A strap can lie in a ground that is joined beside it far beyond its width, as an interstage ground
@@ -100,16 +100,17 @@ Magic makes the whole drawn ground one node, so the lumped netlist gives each st
 of its own (`vss1`, `vss2`, `vss3`). The stage's emitter lump ends on it, and the moves put onto it
 the bottom plates of the stage's two arrays, the substrate terminals of its devices (the drawn ring
 ties each to the row's Metal1 ground) and the wiring capacitance of its RF nodes and array pins to
-ground. The extracted VSS node stays as the bottom VSS pin, with the rppd bodies and the rest of the
-wiring capacitance. Five lumps join the grounds:
+ground. The wiring capacitance of RFIN and RFOUT goes to VSSIN and VSSOUT instead, because they lie
+over their ports' planes, mostly near the pins. The extracted VSS node stays as the VSS pin, with
+the rppd bodies and the rest of the wiring capacitance. Five lumps join the grounds:
 
 | Lump | From | To | Path |
 |---|---|---|---|
 | `s12` | `vss1` | `vss2` | the ground plane under the path from C1's stack to B2's stack |
 | `s23` | `vss2` | `vss3` | the ground plane under the path from C2's stack to B3's stack |
-| `vss` | VSS | `vss1` | the bottom pin's strap on Metal1 to TopMetal1, as wide as AGC1's tiles, into AGC1 |
-| `vssin` | VSSIN | `vss1` | the joiner down from RFIN's lower ground pin and the top two rows of AGB1 |
-| `vssout` | VSSOUT | `vss3` | the joiner down from RFOUT's lower ground pin and the top two rows of AGC3 |
+| `vssin` | VSSIN | `vss1` | the ground plane under RFIN's path, from RFIN's ground pins to B1's stack |
+| `vssout` | VSSOUT | `vss3` | the ground plane under RFOUT's path, from RFOUT's ground pins to C3's stack |
+| `vss` | VSS | VSSIN | the VSS pin's stack across RFIN's ground column |
 
 The lumped core appends five ports to the extraction, in this order:
 
@@ -121,11 +122,10 @@ The lumped core appends five ports to the extraction, in this order:
 | VSSOUT | the ground pins above and below RFOUT, joined to `vss3` through `vssout` |
 
 All the ground pins are labelled VSS, so LVS sees one ground, and only the lumped netlist tells them
-apart. A testbench returns each RF port to its own ground pins and ties VSS to the ports'
-reference.
+apart. A testbench returns each RF port to its own ground pins and ties VSS to the ports' reference.
 
 The signal from one stage to the next leaves the collector stack (C1 at x = 117.1 um) on TopMetal2,
-crosses the coupling capacitor and reaches the base stack (B2 at x = 171.7 um) on its bottom plate's
+crosses the coupling capacitor and reaches the base stack (B2 at x = 176.8 um) on its bottom plate's
 Metal5 strap, at y = 410 to 436 um. A ground plane lies under that path and carries its return. It
 is drawn on Metal1 from the arrays' top (y = 401 um) to the core's edge (y = 436.5 um) and from one
 row's ground to the next, joined to both rows and to the top tiles of the two arrays. Metal1 to
@@ -133,14 +133,15 @@ Metal4 run together along the arrays' top and under the TopMetal2 feed, while on
 the coupling capacitor, because a higher metal under its Metal5 bottom plate would load the base. The
 plane keeps 1 um from the de-Q loads, their heads and their stacks, and 0.5 um from the collector's
 Metal2 drop and load strap. A 1 um gap from one load to the other keeps it below 30 um both ways.
-The plane from C2 to B3 is drawn the same way.
+The plane from C2 (x = 220.2 um) to B3 (x = 279.9 um) is drawn the same way. Each path is 59.7 um
+from stack to stack, under the floorplan's limit of 60 um.
 
 Each run of the path is tagged on the plane under it, with the conductor above as its return strip:
 
 | Run | Conductor (return strip) | Plane piece |
 |---|---|---|
 | collector stack, 11 um | its Metal2, as wide as the collector bus | Metal1 |
-| TopMetal2 feed, 11.7 um | the feed, 8 um wide | Metal4 |
+| TopMetal2 feed, 16.8 um | the feed, 8 um wide | Metal4 |
 | capacitor, first half, 14.1 um | the top plate, TopMetal1, 25 um wide | Metal1 |
 | capacitor, second half, 12.5 um | the bottom plate, Metal5, 26.2 um wide | Metal1 |
 | bottom plate strap, 5.3 um | the strap, Metal5, 5.5 um wide | Metal1 above the base load |
@@ -157,15 +158,63 @@ the two rows end at the node stacks and the feed, the capacitor and its strap ar
 
 At DC the current between the stages spreads over the plane and over every row that the two arrays
 share, so each piece names the other tile metals (Metal1 to Metal4) in property 5 and carries that
-whole height as its spread (358.7 um for `s12`, 412.7 um for `s23`). The ground-pin lumps return
-along the row's centre line (y = 424 um). The bottom pin's strap returns through the VCC pin, 85 um
-beside it.
+whole height as its spread (358.7 um for `s12`, 412.7 um for `s23`).
 
 A lump with a return line is a closed loop. It couples only to other such lumps, with half of each
 one's mutual to the other's return taken off, the same share as in its self inductance: M = M(g1,
 g2) - M(g1, r2)/2 - M(r1, g2)/2, with g the straps and r the return lines or strips. It does not
 couple to plain straps, whose returns are not drawn. Their partial mutual falls off only as 1/d, so
 it would couple the loop to currents that in truth return beside their own straps.
+
+## Port grounds
+
+Each RF port sits between two ground pins on a column of Metal1 to Metal4, 6 um wide, on the core's
+edge (ground-signal-ground), and a ground plane joins that column to its stage's row under the
+port's own path, so that the port's return runs beside its signal. The input path runs from RFIN's
+pin on a Metal5 strap to the bottom plate of the input capacitor (23 x 27.2 um), through the
+capacitor, from its top plate on TopMetal2 to B1's stack, and on B1's base lead to the row. The
+output path runs from C3's stack (6 um long, 8 um high) on TopMetal2 over the output capacitor (19 x
+33 um) and from its bottom plate on a Metal5 strap to RFOUT's pin. Both capacitors keep the area of
+a 25 um cap_cmim but stand tall across their paths, because a capacitor's share of the loop grows
+with its length over its width.
+
+The planes are Metal1 from the arrays' top to the core's edge, joined to the top tiles of AGB1 and
+AGC3, with Metal1 to Metal4 in the pin columns and along the arrays' top. Only Metal1 lies under the
+input capacitor, because capacitance on RFIN costs S11 (4 fF more moved S11 at typ by 0.5 dB in
+`sparam` on the extracted core). Metal1 to Metal3 lie under the output capacitor: this loads RFOUT
+with about 8 fF more, and cuts the capacitor's share of `vssout` from 0.75 to 0.49 pH. Each plane is wider than 30 um
+both ways, so a 1 um gap in its Metal1 runs beside the capacitor above the arrays' top strip
+(Slt.c), and never under the capacitor or under a tagged run. On the output the gap lies between the
+capacitor and the pin column, and the hole of C3's load breaks the rest. The output plane keeps 1 um
+from C3's de-Q load, which hangs from the collector's Metal2 drop under C3's stack onto AGC3's
+sheet, and 0.5 um from the drop.
+
+Each run of each port path is tagged on the plane under it, as under the interstage paths:
+
+| Lump | Run | Conductor (return strip) | Plane piece |
+|---|---|---|---|
+| `vssin` | RFIN strap, 7.4 um | Metal5, 8 um wide | Metal4 |
+| `vssin` | input capacitor, first half, 12.1 um | the bottom plate, Metal5, 28.4 um wide | Metal1 |
+| `vssin` | input capacitor, second half, 12.1 um | the top plate, TopMetal1, 27.2 um wide | Metal1 |
+| `vssin` | feed to B1's stack, 2.4 um | TopMetal2, 8 um wide | Metal1 |
+| `vssin` | B1's stack, 10 um | its Metal2, 8 um wide | Metal1 |
+| `vssout` | C3's stack, 6 um | its Metal2, 8 um wide | Metal1 |
+| `vssout` | link to the output capacitor, 1 um | TopMetal2, 8 um wide | Metal1 |
+| `vssout` | output capacitor, first half, 10.1 um | the top plate, TopMetal1, 33 um wide | Metal3 |
+| `vssout` | output capacitor, second half, 10.1 um | the bottom plate, Metal5, 34.2 um wide | Metal3 |
+| `vssout` | RFOUT strap, 7.5 um | Metal5, 8 um wide | Metal4 |
+
+A capacitor's band reaches past the plane into the top tiles of the array below, which the plane
+joins, so those two pieces are drawn down to their full band and fill the 1 um gap between two tiles
+there. At DC each piece carries its current over the plane and every row of the array below it
+(249.7 um for `vssin`, 412.7 um for `vssout`), and a Metal5 strip down AGB1's left edge joins RFIN's
+column to every row of AGB1.
+
+The VSS pin is a TopMetal1 pin on RFIN's column below the lower ground pin, with every TopVia1 and
+Via4 cut that its area holds. The supply current of all three stages therefore returns through
+`vssin` and `vss`. `vss` is the pin's stack across the column, a plain strap with no return drawn,
+and it ends on VSSIN. Once the integrator joins VSS, VSSIN and VSSOUT, `vss` carries no current, and
+stage one's ground reaches the joined pins through `vssin` alone.
 
 ## Metal data
 
@@ -250,10 +299,10 @@ hand resistance. The pieces are those that `layout/core.py` prints.
 |---|---|---|---|---|---|---|
 | AGB1 | sheet 80.2 x 215.2, 1/3; neck 30 x 9.9, 30 x 15.13 over Metal5; 30 x 9.87 over Metal1 | 2.06 | 3.90 | 190 | 2.7 to 4.3 | 150 to 240 |
 | AGC1 | sheet 53.2 x 323.2, 1/3; neck as AGB1's | 3.19 | 5.11 | 294 | 3.6 to 5.6 | 235 to 370 |
-| AGB2 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 9.2 x 1.7 | 4.89 | 5.22 | 451 | 3.6 to 5.7 | 360 to 565 |
-| AGB3 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 34.9 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
-| AGC2 | as AGB3 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
-| AGC3 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 7 x 1.7 | 4.95 | 5.28 | 457 | 3.7 to 5.8 | 365 to 570 |
+| AGB2 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 4.1 x 1.7 | 5.12 | 5.47 | 472 | 3.8 to 6.0 | 380 to 590 |
+| AGB3 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 11 x 1.7 | 4.86 | 5.19 | 449 | 3.6 to 5.7 | 360 to 560 |
+| AGC2 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 34.9 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
+| AGC3 | as AGC2 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
 
 The bench also drives each array's pin on the unpowered core at 60 GHz and prints the whole
 impedance that the inductor's return sees (`agb1_r_60g_mohm`, `agb1_x_60g_ohm`), which adds the
@@ -261,35 +310,23 @@ capacitors' own loss and the parallel paths to the lump.
 
 ## Bounds of the ground lumps
 
-The bottom pin's strap and the ground-pin lumps are bounded by hand as straight bars from the drawn
-shapes: the strap as one bar, the joiner as a bar from the lower pin's centre down to the array's top
-edge, and the band as one bar 53 um wide along the whole path, with its return line 49.5 um from its
-centre. L is the bar formula less the return's mutual, and R counts squares at the 60 GHz sheet
-resistance of the tagged layer (117.8 mohm/sq on Metal1, 100.8 mohm/sq on Metal4 and Metal5,
-92.3 mohm/sq on TopMetal1).
+The sheet lumps and the port lumps are bounded run by run as microstrips. The plane holds half of
+each run's loop, from the microstrip formula above with the conductor's width and its gap over the
+plane (from the plane's top to the conductor's bottom). R counts the squares of the plane pieces at
+the 60 GHz sheet resistance of their metal (117.8 mohm/sq on Metal1, 100.8 mohm/sq on Metal3 and
+Metal4) and adds the via fields that the current crosses from one piece's metal to the next.
 
-The sheet lumps are bounded run by run as microstrips. The plane holds half of each run's loop, from
-the microstrip formula above with the conductor's width and its gap over the plane (from the plane's
-top to the conductor's bottom). The bottom plate strap is taken over Metal1 at its own gap, although
-its base load holds the plane beside it. R counts the squares of the plane pieces and adds the Via1
-to Via3 fields that join the feed's Metal4 piece to Metal1, once on the way in and once on the way
-out (840 vias a layer under the first feed, 792 under the second). The script couples the runs end
-to end, which the sum of halves leaves out, and comes out 1.5% (`s12`) and 2.5% (`s23`) above the
-hand figure.
-
-The rows `lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times the hand inductance and
-0.8 and 1.25 times the hand resistance.
-
-| Lump | Pieces (w x l in um) | L_p less M (pH) | Hand L (pH) | Hand R (mohm) | L row (pH) | R row (mohm) |
-|---|---|---|---|---|---|---|
-| `vss` | strap 53 x 76.4 on TopMetal1, return 92 um away | 25.7 - 6.0 | 19.7 | 133 | 15.7 to 25.6 | 106 to 166 |
-| `vssin` | joiner 6 x 16.5 on Metal4; band 53 x 80.2 on Metal5 | 7.3 + 28.0 - 11.3 | 24.1 | 430 | 19 to 31 | 345 to 535 |
-| `vssout` | joiner 6 x 9 on Metal4; band 53 x 53.2 on Metal5 | 3.0 + 15.0 - 5.3 | 12.8 | 252 | 10.2 to 16.6 | 200 to 315 |
+For `s12` and `s23` the bottom plate strap is taken over Metal1 at its own gap, although its base
+load holds the plane beside it, and the via fields join the feed's Metal4 piece to Metal1 once on
+the way in and once on the way out (1,225 vias a layer under the first feed, 1,155 under the
+second). The script couples the runs end to end, which the sum of halves leaves out, and comes out
+0.6% (`s12`) and 2.0% (`s23`) above the hand figure. The rows `lump_s12_*` and `lump_s23_*` hold the
+figures between 0.8 and 1.3 times the hand inductance and 0.8 and 1.25 times the hand resistance.
 
 | Run | Conductor (w x l in um) | Gap (um) | Half loop, `s12` / `s23` (pH) | Plane piece (w in um), `s12` / `s23` |
 |---|---|---|---|---|
 | collector stack | Metal2, 6 or 4 x 11 | 0.54 | 0.49 / 0.67 | Metal1, 7.99 / 5.99 |
-| feed | TopMetal2, 8 x 11.7 | 6.68 over Metal4 | 2.27 | Metal4, 16.81 / 15.94 |
+| feed | TopMetal2, 8 x 16.8 | 6.68 over Metal4 | 3.26 | Metal4, 16.81 / 15.94 |
 | capacitor, first half | TopMetal1, 25 x 14.1 | 4.97 | 1.16 | Metal1, 26.93 |
 | capacitor, second half | Metal5, 26.2 x 12.5 | 3.63 | 0.78 | Metal1, 26.93 |
 | bottom plate strap | Metal5, 5.5 x 5.3 | 3.63 | 0.92 | Metal1, 4.75 / 4.62 |
@@ -297,25 +334,63 @@ The rows `lump_*_l` and `lump_*_r` hold the figures between 0.8 and 1.3 times th
 
 | Lump | Hand L (pH) | Plane squares | Via fields (mohm) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
-| `s12` | 6.22 | 5.15 of Metal1, 0.70 of Metal4 | 64 | 741 | 5.0 to 8.1 | 590 to 925 |
-| `s23` | 6.41 | 5.64 of Metal1, 0.73 of Metal4 | 68 | 806 | 5.1 to 8.3 | 645 to 1010 |
+| `s12` | 7.21 | 5.15 of Metal1, 1.00 of Metal4 | 44 | 752 | 5.8 to 9.4 | 600 to 940 |
+| `s23` | 7.40 | 5.64 of Metal1, 1.05 of Metal4 | 47 | 818 | 5.9 to 9.6 | 655 to 1020 |
 
-The bottom pin's strap is slit down its middle, because metal wider than 30 um both ways needs slits
-(Slt.c). The slits narrow it to 50 um over 60 um of its length, which adds 5% to its resistance.
+The port paths are short against their planes' heights and widths. The sum of long-line halves
+leaves out the path's two ends, where the loop closes through the pins and the stack, and gives the
+plane the same share of each loop as its conductor, although the plane's band is wider. Both only
+lower the plane's share, so the hand figure is an upper one, and the script comes out 0.62 (`vssin`)
+and 0.70 (`vssout`) of it. The rows hold the inductance between 0.55 and 1.05 times the hand figure,
+and the resistance between 0.8 and 1.25 times the hand resistance. In the hand resistance the via
+fields of the pin column join the Metal4 strap run to the next run (888 vias a layer on the input,
+1,036 on the output with the strip beside the output capacitor), and on the output those under the
+capacitor join its Metal3 runs to the Metal1 runs (3,108 vias a layer).
+
+| Run | Conductor (w x l in um) | Gap (um) | Half loop (pH) | Plane piece (w in um) |
+|---|---|---|---|---|
+| `vssin`: RFIN strap | Metal5, 8 x 7.4 | 0.54 over Metal4 | 0.26 | Metal4, 10.06 |
+| `vssin`: capacitor, first half | Metal5, 28.4 x 12.1 | 3.63 | 0.71 | Metal1, 36.57 |
+| `vssin`: capacitor, second half | TopMetal1, 27.2 x 12.1 | 4.97 | 0.93 | Metal1, 38.88 |
+| `vssin`: feed | TopMetal2, 8 x 2.4 | 9.77 | 0.55 | Metal1, 21.98 |
+| `vssin`: B1's stack | Metal2, 8 x 10 | 0.54 | 0.35 | Metal1, 9.99 |
+| `vssout`: C3's stack | Metal2, 8 x 6 | 0.54 | 0.21 | Metal1, 9.99 |
+| `vssout`: link | TopMetal2, 8 x 1 | 9.77 | 0.23 | Metal1, 20.48 |
+| `vssout`: capacitor, first half | TopMetal1, 33 x 10.1 | 2.91 | 0.44 | Metal3, 37.66 |
+| `vssout`: capacitor, second half | Metal5, 34.2 x 10.1 | 1.57 | 0.25 | Metal3, 36.16 |
+| `vssout`: RFOUT strap | Metal5, 8 x 7.5 | 0.54 over Metal4 | 0.26 | Metal4, 10.06 |
+
+`vss` is a plain bar 6 um long and 9.7 um wide on TopMetal1, 1.15 pH by the bar formula and 57 mohm
+at 60 GHz, and its rows hold it between 0.8 and 1.3 times that inductance and 0.8 and 1.25 times
+that resistance.
+
+| Lump | Hand L (pH) | Plane squares | Via fields (mohm) | Hand R (mohm) | L row (pH) | R row (mohm) |
+|---|---|---|---|---|---|---|
+| `vssin` | 2.80 | 1.75 of Metal1, 0.74 of Metal4 | 30 | 311 | 1.54 to 2.0 | 250 to 390 |
+| `vssout` | 1.39 | 0.65 of Metal1, 0.55 of Metal3, 0.75 of Metal4 | 15 | 222 | 0.77 to 1.0 | 175 to 280 |
+| `vss` | 1.15 | 0.62 of TopMetal1 | | 57 | 0.92 to 1.50 | 46 to 71 |
+
+The plan holds `vssout` at most 1 pH and `vssin` and `vss` at most 2 pH, and the rows
+`lump_vssout_l`, `lump_vssin_l` and `lump_vss_l` carry those limits together with their hand bounds:
+`lump_vssout_l` and `lump_vssin_l` end at 1 and 2 pH instead of 1.05 times their hand figures, and
+`lump_vss_l` already ends below 2 pH.
+
+Each ground pin's own stack from TopMetal2 to Metal4 (6 TopVia2, 30 TopVia1 and 120 Via4 cuts) is in
+no lump. The two pins of a port add about 0.17 ohm in parallel, at DC and at 60 GHz.
 
 ### DC resistance
 
-The supply current of all three stages reaches the VSS pin through `vss`, and that of stages two and
-three crosses `s12` and `s23` on its way, so these three lumps also have rows on their DC resistance
-(`lump_*_r_dc`). Each joiner and bridge of the other lumps has every metal under its tagged one.
+The supply current of all three stages reaches the VSS pin through `vssin` and `vss`, and that of
+stages two and three crosses `s12` and `s23` on its way, so these four lumps also have rows on their
+DC resistance (`lump_*_r_dc`). The rows hold the figure between 0.95 times the lower bound and the
+upper bound.
 
-The bottom pin's strap has every metal from Metal1 to TopMetal1, joined by via fields over its whole
-area, so both bounds take the six in parallel (9.08 mohm/sq). The lower bound counts TopMetal1's
-76.4 um over the full 53 um width. The upper bound counts the 78.5 um that Metal1 to Metal5 run up to
-the bottom row of tiles, over the 50 um beside the slits, and adds the TopVia1 field (5,040 vias).
+The VSS pin's stack runs from TopMetal1 down to the column's Metal1, so the lower bound takes the six
+metals in parallel (9.08 mohm/sq) over its 0.62 squares. The upper bound gives Metal1 to Metal4 no
+share, because they are reached through the Via4 field, and takes TopMetal1 and Metal5 alone.
 
 A sheet lump's DC current spreads over its plane and every row that the two arrays under it share,
-along the 64.6 um from the collector stack to the far side of the base stack. The lower bound takes
+along the 69.7 um from the collector stack to the far side of the base stack. The lower bound takes
 the shared rows as continuous sheets of Metal1 to Metal5 (18.3 mohm/sq), in parallel with the
 plane's Metal1 to Metal4 along the arrays' top (7.57 um, 23.2 mohm/sq) and its Metal1 above without
 the holes (26.93 um). The upper bound takes the arrays' Metal5 sheets over the shared rows and the
@@ -325,17 +400,23 @@ of a tile and gathers to the bridge on the other side (2.03 squares a tile, and 
 that for the part of a tile that the run covers), and each gap between tiles counts as its bridge
 (0.25 square inside an array, 0.5 between two arrays). The plane adds its Metal1 to Metal4 along the
 arrays' top and 15.43 um of Metal1 above, which is all that it keeps beside the collector's drop.
-The rows hold the figure between 0.95 times the lower bound and the upper bound.
+
+`vssin` carries its DC current the same way over the 44 um from RFIN's column to the far side of B1's
+stack, over the input plane and the eight rows of AGB1, which the Metal5 strip down AGB1's left edge
+joins to the column. The lower bound takes AGB1's rows as continuous Metal1 to Metal5 over the
+41.6 um of its sheet under the path, in parallel with the plane's 2 um of Metal1 to Metal4 along the
+arrays' top and 33.5 um of Metal1 above. The upper bound takes AGB1's Metal5 sheet, each row of tiles
+as its own strip (3.41 squares), and the plane with only the 29.9 um of Metal1 above its gaps.
 
 | Lump | Lower bound (mohm) | Upper bound (mohm) | DC row (mohm) |
 |---|---|---|---|
-| `vss` | 1.44 squares, 13.1 | 1.57 squares and 0.44 of TopVia1, 14.7 | 12.4 to 14.7 |
-| `s12` | 3.66 of the rows with 113 of the plane, 3.55 | 20.4 of Metal5 with 10.7 of tiles and 138 of the plane, 6.69 | 3.38 to 6.69 |
-| `s23` | 3.14 of the rows with 113 of the plane, 3.05 | 17.5 of Metal5 with 9.48 of tiles and 138 of the plane, 5.89 | 2.90 to 5.89 |
+| `vss` | six metals over 0.62 squares, 5.62 | TopMetal1 and Metal5 over 0.62 squares, 9.24 | 5.34 to 9.24 |
+| `vssin` | 3.55 of AGB1's rows with 113 of the plane, 3.45 | 17.1 of Metal5 with 9.90 of tiles and 123 of the plane, 5.96 | 3.27 to 5.96 |
+| `s12` | 3.95 of the rows with 122 of the plane, 3.82 | 21.8 of Metal5 with 11.5 of tiles and 149 of the plane, 7.17 | 3.63 to 7.17 |
+| `s23` | 3.38 of the rows with 122 of the plane, 3.29 | 18.7 of Metal5 with 10.2 of tiles and 149 of the plane, 6.30 | 3.13 to 6.30 |
 
-The lumps hold no DC resistance for the height of the arrays between the bottom pin's strap and the
-row, because every plate of a stage's arrays is on that stage's ground node. The stages' supply
-current crosses that height on its way to the strap. AGC1 alone would add 6.1 squares of its tile
-stacks, 110 to 200 mohm by the two methods above, and the arrays joined beside it on every row carry
-part of the current. The stage grounds in the drawing therefore sit further above the VSS pin than the
-operating point of the lumped core shows.
+The VSS pin's own cuts are in no lump: 66 TopVia1 and 300 Via4 cuts, about 63 mohm, which drop about
+0.9 mV at the core's 13.7 mA when the VSS pin alone carries the supply current, as in the
+specification's wiring. Once the integrator joins the ground pins, RFIN's and RFOUT's pins share the
+current. The lumps also hold no DC resistance inside the arrays, because every plate of a stage's
+arrays is on that stage's ground node.
