@@ -37,10 +37,12 @@ COMP -> trim logic (clk, rst_n, trim_start) -> TRIM4..0, trim_done
 ```
 
 Each de-Q rppd load (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain, because each
-common-emitter stage alone has a Rollett k near 0.3 at 60 GHz.
+common-emitter stage alone has a Rollett k near 0.3 at 60 GHz. A fifth, from C3 to AGC3's plate,
+loads the output node.
 
 RFIN and RFOUT each sit between two ground pins of their own (VSSIN and VSSOUT in the simulated
-netlist, the VSS net in the layout), and the bottom VSS pin carries the supply's return.
+netlist, the VSS net in the layout), and the VSS pin below RFIN's lower ground pin carries the
+supply's return.
 
 ## Design choices
 
@@ -56,7 +58,8 @@ typ, at a falling fT).
 Each common-emitter stage alone has k near 0.3 at 60 GHz. An rppd de-Q load across each interstage
 tank (C1, B2, C2 and B3 to their AC grounds) sets the interstage gain and keeps k above 2 at every
 corner. The inductors (41 to 137 pH) were tuned on the drawn core, whose RF nodes carry 28 to 62 fF
-of wiring capacitance, and retuned once the interstage ground planes were drawn.
+of wiring capacitance, and retuned once the interstage ground planes were drawn. They have not been
+retuned for the port grounds drawn since (Layout).
 
 Every inductor returns to a cap_cmim array of its own: AGB1 and AGC1 of 24 cells (22.6 pF), AGB2,
 AGB3, AGC2 and AGC3 of 28. An array shared by two inductors closes a loop around a stage through the
@@ -64,7 +67,7 @@ array's impedance, and on the drawn core the shared arrays of the first plan rea
 0.32 in the band. The two collector arrays of stages two and three are both on VCC, so the supply
 reaches each on its plates, away from the inductor's return, and they meet only through their
 capacitors. Each array is a TopMetal1 sheet over its grounded Metal5 bottom plates, reached through
-a neck from its pin; the necks and sheets come to 3.1 to 4.6 pH and 0.19 to 0.46 ohm at 60 GHz, which
+a neck from its pin; the necks and sheets come to 3.1 to 4.7 pH and 0.19 to 0.47 ohm at 60 GHz, which
 the inductors absorb.
 
 ## Layout
@@ -79,9 +82,13 @@ The ground is one drawn net, VSS, and is laid out as three stage grounds. Each s
 substrate ring and two arrays share one stretch of the Metal1 to Metal5 ground, and a ground plane
 under each interstage path (from C1 to B2 and from C2 to B3) joins the stage grounds right under the
 signal, so that the interstage current returns beside its own path. RFIN and RFOUT each sit between
-two ground pins on the core's edge (ground-signal-ground), drawn into stage one's and stage three's
-ground, and the bottom VSS pin reaches AGC1's array through a strap as wide as the array on Metal1
-to TopMetal1, which carries the supply current back with a drop of about 0.3 mV.
+two ground pins on the core's edge (ground-signal-ground), on a column of Metal1 to Metal4 that a
+ground plane under the port's own path joins to its stage's row, so that the port's return runs
+beside its signal. The input and output capacitors keep a 25 um capacitor's area but stand tall
+across their paths (23 x 27.2 and 19 x 33 um), stage three's collector stack ends right at the output
+capacitor, and C3's de-Q load hangs from the collector's drop under that stack onto AGC3's sheet. The
+VSS pin is a TopMetal1 pin on RFIN's column below its lower ground pin, so the supply current returns
+through stage one's ground and the input plane.
 
 ![The drawn core](doc/layout.png)
 
@@ -92,13 +99,24 @@ inductance elsewhere), moves the named device terminals of the extraction onto n
 inserts the lumps between them. The lumps script also splits the ground: each stage's emitters,
 substrate, array plates and wiring capacitance go onto a stage ground node (vss1 to vss3), the
 stage nodes are joined by sheet lumps (s12, s23) whose return runs on the signal path above the
-plane, and the bottom pin and the two pairs of RF ground pins reach their stages through lumps of
-their own (vss, vssin, vssout). The ground pins beside RFIN and RFOUT become the core's ports VSSIN
-and VSSOUT in that netlist. Every bench simulates it as the core, and returns each RF port to its
-own ground pins. LVS compares the
-drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with estimated wiring
-(`circuits/gemshunt_core_est.sp`) carries the same devices and is what `stab_schematic` simulates.
+plane, the two pairs of RF ground pins reach stages one and three along the planes under their
+ports' paths (vssin, vssout), and the VSS pin reaches RFIN's ground pins across their column (vss).
+The ground pins beside RFIN and RFOUT become the core's ports VSSIN and VSSOUT in that netlist.
+Every bench simulates it as the core, and returns each RF port to its own ground pins. LVS compares
+the drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with estimated
+wiring (`circuits/gemshunt_core_est.sp`) carries the same devices and is what `stab_schematic`
+simulates.
 `doc/lumps.md` gives the method and the hand bounds that the lumps rows hold.
+
+The port grounds bring vssin, vssout and vss to 1.75, 0.98 and 1.15 pH, against 24.1, 12.8 and
+19.7 pH before (`signoff sim signoff/gemshunt.toml lumps`). On the extracted core with its lumps at
+typ, with C3's load at 2 x 0.8 um and the inductors as tuned before, S21 at 60 GHz is 22.2 dB, S11
+in the band at most -7.2 dB, NF 4.69 dB and k at least 14.9, and with every ground pin joined the
+amplifier tolerates 1.66 pH of common inductance (`signoff sim signoff/gemshunt.toml BENCH --corner
+typ` for sparam, noise and stab). The input match moved, because RFIN's ground pins no longer add
+22 pH to the input loop and the plane under the input path adds 5.5 fF to RFIN and 6.6 fF to B1. In
+the same stab run the ground loop of AGB3 reads 0.111 in the band, above the project row's 0.1
+(0.078 on the core before the redraw), because stage one's ground now sits close to the input port's.
 
 ![npn13G2 fT, NFmin and MSG against current density](doc/device_tables.png)
 
@@ -276,7 +294,7 @@ and its three planted faults 5 min 33 s, and 16 min 20 s at commit 5e2cfd0 with 
 | Pin | Direction | Function |
 |---|---|---|
 | RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is not matched to 50 ohm (its S22 is in the datasheet's Touchstone files) |
-| VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its bottom pin carries the supply return |
+| VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its TopMetal1 pin below RFIN's lower ground pin carries the supply return |
 | VSSIN, VSSOUT | ground | the two VSS pins on either side of RFIN (VSSIN) and of RFOUT (VSSOUT), each drawn into its own stage's ground; they carry the ports' returns and are the VSS net in the layout |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
 | TRIM4..TRIM0 | input | trim code, CMOS levels; code 0 gives -25% and code 31 +25% of the stage-one target |
