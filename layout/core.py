@@ -707,6 +707,8 @@ def build():
         (plate[0], cout + COUT[0] / 2, "metal3", (middle, COUT[1], "topmetal1"), tiles),
         (cout + COUT[0] / 2, plate[1], "metal3", (middle, COUT[1] + 1.2, "metal5"), tiles),
         (plate[1], WIDTH, "metal4", (sum(rfout) / 2, rfout[1] - rfout[0], "metal5"), band)], METALS[:4], spread["gc3"])
+
+    # Tag the supply pin's stack across RFIN's column, a plain strap with no return drawn
     d.rect("topmetal1", (0, vss_pin[0], COLUMN, vss_pin[1]), ("vss", "x"), stacked=METALS[:5])
 
     # Ground each interstage path from below, joining the two rows
