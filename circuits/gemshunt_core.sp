@@ -4,6 +4,9 @@
 .subckt gemshunt_core RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3
 
 * stage one: 8 one-emitter devices at 0.34 mA, the flat bottom of NFmin
+* The emitters return to the stage ground through 28 pH of drawn strap (le1 in the estimated view). That
+* inductance gives the input a real part without noise and keeps it resistive below the band, where the
+* ground tolerance is set; at 21 pH S11 at ff_wcs rises past -8 dB.
 xq1_1 C1 B1 VSS VSS npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
 xq1_2 C1 B1 VSS VSS npn13G2 Nx=1
 xq1_3 C1 B1 VSS VSS npn13G2 Nx=1
@@ -14,6 +17,8 @@ xq1_7 C1 B1 VSS VSS npn13G2 Nx=1
 xq1_8 C1 B1 VSS VSS npn13G2 Nx=1
 
 * stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
+* Stage three's emitters return through 38 pH of drawn strap (le3 in the estimated view), which takes out
+* the gain that the matched output adds without a DC drop in the VB23 mirror.
 xq2_1 C2 B2 VSS VSS npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
 xq2_2 C2 B2 VSS VSS npn13G2 Nx=1
 xq3_1 C3 B3 VSS VSS npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
@@ -27,10 +32,11 @@ xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=25u l=25u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
-xrc1 C1 AGC1 VSS rppd w=2u l=1.26u  $ 198 ohm
-xrb2 B2 AGB2 VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
+xrc1 C1 AGC1 VSS rppd w=2u l=2.75u  $ 390 ohm, light, for NF at ss_bcs
+xrb2 B2 AGB2 VSS rppd w=2u l=1.82u  $ 270 ohm, the main load of the first interstage
 xrc2 C2 VCC VSS rppd w=1u l=2.13u  $ 617 ohm
 xrb3 B3 AGB3 VSS rppd w=1u l=1.04u  $ 338 ohm
+xrc3 C3 VCC VSS rppd w=3u l=1.47u  $ 150 ohm to the AGC3 plate (VCC here): with LC3 the output node sits near 50 ohm
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
 xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u

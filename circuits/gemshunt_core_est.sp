@@ -3,6 +3,8 @@
 .subckt gemshunt_core_est RFIN RFOUT VCC VSS VB1 VB23 VREFD AGC1 B1 C1 B2 C2 B3 C3 AGB1 AGB2 AGB3 AGC2 AGC3 SENSE VSSIN VSSOUT
 
 * stage one: 8 one-emitter devices at 0.34 mA, the flat bottom of NFmin
+* The emitter return (le1) is drawn at 28 pH: it gives the input a real part without noise and keeps it
+* resistive below the band, where the ground tolerance is set.
 xq1_1 c1d b1d e1 vss1 npn13G2 Nx=1  $ loaded input near 50 ohm with S11 and NF both in budget
 xq1_2 c1d b1d e1 vss1 npn13G2 Nx=1
 xq1_3 c1d b1d e1 vss1 npn13G2 Nx=1
@@ -13,6 +15,8 @@ xq1_7 c1d b1d e1 vss1 npn13G2 Nx=1
 xq1_8 c1d b1d e1 vss1 npn13G2 Nx=1
 
 * stages two and three at 2.2 mA per emitter, the knee of MSG and the peak of fT
+* Stage three's emitter return (le3) is drawn at 38 pH, which takes out the gain that the matched output
+* adds without a DC drop in the VB23 mirror.
 xq2_1 c2d b2d e2 vss2 npn13G2 Nx=1  $ same density as Q3 and D23, all fed from VB23
 xq2_2 c2d b2d e2 vss2 npn13G2 Nx=1
 xq3_1 c3d b3d e3 vss3 npn13G2 Nx=1  $ one more emitter than Q2 for the 50 ohm load
@@ -22,11 +26,11 @@ xq3_3 c3d b3d e3 vss3 npn13G2 Nx=1
 * Wiring estimates below are taken from the drawn core's lumps (60 GHz) and extraction at typ
 
 * emitter returns to each stage's own ground: at 60 GHz 5 pH adds wT x Le, about 6 ohm, to Q1's input
-le1 e1 e1r 3p
+le1 e1 e1r 28p
 rle1 e1r vss1 0.037
 le2 e2 e2r 2.2p
 rle2 e2r vss2 0.066
-le3 e3 e3r 2.2p
+le3 e3 e3r 38p
 rle3 e3r vss3 0.066
 
 * stage grounds: the sheets between the stages, the bottom VSS pin's strap, and each RF port's ground pins
@@ -60,7 +64,7 @@ cwc1 C1 vss1 56f
 cwb2 B2 vss2 34f
 cwc2 C2 vss2 29f
 cwb3 B3 vss3 35f
-cwc3 C3 vss3 28f
+cwc3 C3 vss3 33f
 cwin RFIN vss1 15f
 cwout RFOUT vss3 14f
 
@@ -71,10 +75,11 @@ xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=25u l=25u
 
 * de-Q loads: each CE stage alone has k near 0.3, so these set the interstage gain and keep k high
-xrc1 C1 agc1p VSS rppd w=2u l=1.26u  $ 198 ohm
-xrb2 B2 agb2p VSS rppd w=2u l=0.91u  $ 152 ohm, the main stabilising load at fast_cold
+xrc1 C1 agc1p VSS rppd w=2u l=2.75u  $ 390 ohm, light, for NF at ss_bcs
+xrb2 B2 agb2p VSS rppd w=2u l=1.82u  $ 270 ohm, the main load of the first interstage
 xrc2 C2 agc2p VSS rppd w=1u l=2.13u  $ 617 ohm
 xrb3 B3 agb3p VSS rppd w=1u l=1.04u  $ 338 ohm
+xrc3 C3 agc3p VSS rppd w=3u l=1.47u  $ 150 ohm: with LC3 the output node sits near 50 ohm
 
 * base feeds into the base AC grounds, 1 kohm keeps the feed noise off the grounds
 xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u
