@@ -11,7 +11,7 @@ LUMPED := build/layout/gemshunt_core_lumped.sp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
-.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study flow clean
+.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study spread flow clean
 
 all: rtl
 
@@ -60,6 +60,10 @@ test: setup logic-test layout
 derive: setup $(LUMPED)
 	for corner in typ slow_cold slow_hot fast_cold; do $(PYTHON) scripts/derive_gain.py --corner $$corner || exit 1; done
 	$(PYTHON) scripts/derive_gain.py --core schematic --corner typ --rgnd-scale 1,3,10,30,100
+
+# S21 at 60 GHz at typ with one corner factor moved at a time (doc/gain_spread.md)
+spread: setup $(LUMPED)
+	$(PYTHON) scripts/gain_spread.py
 
 # Replica study: trim through a two-emitter replica, 20 samples at typ
 replica-study: setup $(LUMPED)

@@ -236,6 +236,7 @@ Other targets:
 | `make corners` | `signoff run signoff/gemshunt.toml` alone: every bench at every corner, with the mismatch samples |
 | `make trim SEED=3` | the trim search on transistors for one mismatch sample at typ; prints the code and currents |
 | `make derive` | the gain derivation against ngspice at every corner on the drawn core, and an R_GND sweep on the schematic |
+| `make spread` | S21 at 60 GHz at typ with one corner factor (process, passives, HBT, supply, temperature) moved to each end (`doc/gain_spread.md`) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (`doc/corners.md`) |
 | `make schematic-figures` | the RF, trim and power benches on the schematic core with estimated wiring, at the four corners |
 | `make tables` | npn13G2 sweeps of fT, gm/IC, MSG and NFmin against current density (`doc/device_tables.txt`) |
