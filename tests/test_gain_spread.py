@@ -70,3 +70,19 @@ def test_the_configuration_reads_back_with_every_corner():
 def test_a_configuration_without_the_sparam_bench_fails():
     with pytest.raises(SystemExit):
         gain_spread.configuration({"library": {}, "bench": [{"name": "noise"}]}, corners())
+
+
+def test_a_core_drawn_before_the_views_is_named():
+    print("spread: a netlist without xrc3, an old xrc1 and a 3 pH stage-one emitter return")
+    view = "xrc1 C1 AGC1 VSS rppd w=2u l=2.75u  $ 390 ohm\nxrc3 C3 VCC VSS rppd w=3u l=1.47u\nxrf1 AGB1 VB1 VSS rppd w=1u l=3.6u\n"
+    netlist = "xrc1 C1 agc1p VSS rppd l=1.26u w=2u\nllump_e1 a b 3.04e-12\nllump_e3 c d 3.8e-11\n"
+    estimated = "le1 e1 e1r 28p\nle3 e3 e3r 38p\n"
+    notes = gain_spread.core_differences(view, netlist, estimated)
+    assert notes == ["xrc1 is drawn l=1.26u w=2u against l=2.75u w=2u", "xrc3 is not in it",
+                     "the emitter return e1 is 3.0 pH against 28 pH"]
+
+
+def test_a_core_drawn_as_the_views_has_no_note():
+    view = "xrc1 C1 AGC1 VSS rppd w=2u l=2.75u\n"
+    netlist = "xrc1 C1 agc1p VSS rppd l=2.75u w=2u\nllump_e1 a b 28e-12\n"
+    assert gain_spread.core_differences(view, netlist, "le1 e1 e1r 28p\n") == []
