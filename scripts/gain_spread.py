@@ -186,11 +186,12 @@ def main():
     parser.add_argument("--work", default=str(kit.ROOT / "build" / "spread"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", default=str(DOCUMENT))
+    parser.add_argument("--config", default=str(CONFIG), help="the configuration whose cells and sparam bench are run")
     args = parser.parse_args()
     work = Path(args.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    signoff = tomllib.loads(CONFIG.read_text())
+    signoff = tomllib.loads(Path(args.config).read_text())
     corners = spread_corners(kit.corners()[BASE])
     config = work / "spread.toml"
     config.write_text(configuration(signoff, corners))
