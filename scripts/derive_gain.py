@@ -190,7 +190,7 @@ def predict(values, y_stage, deq, ideal_ground=False):
     self_b2 = alone(1 / branch(inductors["LB2"]), z_g["AGB2"]) + 1 / (deq["rb2"] + plates["AGB2"])
     self_b3 = alone(1 / branch(inductors["LB3"]), z_g["AGB3"]) + 1 / (deq["rb3"] + plates["AGB3"])
     self_c2 = alone(1 / branch(inductors["LC2"]), z_g["AGC2"]) + 1 / (deq["rc2"] + plates["AGC2"])
-    self_c3 = alone(1 / branch(inductors["LC3"]), z_g["AGC3"])
+    self_c3 = alone(1 / branch(inductors["LC3"]), z_g["AGC3"]) + 1 / (deq["rc3"] + plates["AGC3"])
 
     jw = 1j * OMEGA
     y1, y2, y3 = y_stage
