@@ -19,10 +19,9 @@ TONE = 60e9
 BAND = (57e9, 64e9)
 FIT_BAND = (54e9, 67e9)
 SMALL_DBM = -50.0
-# The gain is fitted about 0.3 dB into compression, 8 dB below the output level where stage three clips
-FIT_BACKOFF_DB = 8.0
-FIT_DROP_MIN_DB = 0.15
-FIT_TRIES = 3
+# The level search starts 5 dB below the input level that would bring the output to 0 dBm
+FIT_BACKOFF_DB = 5.0
+FIT_TRIES = 6
 STOP = "1n"
 # ngspice can stop with 'timestep too small' on the last point of a hard-driven run, so a failed
 # run is repeated once, 10 ps longer
@@ -180,21 +179,28 @@ def main():
     y22 = fit.port_admittance(frequency, g_out, c_out, l_out)
     gm, f0, q = fit.gain_fit(frequency[chosen], s[chosen, 1, 0], y11[chosen], y22[chosen])
 
-    # Run the transistors into compression, moving up if the drop is too small to fit
+    # Run the transistors into compression at two levels, one in each fit window
     small_gain = transistor_tone(env, folder, SMALL_DBM)
-    level = math.floor(-FIT_BACKOFF_DB - s21_transistor_db)
+    points = []
+    level = round(-FIT_BACKOFF_DB - s21_transistor_db, 1)
     for _ in range(FIT_TRIES):
-        drop = small_gain - transistor_tone(env, folder, level)
-        if drop >= FIT_DROP_MIN_DB:
+        points.append((level, small_gain - transistor_tone(env, folder, level)))
+        pair = fit.fit_pair(points)
+        if pair:
             break
-        level += 3
+        level = fit.next_fit_level(points)
     else:
-        raise SystemExit(f"model: the transistors compress by only {drop:.3f} dB at {level - 3} dBm")
+        found = ", ".join(f"{drop:.3f} dB at {level:+.1f} dBm" for level, drop in points)
+        raise SystemExit(f"model: no fit level in each window after {FIT_TRIES} transients: {found}")
+    (low, low_drop), (high, high_drop) = pair
     y11_tone = fit.port_admittance(TONE, g_in, c_in, l_in)
-    i_sat = fit.saturation_current(level, drop, y11_tone, gm, fit.shape(TONE, f0, q))
+    try:
+        i_sat, p = fit.limit_fit([low, high], [low_drop, high_drop], y11_tone, gm, fit.shape(TONE, f0, q))
+    except ValueError as error:
+        raise SystemExit(f"model: the limit fit failed: {error}")
 
     parameters = {"g_in": g_in, "c_in": c_in, "l_in": l_in, "g_out": g_out, "c_out": c_out, "l_out": l_out,
-                  "gm": gm, "f0": f0, "q": q, "i_sat": i_sat, "in_psd": fit.noise_density(noise["nf_db"])}
+                  "gm": gm, "f0": f0, "q": q, "i_sat": i_sat, "p": p, "in_psd": fit.noise_density(noise["nf_db"])}
     (folder / "gemshunt_lna.card").write_text(f"* gemshunt_lna fitted to the transistors at {corner}\n"
                                               f"{card(parameters, f'gemshunt_lna_{corner}')}\n")
 
@@ -204,7 +210,7 @@ def main():
     if not np.allclose(model_frequency, frequency):
         raise SystemExit("model: the model's sweep differs from the transistors'")
     model_nf = model_noise(folder, osdi, parameters)
-    levels = [SMALL_DBM] + [level + step for step in range(-12, 13)]
+    levels = [SMALL_DBM] + [high + step / 2 for step in range(-24, 25)]
     gains = model_gains(folder, osdi, parameters, levels)
     ip1db = p1db.compression_point(levels, gains)
 
@@ -214,7 +220,8 @@ def main():
     in_band = band(frequency, *BAND)
     error = 20 * np.log10(abs(model_s[:, 1, 0])) - 20 * np.log10(abs(s[:, 1, 0]))
     s21_model_db = 20 * math.log10(abs(model_s[tone_index, 1, 0]))
-    print(f"model: gm {gm * 1e3:.1f} mS, f0 {f0 / 1e9:.2f} GHz, q {q:.2f}, i_sat {i_sat * 1e3:.2f} mA", flush=True)
+    print(f"model: gm {gm * 1e3:.1f} mS, f0 {f0 / 1e9:.2f} GHz, q {q:.2f}, i_sat {i_sat * 1e3:.2f} mA, p {p:.3f}",
+          flush=True)
     print(f"s21_transistor_db = {s21_transistor_db:.6g}")
     print(f"s21_db = {s21_model_db:.6g}")
     print(f"s21_err_db = {abs(error[tone_index]):.6g}")
@@ -222,12 +229,15 @@ def main():
     print(f"nf_transistor_db = {noise['nf_db']:.6g}")
     print(f"nf_db = {model_nf:.6g}")
     print(f"gain_small_db = {small_gain:.6g}")
-    print(f"fit_level_dbm = {level:.6g}")
-    print(f"fit_drop_db = {drop:.6g}")
+    print(f"fit_low_dbm = {low:.6g}")
+    print(f"fit_low_drop_db = {low_drop:.6g}")
+    print(f"fit_high_dbm = {high:.6g}")
+    print(f"fit_high_drop_db = {high_drop:.6g}")
     print(f"ip1db_dbm = {ip1db:.6g}")
     print(f"op1db_dbm = {ip1db + gains[0] - 1:.6g}")
     print(f"p1db_check_db = {check_drop:.6g}")
     print(f"i_sat_ma = {i_sat * 1e3:.6g}")
+    print(f"limit_p = {p:.6g}")
 
 
 if __name__ == "__main__":

@@ -23,13 +23,14 @@ module gemshunt_lna(rfin, rfout, vss);
     parameter real f0 = 60G from (0:inf);       // Hz, centre of the gain
     parameter real q = 2 from (0:inf);          // quality factor of the gain shape
 
-    // Compression: i_out = i_sat * tanh(gm * v_tank / i_sat)
+    // Compression, Rapp's limit: i_out = gm * v_tank / (1 + |gm * v_tank / i_sat|^(2 p))^(1 / (2 p))
     parameter real i_sat = 10m from (0:inf);    // A, output current limit
+    parameter real p = 1.5 from [0.5:20];       // sharpness of the knee
 
     // Noise: F = 1 + i_n^2 * 50 ohm / (4 k T0), from a noise current across the input
     parameter real in_psd = 0 from [0:inf);     // A^2/Hz
 
-    real w0;
+    real w0, drive;
 
     analog begin
         w0 = 2 * `M_PI * f0;
@@ -46,7 +47,8 @@ module gemshunt_lna(rfin, rfout, vss);
         I(tank_l, vss) <+ 1 / (q * w0) * ddt(V(tank_l, vss)) - V(tank, vss);
 
         // Output current with its limit
-        I(rfout, vss) <+ i_sat * tanh(gm * V(tank, vss) / i_sat);
+        drive = gm * V(tank, vss);
+        I(rfout, vss) <+ drive / pow(1 + pow(abs(drive / i_sat), 2 * p), 1 / (2 * p));
 
         // Output admittance
         I(rfout, vss) <+ g_out * V(rfout, vss) + c_out * ddt(V(rfout, vss)) + V(out_l, vss);

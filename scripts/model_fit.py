@@ -75,19 +75,32 @@ def gain_fit(frequency, s21, y11, y22):
     return gm, f0_ghz * 1e9, q
 
 
-def tanh_gain(x):
-    """Fundamental of i_sat tanh(x sin t) over its small-signal value, for a peak drive x = gm v / i_sat."""
+# Sharpness of the knee that the fit and the compiled model accept; at 20 the limit is a clipper in
+# all but name
+SHARPNESS = (0.5, 20.0)
+
+
+def limit(u, p):
+    """Rapp's limit normalised to i_sat: u / (1 + |u|^(2p))^(1/(2p))."""
+    size = abs(u)
+    if size <= 1:
+        return u / (1 + size ** (2 * p)) ** (1 / (2 * p))
+    return math.copysign((1 + size ** (-2 * p)) ** (-1 / (2 * p)), u)
+
+
+def limit_gain(x, p):
+    """Fundamental of i_sat limit(x sin t, p) over its small-signal value, for a peak drive x = gm v / i_sat."""
     if x < 1e-6:
         return 1.0
-    integral, _ = quad(lambda t: math.tanh(x * math.sin(t)) * math.sin(t), 0, math.pi)
-    return 2 * integral / (math.pi * x)
+    integral, _ = quad(lambda t: limit(x * math.sin(t), p) * math.sin(t), 0, math.pi / 2, limit=200)
+    return 4 * integral / (math.pi * x)
 
 
-def drive_for_drop(drop_db):
-    """Peak drive x at which the tanh limit has cut the fundamental by drop_db."""
-    if not 0 < drop_db < 20:
+def drive_for_drop(drop_db, p):
+    """Peak drive x at which the limit has cut the fundamental by drop_db."""
+    if not 1e-3 <= drop_db <= 20:
         raise ValueError(f"a compression of {drop_db:.3g} dB can't set the limit")
-    return brentq(lambda x: 20 * math.log10(tanh_gain(x)) + drop_db, 1e-3, 1e3)
+    return brentq(lambda x: 20 * math.log10(limit_gain(x, p)) + drop_db, 1e-6, 1e4, xtol=1e-12)
 
 
 def tone_amplitude(level_dbm):
@@ -95,11 +108,82 @@ def tone_amplitude(level_dbm):
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (level_dbm / 10))
 
 
-def saturation_current(level_dbm, drop_db, y11, gm, shape_at_tone):
-    """i_sat that gives the measured drop at this available input level.
+def saturation_current(level_dbm, drop_db, y11, gm, shape_at_tone, p):
+    """i_sat that gives the measured drop at this available input level, for a knee of sharpness p.
     The tank's voltage is the input node's voltage times the tank response, so the drive is known."""
     v_in = tone_amplitude(level_dbm) / abs(1 + Z0 * y11)
-    return gm * v_in * abs(shape_at_tone) / drive_for_drop(drop_db)
+    return gm * v_in * abs(shape_at_tone) / drive_for_drop(drop_db, p)
+
+
+def limit_fit(levels_dbm, drops_db, y11, gm, shape_at_tone):
+    """i_sat and p that give the measured drops at two available input levels.
+    With the lower level's drop held, the higher level's drop grows with p, so p is a root in SHARPNESS."""
+    if len(levels_dbm) != 2 or len(drops_db) != 2:
+        raise ValueError("the limit is fitted from exactly two levels")
+    (low, low_drop), (high, high_drop) = sorted(zip(levels_dbm, drops_db))
+    if not all(map(math.isfinite, (low, high, low_drop, high_drop))):
+        raise ValueError("a fit level or drop is not finite")
+    if high - low < 0.5:
+        raise ValueError(f"the fit levels {low:.2f} and {high:.2f} dBm are too close to set a knee")
+    if not 0 < low_drop < high_drop:
+        raise ValueError(f"the drop does not grow with the level: {low_drop:.3f} dB at {low:.2f} dBm, "
+                         f"{high_drop:.3f} dB at {high:.2f} dBm")
+    ratio = 10 ** ((high - low) / 20)
+
+    def miss(p):
+        return -20 * math.log10(limit_gain(drive_for_drop(low_drop, p) * ratio, p)) - high_drop
+
+    softest, sharpest = SHARPNESS
+    if miss(softest) > 0 or miss(sharpest) < 0:
+        raise ValueError(f"no knee of sharpness {softest:g} to {sharpest:g} gives {low_drop:.3f} dB at "
+                         f"{low:.2f} dBm and {high_drop:.3f} dB at {high:.2f} dBm")
+    p = brentq(miss, softest, sharpest, xtol=1e-9)
+    return saturation_current(low, low_drop, y11, gm, shape_at_tone, p), p
+
+
+# Drop windows (dB) of the two fit levels, and the drop that the level search aims at in each
+FIT_WINDOWS = ((0.1, 0.3), (0.45, 0.8))
+FIT_TARGETS = (0.2, 0.6)
+# The drop's log10 rises about 0.12 a dB of input level up to 1 dB of compression (a knee near p = 1.2),
+# which the search assumes until it has measured two levels
+DROP_SLOPE = 0.12
+SEARCH_STEP_DB = 6.0
+
+
+def fit_pair(points):
+    """The (level, drop) point nearest each window's target, or None while a window is empty."""
+    pair = []
+    for (lowest, highest), target in zip(FIT_WINDOWS, FIT_TARGETS):
+        inside = [(level, drop) for level, drop in points if lowest <= drop <= highest]
+        if not inside:
+            return None
+        pair.append(min(inside, key=lambda point: abs(math.log10(point[1] / target))))
+    return pair
+
+
+def next_fit_level(points):
+    """Available input level (dBm) expected to fill the first empty fit window, from the measured
+    (level, drop) points. The log of the drop is taken as straight against the level in dB."""
+    if not points:
+        raise ValueError("the level search needs a first measured level")
+    for (lowest, highest), target in zip(FIT_WINDOWS, FIT_TARGETS):
+        if not any(lowest <= drop <= highest for _, drop in points):
+            break
+    else:
+        raise ValueError("both fit windows are already filled")
+    usable = sorted(((level, drop) for level, drop in points if drop > 0.02),
+                    key=lambda point: abs(math.log10(point[1] / target)))
+    if not usable:
+        return round(max(level for level, _ in points) + SEARCH_STEP_DB, 1)
+    level, drop = usable[0]
+    slope = DROP_SLOPE
+    others = [point for point in usable[1:] if abs(point[0] - level) >= 0.1]
+    if others:
+        measured = (math.log10(drop) - math.log10(others[0][1])) / (level - others[0][0])
+        if 0.03 <= measured <= 0.3:
+            slope = measured
+    step = min(max(math.log10(target / drop) / slope, -SEARCH_STEP_DB), SEARCH_STEP_DB)
+    return round(level + step, 1)
 
 
 def noise_density(nf_db):
