@@ -331,14 +331,16 @@ across the hand-over (project row sar_handover, a quarter of an LSB).
 ## Verilog-A model
 
 `model/gemshunt_lna.va` is a two-port model for receive-chain simulations: a parallel G, C and L
-at each port, a transadmittance with the response of a parallel tank about f0, a tanh limit on the
-output current, and a white noise current at the input. The bench `model` fits it at each corner
-from transistor runs of the same corner (S-parameters, noise, and two one-tone transients), runs the
-model in ngspice, and checks its input P1dB on the transistors (`doc/model.md`). In the sign-off run
-of 2026-12-21 on the split ground, the model's input P1dB is -26.1 dBm at typ and -33.1 dBm at
-fast_cold (output P1dB -4.4 and -3.6 dBm), and transistors driven at the model's P1dB compress by
-1.1 to 1.2 dB. Before the ground split, the transistor sweep of `scripts/p1db.py` on the drawn core
-gave -26.9 and -33.8 dBm, 0.6 to 0.7 dB under the model of that circuit; it has not been rerun.
+at each port, a transadmittance with the response of a parallel tank about f0, Rapp's limit on the
+output current (a current limit and the sharpness of its knee), and a white noise current at the
+input. The bench `model` fits it at each corner from transistor runs of the same corner
+(S-parameters, noise, and one-tone transients at two levels of compression), runs the model in
+ngspice, and checks its input P1dB on the transistors (`doc/model.md`). In the sign-off run of
+2026-12-21 on the split ground, with the tanh limit that the model had then, the model's input
+P1dB is -26.1 dBm at typ and -33.1 dBm at fast_cold (output P1dB -4.4 and -3.6 dBm), and
+transistors driven at the model's P1dB compress by 1.1 to 1.2 dB. Before the ground split, the
+transistor sweep of `scripts/p1db.py` on the drawn core gave -26.9 and -33.8 dBm, 0.6 to 0.7 dB
+under the model of that circuit; it has not been rerun.
 
 ## Files
 

@@ -11,7 +11,7 @@ OSDI device (instance names start with `n`). It uses continuous-time constructs 
 |---|---|---|
 | Input port | Y11 = g_in + jw c_in + 1/(jw l_in) | g_in (S), c_in (F), l_in (H) |
 | Gain shape | H(f) = 1 / (1 + jq (f/f0 - f0/f)) | f0 (Hz), q |
-| Output current | i_out = i_sat tanh(gm v_tank / i_sat), v_tank = H v_in | gm (S), i_sat (A) |
+| Output current | i_out = gm v_tank / (1 + abs(gm v_tank / i_sat)^(2p))^(1/(2p)), v_tank = H v_in | gm (S), i_sat (A), p |
 | Output port | Y22 = g_out + jw c_out + 1/(jw l_out) | g_out (S), c_out (F), l_out (H) |
 | Noise | a white current of in_psd across the input, so F = 1 + in_psd 50 / (4 k 290) | in_psd (A^2/Hz) |
 
@@ -19,6 +19,12 @@ Between 50 ohm ports the model gives S21 = -2 Y21 Z0 / ((1 + Y11 Z0)(1 + Y22 Z0)
 Y21 = gm H, and S12 = 0. The inductors are gyrator and capacitor pairs, and the gain shape is a
 parallel tank of 1 ohm driven by the input voltage. The ports are shorted at DC, as the
 amplifier's shunt inductors short them.
+
+The output current limit is Rapp's. It is linear at small drive and tends to i_sat, and p sets
+how sharp the knee between the two is. At small drive the gain falls as the drive to the power
+2p, so p = 1 compresses like a cubic term, a larger p holds the gain flatter and then drops it
+faster, and p = 20 is a clipper for any practical purpose. The model accepts p from 0.5 to 20
+and refuses a card outside that range.
 
 ## Fit
 
@@ -30,37 +36,78 @@ search at 1.2 V and 27 C:
    and L over 54 to 67 GHz (non-negative least squares, so the model stays passive and stable).
    gm, f0 and q are then fitted to |S21| in dB over the same band, with the fitted ports in place.
 2. Noise figure at 60 GHz from `.noise`, which sets in_psd.
-3. Two one-tone transients at 60 GHz (1 ns, the fundamental from the last 20 cycles): one at
-   -50 dBm and one 8 dB below the level at which the output would reach 0 dBm, where the gain has
-   fallen about 0.3 dB. The drop sets i_sat through the tanh's describing function.
+3. One-tone transients at 60 GHz (1 ns, the fundamental from the last 20 cycles): one at -50 dBm
+   for the small-signal gain, and a search for two levels of compression, one whose gain has
+   fallen by 0.1 to 0.3 dB and one by 0.45 to 0.8 dB. The search starts 5 dB below the input level
+   that would bring the output to 0 dBm and aims at 0.2 and 0.6 dB. It takes the logarithm of the
+   drop as a straight line against the level in dB, with a slope of 0.12 a dB until two levels are
+   measured and their own slope after that, and it stops the bench after six transients without
+   both levels.
+4. The two drops set p and i_sat through the limit's describing function (the fundamental of the
+   limit driven by a sine, over its small-signal value). With the lower level's drop held, the
+   upper level's drop grows with p, so p is the one knee that gives both drops at the measured
+   spacing of the levels, and i_sat then follows from the lower one.
+
+The transistors compress in more than one place. Stage three's output swing and the stages ahead
+of B3 each take a share, so the shape of the gain curve changes with level, and a limit fitted at
+a single level is right there and nowhere else. With two levels the knee is measured, not
+assumed. The lower level sits at 0.2 dB, where the drop is large against the few hundredths of a
+dB by which the solver's tolerance moves it, and the upper one at 0.6 dB, below the 1 dB point
+that the model is used for. The 1 dB point is thus a prediction from the fit, which the bench then
+checks on the transistors.
 
 The compiled model then runs in ngspice: S-parameters, noise, and one transient with a copy of the
-model at each of 26 input levels, from which its input P1dB is taken. A last transistor
-transient at the model's input P1dB checks the compression there, a level the fit did not use.
-Nothing is carried between corners or runs. The fitted card of each corner is written beside the
-run (`make model` copies them to `build/model/gemshunt_lna_CORNER.card`).
+model at each of 49 input levels, in 0.5 dB steps from 12 dB below to 12 dB above the upper fit
+level, from which its input P1dB is taken. A last transistor transient at the model's input P1dB
+measures the compression there. Nothing is carried between corners or runs. The fitted card of each
+corner is written beside the run (`make model` copies them to `build/model/gemshunt_lna_CORNER.card`).
 
-## Agreement with the transistors
-
-Run `signoff sim -j 3 signoff/gemshunt.toml model --corner typ,slow_cold,slow_hot,fast_cold`
-(extracted core). The model's S21 and NF are the model's own ngspice figures.
-
-| Corner | S21 transistors (dB) | S21 model (dB) | Error at 60 GHz (dB) | Error 57-64 GHz (dB) | NF (dB) | Model IP1dB (dBm) | Transistor compression there (dB) |
-|---|---|---|---|---|---|---|---|
-| typ | 22.99 | 22.94 | 0.05 | 0.23 | 4.60 | -26.3 | 1.11 |
-| slow_cold | 20.56 | 20.53 | 0.03 | 0.24 | 4.49 | -24.9 | 1.17 |
-| slow_hot | 16.10 | 16.06 | 0.03 | 0.16 | 6.60 | -20.3 | 1.12 |
-| fast_cold | 30.68 | 30.62 | 0.06 | 0.31 | 2.93 | -33.1 | 1.18 |
+| Figure | Meaning |
+|---|---|
+| s21_err_db, band_err_db | model against transistors, S21 at 60 GHz and its worst from 57 to 64 GHz |
+| fit_low_dbm, fit_low_drop_db | lower fit level and the transistors' drop there |
+| fit_high_dbm, fit_high_drop_db | upper fit level and the transistors' drop there |
+| limit_p, i_sat_ma | the fitted knee and current limit |
+| ip1db_dbm, op1db_dbm | the model's input and output P1dB |
+| p1db_check_db | the transistors' compression at the model's input P1dB |
 
 The specification holds the model within 1.0 dB of the transistors on S21 at 60 GHz (row
 model_s21). The project adds model_band (the same within 1.0 dB over 57 to 64 GHz) and
 model_compression (the transistors compress by 0.5 to 1.5 dB at the model's input P1dB).
 
-The model's input P1dB at typ is -26.3 dBm, against -26.9 dBm from the transistor sweep of
-`scripts/p1db.py` on the drawn core (3 ns records, ten levels). At fast_cold it is -33.1 dBm against
--33.8 dBm. The model is about 0.6 to 0.7 dB optimistic, because the tanh limit is fitted 0.3 dB
-into compression and the transistors compress a little faster beyond it. The stretch row of the
-specification (-22 dBm at typ, from the model) is not met; `doc/compression.md` gives the reason.
+## Agreement with the transistors
+
+The retuned core has not been redrawn yet. The figures below come from its stand-in, a netlist in
+the form of the drawn core's lumped extraction that carries the retuned circuit, run with the
+bench of commit 157a199 through `signoff sim` at each corner, with the sign-off configuration's
+core netlist pointed at the stand-in. They must be rerun on the redrawn core's extraction
+(`signoff sim -j 3 signoff/gemshunt.toml model --corner typ,slow_cold,slow_hot`, then `--corner
+fast_cold`). The model's S21 and NF are the model's own ngspice figures.
+
+| Corner | S21 transistors (dB) | Error at 60 GHz (dB) | Error 57-64 GHz (dB) | NF (dB) | Fit levels, drops | p | i_sat (mA) |
+|---|---|---|---|---|---|---|---|
+| typ | 20.20 | 0.01 | 0.03 | 4.60 | -25.2 dBm 0.20 dB, -21.2 dBm 0.56 dB | 1.20 | 17.7 |
+| slow_cold | 18.57 | 0.01 | 0.03 | 4.48 | -23.6 dBm 0.24 dB, -20.2 dBm 0.61 dB | 1.29 | 14.5 |
+| slow_hot | 15.07 | 0.01 | 0.03 | 6.45 | -21.9 dBm 0.21 dB, -17.6 dBm 0.61 dB | 1.15 | 14.9 |
+| fast_cold | 25.51 | 0.02 | 0.02 | 3.03 | -30.5 dBm 0.14 dB, -25.2 dBm 0.58 dB | 1.24 | 19.9 |
+
+The transistors' own 1 dB point comes from the bench's transistor transient (the deck of
+`scripts/p1db.py`, 1 ns, the last 20 cycles, the configuration's reltol of 1e-4) on the same
+stand-in, at levels 0.25 dB apart around it, interpolated linearly:
+
+| Corner | Model IP1dB (dBm) | Transistor IP1dB (dBm) | Model OP1dB (dBm) | Transistor OP1dB (dBm) | Transistor compression at the model's IP1dB (dB) |
+|---|---|---|---|---|---|
+| typ | -18.8 | -19.3 | 0.4 | -0.2 | 1.22 |
+| slow_cold | -18.2 | -18.7 | -0.7 | -1.2 | 1.19 |
+| slow_hot | -15.4 | -15.8 | -1.4 | -1.7 | 1.10 |
+| fast_cold | -23.0 | -23.6 | 1.5 | 0.9 | 1.25 |
+
+The model's input P1dB is 0.3 to 0.6 dB above the transistors'. The transistors' knee keeps
+sharpening past 0.6 dB of compression, where one p no longer follows it, so the model compresses
+a little late. With the earlier tanh limit, fitted at one level 0.16 dB into compression, the same
+stand-in gave -17.7 dBm at typ and 1.78 dB of transistor compression there. The stretch row of the
+specification (-22 dBm at typ, from the model) is met on the stand-in; `doc/compression.md` gives
+what limits the input P1dB.
 
 ## Limits of the model
 
@@ -68,5 +115,8 @@ specification (-22 dBm at typ, from the model) is not met; `doc/compression.md` 
 - The phase of S21 follows the tank alone, not the delay of three stages.
 - NF is flat over frequency, fitted at 60 GHz.
 - Compression is a memoryless limit on the output current, with no AM-PM conversion and no bias
-  shift under drive.
+  shift under drive. The fit and the check both use 1 ns transients, so a bias network that
+  settles more slowly under drive is outside both.
+- One p sets the whole knee, so compression well past 1 dB follows the transistors less closely
+  than the 1 dB point.
 - Each corner has its own card. The model has no temperature or supply dependence of its own.
