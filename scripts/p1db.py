@@ -69,7 +69,7 @@ def available_dbm(amplitude):
 
 def one_level(corner_name, level_dbm, stop, cycles, work):
     corner = kit.corners()[corner_name]
-    folder = Path(work) / f"{corner_name}_{level_dbm:+.0f}dbm"
+    folder = Path(work) / f"{corner_name}_{level_dbm:+.2f}dbm".replace(".", "p")
     env = kit.command_environment(folder, corner)
     amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
     deck = DECK.format(header=env["SIGNOFF_HEADER"], cells=env["SIGNOFF_NETLIST"], root=kit.ROOT,
@@ -101,7 +101,7 @@ def compression_point(levels, gains):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ")
-    parser.add_argument("--levels", default="-50,-40,-36,-33,-30,-28,-26,-24,-22,-20",
+    parser.add_argument("--levels", default="-50,-40,-34,-30,-27,-24,-22,-20,-18,-16,-14",
                         help="available input power, dBm")
     parser.add_argument("--stop", default="1.5n", help="transient length")
     parser.add_argument("--cycles", type=int, default=30, help="settled cycles taken at the end")
