@@ -4,6 +4,7 @@ import argparse
 import csv
 import datetime
 import fnmatch
+import fractions
 import json
 import math
 import os
@@ -82,6 +83,10 @@ COUPLINGS = {
 # The probed die, each port on its own ground pins, printed beside the rows
 OWN_PINS_K = "stab.k_min_own_pins"
 OWN_PINS_DELTA = "stab.delta_max_own_pins"
+
+# The integrator's load for the gain's range, at the centre of the band
+LOAD_VSWR = 2.0
+LOAD_FREQUENCY = 60e9
 
 PLOTS = {
     "sparam": "sparam_corners.png",
@@ -427,7 +432,31 @@ def integration(config, values, lines, corners):
             "own_pins": {"rows": (own_k_row["name"], own_delta_row["name"]), "k": own_k, "delta": own_delta}}
 
 
-def integration_markdown(figures, source, run):
+def load_markdown(loads, source, run):
+    lines = [f"| Corner | S21 into 50 ohm | abs(S22) | Least, VSWR {LOAD_VSWR:g} | Greatest, VSWR {LOAD_VSWR:g} |",
+             "|---|---|---|---|---|"]
+    for corner, found in loads.items():
+        least, greatest = (found[key] - found["s21_db"] for key in ("least_db", "greatest_db"))
+        lines.append(f"| {corner} | {found['s21_db']:.2f} dB | {found['s22']:.3f} | {found['least_db']:.2f} dB ({least:+.2f} dB) | "
+                     f"{found['greatest_db']:.2f} dB ({greatest:+.2f} dB) |")
+    table = "\n".join(lines)
+    swing = [found[key] - found["s21_db"] for found in loads.values() for key in ("least_db", "greatest_db")]
+    radius = fractions.Fraction((LOAD_VSWR - 1) / (LOAD_VSWR + 1)).limit_denominator(100)
+    return f"""### Gain into a mismatched load
+
+Your load sets the gain together with the macro's S22. From a 50 ohm source, the transducer gain
+into a load of reflection coefficient Gamma_L is |S21|^2 (1 - |Gamma_L|^2) / |1 - S22 Gamma_L|^2,
+whatever S11 and S12 are. Into a load of VSWR {LOAD_VSWR:g}, whose |Gamma_L| is r = {radius}, at any phase, the
+gain lies between |S21|^2 (1 - r^2) / (1 + r |S22|)^2 and |S21|^2 (1 - r^2) / (1 - r |S22|)^2. At
+{LOAD_FREQUENCY / 1e9:g} GHz, from the Touchstone files of the {source}, from {run}:
+
+{table}
+
+Over the run's corners, a load of VSWR {LOAD_VSWR:g} moves the gain at {LOAD_FREQUENCY / 1e9:g} GHz by {min(swing):+.2f} to
+{max(swing):+.2f} dB from its figure into 50 ohm."""
+
+
+def integration_markdown(figures, source, run, loads, load_source):
     row, tolerance = figures["row"], figures["tolerance"]
     unit = row.get("unit", "")
     header = " | ".join(f"Coupling, {first} to {second}" for first, second in COUPLINGS.values())
@@ -498,7 +527,9 @@ pin carries the supply's return. The stab bench prints that case beside the rows
 Figures from a probed die hold for that connection only, and never stand in for the rows above.
 
 The run holds its own corners only. `make crossings` prints the same figures at the crossings of the
-specification's ranges."""
+specification's ranges.
+
+{load_markdown(loads, load_source, run)}"""
 
 
 def table_markdown(lines):
@@ -657,6 +688,55 @@ def write_touchstone(run, corners, out, identity, source):
     return written
 
 
+def load_gain_range(net, vswr=LOAD_VSWR, frequency=LOAD_FREQUENCY):
+    """Transducer gain at one frequency from a 50 ohm source, into 50 ohm and at its least and greatest
+    into a load of the given VSWR at every phase.
+
+    With the source at the reference impedance, G_T = |S21|^2 (1 - |G|^2) / |1 - S22 G|^2 for a load of
+    reflection G, whatever S11 and S12. At |G| = r and any phase, |1 - S22 G| runs from 1 - r |S22| to
+    1 + r |S22|, so G_T runs from |S21|^2 (1 - r^2) / (1 + r |S22|)^2 to |S21|^2 (1 - r^2) / (1 - r |S22|)^2."""
+    if not (math.isfinite(vswr) and vswr >= 1):
+        raise DatasheetError(f"a load of VSWR {vswr} is not one")
+    try:
+        index = rf.at(net, frequency)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
+    s = net.s[index]
+    if s.shape != (2, 2) or not np.all(np.isfinite(s)):
+        raise DatasheetError(f"the S-parameters at {frequency / 1e9:g} GHz are not a finite two-port")
+    radius = (vswr - 1) / (vswr + 1)
+    s21, s22 = abs(s[1, 0]), abs(s[1, 1])
+    if s21 == 0:
+        raise DatasheetError(f"S21 is zero at {frequency / 1e9:g} GHz")
+    if radius * s22 >= 1:
+        raise DatasheetError(f"|S22| of {s22:.3g} at {frequency / 1e9:g} GHz has no bounded gain into VSWR {vswr:g}")
+    gain = s21 ** 2 * (1 - radius ** 2)
+    return {"s21_db": 20 * math.log10(s21), "s22": s22,
+            "least_db": 10 * math.log10(gain / (1 + radius * s22) ** 2),
+            "greatest_db": 10 * math.log10(gain / (1 - radius * s22) ** 2)}
+
+
+def load_gains(touchstone, vswr=LOAD_VSWR, frequency=LOAD_FREQUENCY):
+    """The gain's range into the load at every corner, read from the Touchstone files written."""
+    import skrf
+    found = {}
+    for corner, path, _ in touchstone:
+        path = need(path, f"the Touchstone file of {corner}")
+        try:
+            net = skrf.Network(str(path))
+        except Exception as error:
+            raise DatasheetError(f"{path}: not a Touchstone file ({error})") from None
+        if net.nports != 2 or not np.allclose(net.z0, rf.Z0):
+            raise DatasheetError(f"{path}: not a two-port on 50 ohm")
+        try:
+            found[corner] = load_gain_range(net, vswr, frequency)
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+    if not found:
+        raise DatasheetError("no Touchstone file to read the load's gain from")
+    return found
+
+
 def trim_series(values, corners):
     """Before and after trim, every sample of every trim corner, in sample order."""
     series = {}
@@ -747,7 +827,7 @@ The sign-off corners span these ranges:
 
 ## Integration
 
-{integration_markdown(c['integration'], src['stab'], run)}
+{integration_markdown(c['integration'], src['stab'], run, c['loads'], src['sparam'])}
 
 ## Trimming at production test
 
@@ -908,9 +988,12 @@ def build_datasheet(run, doc, build):
 
     # Write the Touchstone files and the datasheet
     touchstone = write_touchstone(run, corners, build, plain, sources["sparam"])
+    loads = load_gains(touchstone)
+    for corner, found in loads.items():
+        say(f"gain into VSWR {LOAD_VSWR:g} at {corner}: {found['least_db']:.2f} to {found['greatest_db']:.2f} dB")
     text = render({"identity": identity, "verdict": verdict_of(report), "lines": lines, "notes": notes,
                    "sources": sources, "integration": figures, "timing": timing, "widths": widths, "corners": config["corners"],
-                   "touchstone": touchstone, "test_condition": condition, "nf_peak": band_peak(curves),
+                   "touchstone": touchstone, "loads": loads, "test_condition": condition, "nf_peak": band_peak(curves),
                    "startup": (startup["worst"], startup["place"], startup["row"]["max"])})
     (doc / "datasheet.md").write_text(text)
     say(f"wrote {doc / 'datasheet.md'}")

@@ -1,8 +1,10 @@
 # Tests of the datasheet's reading of a sign-off run
+import math
 import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -161,7 +163,9 @@ def test_integration_figures_at_every_corner(tmp_path):
 
 def test_integration_section_gives_the_rules_and_their_source(tmp_path):
     figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
-    text = datasheet.integration_markdown(figures, "extracted core with wiring lumps, whole circuit", "the case's run")
+    loads = datasheet.load_gains([("typ", CASES / "load_unilateral.s2p", None)])
+    text = datasheet.integration_markdown(figures, "extracted core with wiring lumps, whole circuit", "the case's run",
+                                          loads, "extracted core with wiring lumps, whole circuit")
     assert "\n| fast | 0.25 pH | 51 GHz | 0.002 | 0.004 | 0.02 |\n" in text
     assert "\n| RFIN | a 50 ohm source returned to the ground plane |\n" in text
     assert "\n| VSSIN, VSSOUT | the ground plane |\n" in text
@@ -174,6 +178,9 @@ def test_integration_section_gives_the_rules_and_their_source(tmp_path):
     assert "Figures from the extracted core with wiring lumps, whole circuit, from the case's run" in prose
     assert "The ground tolerance is the integration rule for the ground." in prose
     assert "(rows `k_min_own_pins` and `delta_max_own_pins`, which hold no limit)" in prose
+    assert "\n| typ | 20.00 dB | 0.500 | 18.15 dB (-1.85 dB) | 21.07 dB (+1.07 dB) |\n" in text
+    assert "whose |Gamma_L| is r = 1/3" in prose
+    assert "moves the gain at 60 GHz by -1.85 to +1.07 dB" in prose
 
 
 def test_a_missing_integration_figure_fails(tmp_path):
@@ -276,3 +283,78 @@ def test_band_peak_is_the_highest_point_in_either_order():
     high = ([57e9, 60e9, 64e9], [6.5, 7.1, 6.9])
     for curves in ({"typ": low, "hot": high}, {"hot": high, "typ": low}):
         assert datasheet.band_peak(curves) == "7.1 dB (hot, 60 GHz)"
+
+
+# Gain into a mismatched load
+
+def two_port(s, frequency=(59e9, 60e9, 61e9)):
+    return datasheet.rf.network(list(frequency), np.array([s] * len(frequency), complex))
+
+
+def test_gain_into_vswr_2_of_a_matched_unilateral_two_port():
+    # |S21| = 10 and |S22| = 0.5 into |Gamma_L| = 1/3: 100 (8/9) / (1 -+ 1/6)^2, or 128 and 65.3
+    print("datasheet: gain of a matched unilateral two-port into VSWR 2")
+    found = datasheet.load_gains([("typ", CASES / "load_unilateral.s2p", None)])["typ"]
+    assert found["s21_db"] == pytest.approx(20.0) and found["s22"] == pytest.approx(0.5)
+    assert found["greatest_db"] == pytest.approx(10 * math.log10(100 * (8 / 9) / (5 / 6) ** 2), abs=1e-9)
+    assert found["least_db"] == pytest.approx(10 * math.log10(100 * (8 / 9) / (7 / 6) ** 2), abs=1e-9)
+    assert found["greatest_db"] == pytest.approx(21.072, abs=1e-3) and found["least_db"] == pytest.approx(18.150, abs=1e-3)
+
+
+def test_a_matched_output_loses_only_the_mismatch():
+    found = datasheet.load_gain_range(two_port([[0, 0], [10, 0]]))
+    assert found["least_db"] == pytest.approx(20 + 10 * math.log10(8 / 9))
+    assert found["greatest_db"] == pytest.approx(found["least_db"])
+
+
+def test_gain_bounds_against_the_circuit_at_every_phase():
+    # A bilateral two-port, driven from 50 ohm into loads around the VSWR 2 circle, solved on its Z-parameters
+    print("datasheet: bounds against 3600 loads on the VSWR 2 circle")
+    s = [[0.3 - 0.2j, 0.05 + 0.02j], [-4 + 6j, -0.1 + 0.45j]]
+    net = two_port(s)
+    z = datasheet.rf.skrf.network.s2z(np.array([s], complex), 50)[0]
+    gains = []
+    for phase in np.linspace(0, 2 * np.pi, 3600, endpoint=False):
+        load = 50 * (1 + np.exp(1j * phase) / 3) / (1 - np.exp(1j * phase) / 3)
+        # V1 = 1 - 50 I1 = Z11 I1 + Z12 I2, and -load I2 = Z21 I1 + Z22 I2
+        matrix = np.array([[z[0, 0] + 50, z[0, 1]], [z[1, 0], z[1, 1] + load]])
+        current = np.linalg.solve(matrix, [1, 0])
+        gains.append(0.5 * abs(current[1]) ** 2 * load.real / (1 / (8 * 50)))
+    found = datasheet.load_gain_range(net)
+    assert found["least_db"] == pytest.approx(10 * math.log10(min(gains)), abs=1e-4)
+    assert found["greatest_db"] == pytest.approx(10 * math.log10(max(gains)), abs=1e-4)
+    assert found["greatest_db"] - found["least_db"] > 1
+
+
+def test_the_corners_keep_their_own_ranges_in_either_order(tmp_path):
+    low = tmp_path / "low.s2p"
+    low.write_text("# Hz S RI R 50\n60e9 0 0 4 0 0 0 0.1 0\n")
+    files = [("typ", CASES / "load_unilateral.s2p", None), ("slow", low, None)]
+    for order in (files, files[::-1]):
+        found = datasheet.load_gains(order)
+        assert found["slow"]["s21_db"] == pytest.approx(20 * math.log10(4))
+        assert found["typ"]["s21_db"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("name", ["load_garbled.s2p", "load_no_centre.s2p", "load_missing.s2p"])
+def test_a_garbled_or_missing_touchstone_file_fails(name):
+    print(f"datasheet: {name} must fail the gain into the load")
+    with pytest.raises(DatasheetError):
+        datasheet.load_gains([("typ", CASES / name, None)])
+
+
+def test_an_output_that_a_vswr_2_load_can_make_oscillate_fails():
+    with pytest.raises(DatasheetError, match="no bounded gain"):
+        datasheet.load_gain_range(two_port([[0, 0], [10, 3.5]]))
+
+
+def test_a_network_that_is_not_finite_fails():
+    net = two_port([[0, 0], [10, 0.5]])
+    net.s[1, 1, 0] = np.nan
+    with pytest.raises(DatasheetError):
+        datasheet.load_gain_range(net)
+
+
+def test_no_load_range_without_touchstone_files():
+    with pytest.raises(DatasheetError):
+        datasheet.load_gains([])
