@@ -11,7 +11,7 @@ LUMPED := build/layout/gemshunt_core_lumped.sp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
-.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study spread flow clean
+.PHONY: all setup typ corners trim tables test layout layout-png crossings schematic-figures model datasheet derive replica-study spread window flow clean
 
 all: rtl
 
@@ -64,6 +64,14 @@ derive: setup $(LUMPED)
 # S21 at 60 GHz at typ with one corner factor moved at a time (doc/gain_spread.md)
 spread: setup $(LUMPED)
 	$(PYTHON) scripts/gain_spread.py
+
+# RF rows with the inductors' Q and values moved (doc/inductor_window.md); for another core, give
+# copies of both configurations that name its netlist, and the netlist itself as WINDOW_CORE
+WINDOW_CONFIG ?= $(CONFIG)
+WINDOW_CROSSINGS ?= benches/crossings.toml
+WINDOW_CORE ?= $(LUMPED)
+window: setup $(WINDOW_CORE)
+	$(PYTHON) scripts/inductor_window.py --config $(WINDOW_CONFIG) --crossings $(WINDOW_CROSSINGS)
 
 # Replica study: trim through a two-emitter replica, 20 samples at typ
 replica-study: setup $(LUMPED)

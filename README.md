@@ -255,6 +255,7 @@ Other targets:
 | `make trim SEED=3` | the trim search on transistors for one mismatch sample at typ; prints the code and currents |
 | `make derive` | the gain derivation against ngspice at every corner on the drawn core, and an R_GND sweep on the schematic |
 | `make spread` | S21 at 60 GHz at typ with one corner factor (process, passives, HBT, supply, temperature) moved to each end (`doc/gain_spread.md`) |
+| `make window` | the sparam and noise benches at typ, slow_hot, fast_cold, ss_bcs and ff_wcs with all six inductors at Q 10, 11, 15 and 20, and with LB1 and LC3 each moved by -10 to +10%, and the window of Q and value that holds the RF rows (`doc/inductor_window.md`) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges (`doc/corners.md`) |
 | `make schematic-figures` | the RF, trim and power benches on the schematic core with estimated wiring, at the four corners |
 | `make tables` | npn13G2 sweeps of fT, gm/IC, MSG and NFmin against current density (`doc/device_tables.txt`) |
@@ -353,4 +354,4 @@ gave -26.9 and -33.8 dBm, 0.6 to 0.7 dB under the model of that circuit; it has 
 | `scripts/` | device tables, measurements (scikit-rf), the model fit, gain derivation, compression, plots, the datasheet, studies |
 | `signoff/` | the two configurations, the project's copy of the locked limits, and the pending list |
 | `tests/` | unit tests of the measurements, the stability bisection (in ngspice), the lumps, the trim rule, the model fit and the datasheet; `cases/` holds a hand-written extraction, datasheet inputs, a netlist with a node left on the old ground name, and the planted faults |
-| `doc/` | the datasheet (generated), design review, design failures, corners, compression, lumps, model, logic, flow, device tables, plots |
+| `doc/` | the datasheet (generated), design review, design failures, corners, compression, lumps, model, logic, flow, device tables, gain spread, inductor window, plots |
