@@ -339,6 +339,10 @@ def miss_text(item, rows):
     return f"{what} at {corner} ({value:.2f} {rows[quantity]['unit']})"
 
 
+def listed(words):
+    return " and ".join([", ".join(words[:-1]), words[-1]]) if len(words) > 1 else "".join(words)
+
+
 def step_text(axis, step, nominal_ph=None):
     if axis == "q":
         return f"Q {step:g}"
@@ -364,7 +368,7 @@ def edge_sentence(axis, found, results, rows, budgets, nominal_ph):
     what = "all six inductors" if axis == "q" else axis.upper()
 
     def missed(case):
-        return "; ".join(miss_text(item, rows) for item in misses(results[case], rows) if budgets or item[0] == "row")
+        return listed([miss_text(item, rows) for item in misses(results[case], rows) if budgets or item[0] == "row"])
 
     if span is None:
         return f"For {what}, the nominal case misses {missed('nominal')}."
@@ -419,7 +423,7 @@ def core_description(netlist, text):
     added = re.search(r"(?ms)^\* stand-in additions\s*$(.*?)^\* lumps end", text)
     if added:
         names = [line.split()[0] for line in added[1].splitlines() if line.strip() and not line.startswith("*")]
-        kind += f", with {' and '.join([', '.join(names[:-1]), names[-1]] if len(names) > 1 else names)} added by hand"
+        kind += f", with {listed(names)} added after extraction"
     drawn = netlist == DRAWN_CORE
     where = "the drawn core's" if drawn else "a stand-in core's"
     return f"{where} {kind.removeprefix('an ').removeprefix('a ')} (`{netlist}`)", drawn

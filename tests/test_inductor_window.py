@@ -209,6 +209,21 @@ def test_a_sweep_without_a_case_fails():
         window.axes(results, rows(), budgets=False)
 
 
+def test_a_list_reads_as_prose():
+    assert window.listed(["a"]) == "a" and window.listed(["a", "b"]) == "a and b"
+    assert window.listed(["a", "b", "c"]) == "a, b and c"
+
+
+def test_a_stand_in_core_is_named_with_its_additions():
+    text = "* gemshunt_core, extracted by Magic\n* lumps begin\n* stand-in additions\nxrc3 C3 a VSS rppd\ncw C3 b 5f\n* lumps end\n"
+    core, drawn = window.core_description("build/standin/core.sp", text)
+    assert not drawn
+    assert core == "a stand-in core's extraction with its wiring lumps, with xrc3 and cw added after extraction " \
+                   "(`build/standin/core.sp`)"
+    core, drawn = window.core_description(window.DRAWN_CORE, text.replace("* stand-in additions\n", "").replace("xrc3", "* xrc3"))
+    assert drawn and core.startswith("the drawn core's extraction with its wiring lumps")
+
+
 def test_the_document_gives_the_windows_and_marks_a_stand_in():
     info = {"commit": "abc1234", "core": "a stand-in core's extraction (`build/standin/core.sp`)", "drawn": False,
             "source": "an extracted layout", "command": "`make window`", "work": "build/window", "config": "c.toml",
@@ -222,7 +237,7 @@ def test_the_document_gives_the_windows_and_marks_a_stand_in():
     prose = " ".join(text.split())
     assert "For all six inductors, Q 10 misses row nf_60g at ss_bcs (7.06 dB), and Q 20 is the highest step run." in prose
     assert "For LB1, every step run holds, from -10% (51.3 pH) to +10% (62.7 pH)" in prose
-    assert "The budgets end some windows sooner. For all six inductors, Q 10 misses row nf_60g at ss_bcs (7.06 dB), and Q 20 misses the S21 budget at ff_wcs (28.30 dB); the S11 budget at ff_wcs (-6.92 dB)." in prose
+    assert "The budgets end some windows sooner. For all six inductors, Q 10 misses row nf_60g at ss_bcs (7.06 dB), and Q 20 misses the S21 budget at ff_wcs (28.30 dB) and the S11 budget at ff_wcs (-6.92 dB)." in prose
     assert "Stand-in" not in window.document(sweep(), rows(), window.inductors(TOP), dict(info, drawn=True))
 
 
