@@ -47,9 +47,9 @@ NAMED_SOURCES = {
 
 MACRO_PINS = {
     "RFIN": ("RF input", "from a 50 ohm source, AC-coupled"),
-    "RFOUT": ("RF output", "into a 50 ohm load, AC-coupled; not matched to 50 ohm (S22 in the Touchstone files)"),
+    "RFOUT": ("RF output", "into a 50 ohm load, AC-coupled, matched to 50 ohm (row s22_band)"),
     "VCC": ("supply", "1.14 to 1.26 V"),
-    kit.GROUND: ("ground", "RF and supply ground at the bottom pin, which carries the supply's return"),
+    kit.GROUND: ("ground", "RF and supply ground; the pin below RFIN's lower ground pin carries the supply's return"),
     "IREF": ("input", "reference current, 100 uA sourced into the pin, the only reference"),
     "TRIM4": ("input", "trim code MSB, from the trim logic's trim[4]"),
     "TRIM3": ("input", "trim code, from trim[3]"),
