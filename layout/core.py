@@ -220,8 +220,14 @@ COUT = (19.0, 33.0)
 # Stage one's base lead from its stack to the first emitter, which takes the room that the interstage paths leave
 LEAD = 6.0
 
-# C3 de-Q rppd (width, length um), and stage three's collector stack (width, height um), narrow along the output
-RC3 = (2.0, 0.8)
+# De-Q rppd loads (width, length um): C1, B2, C2 and B3 to their arrays, C3 to AGC3's plate
+RC1 = (2.0, 2.75)
+RB2 = (2.0, 1.82)
+RC2 = (1.0, 2.13)
+RB3 = (1.0, 1.04)
+RC3 = (3.0, 1.47)
+
+# Stage three's collector stack (width, height um), narrow along the output
 C3_STACK = (6.0, 8.0)
 
 # Coupling capacitors: the MIM's side and bottom edge, the width of its Metal5 bottom plate, and the spans (y) of
@@ -657,10 +663,10 @@ def build():
 
     # Place the de-Q loads beside their nodes, each dropping onto its own array's sheet
     # C3's load hangs from the collector's drop under its stack, so that the output capacitor sits right at the stack.
-    rc1, strap1 = load(d, c1 + STACK + 2.9, 2.0, 1.26, c1 + 5)
-    rb2, _ = load(d, cc2 + 27.4, 2.0, 0.91, b2 + 5)
-    rc2, strap2 = load(d, c2 + STACK + 2.9, 1.0, 2.13, c2 + 5)
-    rb3, _ = load(d, cc3 + 27.4, 1.0, 1.04, b3 + 5)
+    rc1, strap1 = load(d, c1 + STACK + 2.9, *RC1, c1 + 5)
+    rb2, _ = load(d, cc2 + 27.4, *RB2, b2 + 5)
+    rc2, strap2 = load(d, c2 + STACK + 2.9, *RC2, c2 + 5)
+    rb3, _ = load(d, cc3 + 27.4, *RB3, b3 + 5)
     rc3, _ = load(d, c3 + C3_STACK[0] / 2, *RC3, c3 + C3_STACK[0] / 2)
 
     # Ground each RF port from its pins to its stage under its own path

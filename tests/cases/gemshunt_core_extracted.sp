@@ -20,11 +20,11 @@ xcin RFIN B1 cap_cmim w=23u l=27.2u
 xcc2 C1 B2 cap_cmim w=25u l=25u
 xcc3 C2 B3 cap_cmim w=25u l=25u
 xcout C3 RFOUT cap_cmim w=19u l=33u
-xrc1 C1 AGC1 VSS rppd w=2u l=1.26u
-xrb2 B2 AGB2 VSS rppd w=2u l=0.91u
+xrc1 C1 AGC1 VSS rppd w=2u l=2.75u
+xrb2 B2 AGB2 VSS rppd w=2u l=1.82u
 xrc2 C2 VCC VSS rppd w=1u l=2.13u
 xrb3 B3 AGB3 VSS rppd w=1u l=1.04u
-xrc3 VCC C3 VSS rppd w=2u l=0.8u
+xrc3 VCC C3 VSS rppd w=3u l=1.47u
 xrf1 AGB1 VB1 VSS rppd w=1u l=3.6u
 xrf2 AGB2 VB23 VSS rppd w=1u l=9u
 xrf3 VB23 AGB3 VSS rppd w=1u l=6u
