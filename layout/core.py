@@ -186,20 +186,24 @@ def npn_ring(drawing, x, y):
 
 
 # Floorplan (um)
-ROW_Y = 424.0
+# AGB1 and AGC3 hang one tile pitch lower than the other arrays, which leaves a band under stage one's and stage
+# three's rows for their emitter returns.
+PITCH = 27.0
+BAND = PITCH
+ROW_Y = 424.0 + BAND
 HEIGHT = ROW_Y + 13.0
 ARRAY_TOP = ROW_Y - 22.0
-PITCH = 27.0
 STACK = 10.0
 RING = 3.15
 NECK = 30.0
 
-# Arrays: name, left edge, columns, rows, pin, cell length (um)
+# Arrays: name, left edge, columns, rows, pin, cell length (um), drop below ARRAY_TOP
 # The AGC2 cells are 24 um long only so that the extraction can tell the two arrays on VCC apart.
-ARRAYS = [("gb1", 2.0, 3, 8, "AGB1", 25.0), ("gc1", 84.0, 2, 12, "AGC1", 25.0),
-          ("gb2", 139.0, 2, 14, "AGB2", 25.0), ("gc2", 194.0, 2, 14, "VCC", 24.0),
-          ("gb3", 249.0, 2, 14, "AGB3", 25.0), ("gc3", 304.0, 2, 14, "VCC", 25.0)]
+ARRAYS = [("gb1", 2.0, 3, 8, "AGB1", 25.0, BAND), ("gc1", 84.0, 2, 12, "AGC1", 25.0, 0.0),
+          ("gb2", 139.0, 2, 14, "AGB2", 25.0, 0.0), ("gc2", 194.0, 2, 14, "VCC", 24.0, 0.0),
+          ("gb3", 249.0, 2, 14, "AGB3", 25.0, 0.0), ("gc3", 304.0, 2, 14, "VCC", 25.0, BAND)]
 WIDTH = 358.0
+BAND_BOTTOM = ARRAY_TOP - BAND - 1.0
 
 # Height of a neck's root where the neck overhangs the next array's sheet (TopMetal1 space)
 ROOT = 1.7
@@ -226,6 +230,31 @@ RB2 = (2.0, 1.82)
 RC2 = (1.0, 2.13)
 RB3 = (1.0, 1.04)
 RC3 = (3.0, 1.47)
+
+# Half height of an emitter bar that carries its row's current to a riser, 1 um from the base and collector buses
+BAR = 2.5
+
+# TopMetal1 and TopMetal2 space (TM1.b, TM2.b)
+TM1_SPACE = 1.65
+TM2_SPACE = 2.0
+
+# Emitter straps on TopMetal2 over the band's Metal1 (um): stage one's run along the band (y span) and the x where
+# it lands beside RFIN's column; stage three's run along the band's bottom (y span), the x of its turn up beside
+# RFOUT's column, the width of that up leg and the y where it lands
+E1_RUN = (BAND_BOTTOM + 3.0, BAND_BOTTOM + 19.0)
+E1_END = 20.0
+E3_RUN = (BAND_BOTTOM + 2.0, BAND_BOTTOM + 7.0)
+E3_TURN = 350.0
+E3_UP = 6.0
+E3_LAND = BAND_BOTTOM + 18.0
+
+# Bottom of the input plane, 2 um above AGB1's tiles, so that its Metal1 stays under 30 um tall up to the gap beside
+# the input capacitor (Slt.c)
+INPUT_PLANE = BAND_BOTTOM + 2.0
+
+# C3's load: its centre from the output capacitor's left edge, and the top of its upper head (um)
+C3_LOAD = 4.6
+C3_LOAD_TOP = ARRAY_TOP - 6.0
 
 # Stage three's collector stack (width, height um), narrow along the output
 C3_STACK = (6.0, 8.0)
@@ -259,15 +288,15 @@ def bridge(drawing, box, vias):
     drawing.stack(vias, "metal1", "metal5", metal=False)
 
 
-def cap_array(drawing, name, x, cols, rows, neck, pin, crossings=(), length=25.0):
-    """cap_cmim tiles hanging from ARRAY_TOP on a Metal1 to Metal5 ground, top plates joined by one TopMetal1 sheet and a neck to the top edge.
+def cap_array(drawing, name, x, cols, rows, neck, pin, crossings=(), length=25.0, top=ARRAY_TOP):
+    """cap_cmim tiles hanging from top on a Metal1 to Metal5 ground, top plates joined by one TopMetal1 sheet and a neck to the top edge.
 
     neck is the neck's span (x). crossings are the spans (y) where the neck runs over the row's Metal1 ground instead of Metal5."""
     cell = drawing.kit.cmim if length == 25.0 else drawing.kit.cmim_short
-    bottom = ARRAY_TOP - PITCH * rows
+    bottom = top - PITCH * rows
     for c in range(cols):
         for r in range(rows):
-            tx, ty = x + PITCH * c, ARRAY_TOP - PITCH * (r + 1)
+            tx, ty = x + PITCH * c, top - PITCH * (r + 1)
             drawing.place(cell, tx + 1, ty + 1)
             for metal in METALS[:4]:
                 drawing.rect(metal, (tx + 0.5, ty + 0.5, tx + 26.5, ty + 26.5))
@@ -275,7 +304,7 @@ def cap_array(drawing, name, x, cols, rows, neck, pin, crossings=(), length=25.0
                 bridge(drawing, (tx + 25.5, ty + 11.5, tx + 28.5, ty + 15.5), (tx + 26.05, ty + 11.5, tx + 27.95, ty + 15.5))
             if r < rows - 1:
                 bridge(drawing, (tx + 11.5, ty - 1.5, tx + 15.5, ty + 1.5), (tx + 11.5, ty - 0.95, tx + 15.5, ty + 0.95))
-    sheet = (x + 0.4, bottom + 0.4, x + PITCH * cols - 0.4, ARRAY_TOP - 0.4)
+    sheet = (x + 0.4, bottom + 0.4, x + PITCH * cols - 0.4, top - 0.4)
     drawing.rect("metal5", sheet)
 
     # Join the top plates
@@ -299,12 +328,16 @@ def cap_array(drawing, name, x, cols, rows, neck, pin, crossings=(), length=25.0
     return sheet
 
 
+def tile_rows(array):
+    """Bottom edges (y) of an array's rows of tiles, from its entry in ARRAYS."""
+    top = ARRAY_TOP - array[6]
+    return {round(top - PITCH * (r + 1), 3) for r in range(array[3])}
+
+
 def join_arrays(drawing, left, right):
     """Ground bridges across the gap between two neighbouring arrays, on every row they share."""
     gap = right[1]
-    rows = min(left[3], right[3])
-    for r in range(rows):
-        ty = ARRAY_TOP - PITCH * (r + 1)
+    for ty in sorted(tile_rows(left) & tile_rows(right)):
         box = (gap - 2.0, ty + 11.5, gap + 1.0, ty + 15.5)
         bridge(drawing, box, (gap - 1.45, ty + 11.5, gap + 0.45, ty + 15.5))
         drawing.rect("metal5", box)
@@ -370,12 +403,12 @@ def interstage_ground(drawing, name, rows, collector, cap_x, base, loads, clear,
 
 def ground_column(drawing, span, signal, supply=None):
     """Ground pins on the core's edge below and above an RF pin, stacked from TopMetal2 onto a column of Metal1 to
-    Metal4 from the arrays' top to the top edge, and the supply's ground pin on TopMetal1 below them. span is the
+    Metal4 from the band's bottom to the top edge, and the supply's ground pin on TopMetal1 below them. span is the
     column's x, signal the RF pin's y and supply the supply pin's y on TopMetal1."""
     x0, x1 = span
     lower = (x0, signal[0] - 7.0, x1, signal[0] - 2.0)
     upper = (x0, signal[1] + 2.0, x1, signal[1] + 7.0)
-    drawing.stack((x0, ARRAY_TOP - 1, x1, HEIGHT - 0.5), "metal1", "metal4")
+    drawing.stack((x0, BAND_BOTTOM, x1, HEIGHT - 0.5), "metal1", "metal4")
     for pin in (lower, upper):
         drawing.stack(pin, "metal4", "topmetal2")
         edge = (x0, pin[1], x0 + 2, pin[3]) if x0 == 0 else (x1 - 2, pin[1], x1, pin[3])
@@ -385,24 +418,25 @@ def ground_column(drawing, span, signal, supply=None):
 
     # Stack the supply pin from the arrays' top, with every cut that its area holds
     # The supply current crosses this stack, and no TopVia2 is needed on a TopMetal1 pin.
-    drawing.stack((x0, ARRAY_TOP - 1, x1, supply[1]), "metal4", "metal5")
+    drawing.stack((x0, BAND_BOTTOM, x1, supply[1]), "metal4", "metal5")
     pin = (x0, supply[0], x1, supply[1])
     drawing.rect("topmetal1", pin)
     drawing.cuts("topvia1", pin, *VIAS[4][1:])
     drawing.pin("topmetal1", (x0, supply[0], x0 + 2, supply[1]) if x0 == 0 else (x1 - 2, supply[0], x1, supply[1]), GROUND)
 
 
-def port_plane(drawing, span, gaps, strips, holes=(), clear=()):
-    """A ground plane under an RF port's path: Metal1 from the arrays' top to the top edge over span (x), with Metal1 to
-    Metal4 over each box in strips.
+def port_plane(drawing, span, gaps, strips, holes=(), clear=(), slits=(), bottom=BAND_BOTTOM):
+    """A ground plane under an RF port's path: Metal1 from bottom to the top edge over span (x), with Metal1 to Metal4
+    over each box in strips.
 
-    Metal1 is split by PLANE_GAP along each of gaps (x), beside the port's capacitor and never under it, because the
-    plane is wider than 30 um both ways (Slt.c). It keeps 1 um from the holes of loads and 0.5 um from the clear boxes
-    of the collector's drop."""
+    Metal1 is split by PLANE_GAP along each of gaps (x), beside the port's capacitor and never under it, and along each
+    box in slits, because the plane is wider than 30 um both ways (Slt.c). It keeps 1 um from the holes of loads and
+    0.5 um from the clear boxes of the collector's drop."""
     cuts = [gdstk.rectangle((snap(x0 - 1), snap(y0 - 1)), (snap(x1 + 1), snap(y1 + 1))) for x0, y0, x1, y1 in holes]
     cuts += [gdstk.rectangle((snap(x0 - 0.5), snap(y0 - 0.5)), (snap(x1 + 0.5), snap(y1 + 0.5))) for x0, y0, x1, y1 in clear]
     cuts += [gdstk.rectangle((snap(x0), PLANE_GAP[0]), (snap(x1), PLANE_GAP[1])) for x0, x1 in gaps]
-    body = gdstk.rectangle((snap(span[0]), ARRAY_TOP - 1), (snap(span[1]), HEIGHT - 0.5))
+    cuts += [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in slits]
+    body = gdstk.rectangle((snap(span[0]), snap(bottom)), (snap(span[1]), HEIGHT - 0.5))
     drawing.top.add(*gdstk.boolean(body, cuts, "not", layer=LAYERS["metal1"][0], datatype=LAYERS["metal1"][1]))
     for box in strips:
         drawing.stack(box, "metal1", "metal4")
@@ -424,13 +458,16 @@ def port_cap(drawing, cell, x, y, link, strap_to, strap):
 
 
 def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, collector_bus, shielded=True,
-          collector_stack=None, drop_to=ROW_Y - 8.5):
+          collector_stack=None, drop_to=ROW_Y - 8.5, riser=None):
     """A row of one-emitter npn13G2 at ROW_Y between its base stack (left) and collector stack (right).
 
     Both buses run on Metal3 over a Metal1 ground, under a Metal5 sheet that grounds the necks above. A row that
-    is not shielded keeps Metal5 off its base bus and returns the emitters on the Metal1 ground instead.
+    is not shielded keeps Metal5 off its base bus.
     collector_stack is the collector stack's (width, height), by default STACK wide and as high as its bus, and
-    drop_to the bottom of the collector's Metal2 drop to its load.
+    drop_to the bottom of the collector's Metal2 drop to its load (None for no drop).
+    riser gives the boxes (Metal3, Metal4 and Metal5, TopMetal1 and TopMetal2) of the emitters' own riser beside
+    the row, for a row whose emitters return through a strap of their own. Their bar then carries them to the riser
+    on Metal2 and Metal3, under the ground but joined to none of it. A row without a riser grounds its bar.
     Returns the row's ends, the span (y) where the necks above cross the opening, and the box of the collector's
     Metal2 drop to its load."""
     xs = [first + pitch * i for i in range(count)]
@@ -440,8 +477,9 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     for x in xs:
         drawing.place(drawing.kit.npn, x, ROW_Y)
         npn_ring(drawing, x, ROW_Y)
-        for side in (-1, 1):
-            drawing.cuts("via1", (x + side * 2.9 - 0.25, ROW_Y - 0.785, x + side * 2.9 + 0.25, ROW_Y + 0.77), 0.19, 0.29, 0.06)
+        if riser is None:
+            for side in (-1, 1):
+                drawing.cuts("via1", (x + side * 2.9 - 0.25, ROW_Y - 0.785, x + side * 2.9 + 0.25, ROW_Y + 0.77), 0.19, 0.29, 0.06)
         # Put single via rows on the thin base and collector strips, so their Metal2 stays 0.215 um from the emitter's.
         for dx in (-0.5, 0, 0.5):
             drawing.rect("via1", (x + dx - 0.095, ROW_Y - 1.235, x + dx + 0.095, ROW_Y - 1.045))
@@ -455,7 +493,7 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     bar = (first - 3.6, ROW_Y - 0.785, last + 3.6, ROW_Y + 0.77)
 
     # Lay the Metal1 ground under both buses, clear of the stacks
-    if shielded:
+    if shielded or riser is not None:
         drawing.rect("metal1", (base_x + STACK, ARRAY_TOP - 1, bar[2], ROW_Y - 2.63))
     else:
         drawing.rect("metal1", (base_x + STACK, ARRAY_TOP - 1, bar[0], ROW_Y - 2.63))
@@ -477,10 +515,15 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     width, height = collector_stack or (STACK, collector_bus)
     drawing.stack((collector_x, collector[0], collector_x + width, collector[0] + height), "metal2", "topmetal2")
     middle = collector_x + width / 2
-    drop = (middle - 2, drop_to, middle + 2, collector[0])
-    drawing.rect("metal2", drop)
+    drop = None
+    if drop_to is not None:
+        drop = (middle - 2, drop_to, middle + 2, collector[0])
+        drawing.rect("metal2", drop)
     drawing.rect("topmetal2", (collector_x, collector[1], collector_x + STACK, HEIGHT))
     drawing.pin("topmetal2", (collector_x, HEIGHT - 2, collector_x + STACK, HEIGHT), "C" + tag)
+    if riser is not None:
+        crossings = emitter_bar(drawing, tag, xs, bar, base, collector, base_x, shielded, riser)
+        return first - RING, last + RING, crossings, drop
 
     # Tie the emitters to a Metal5 band over the bar
     drawing.rect("metal2", bar)
@@ -505,6 +548,67 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     drawing.rect("metal5", (bar[0], ARRAY_TOP - 1, bar[2], base[0] - 1.0))
     drawing.rect("metal5", (bar[0], bar[3], bar[2], ROW_Y + 1.0))
     return first - RING, last + RING, [(base[0] - 1.0, ROW_Y - 2.63)], drop
+
+
+def emitter_bar(drawing, tag, xs, bar, base, collector, base_x, shielded, riser):
+    """A row's emitters on a bar of their own from the devices to their riser, and the row's Metal5 ground over it.
+    Returns the spans (y) where the necks above run over the row's Metal1 ground."""
+    lower, middle, upper = riser
+    left = middle[2] < bar[2]
+    strip = (ROW_Y - BAR, ROW_Y + BAR)
+
+    # Widen the emitters' Metal2 between the devices, clear of the strip drops
+    drawing.rect("metal2", bar)
+    edges = [bar[0]] + [x for centre in xs for x in (centre - 1.2, centre + 1.2)] + [bar[2]]
+    for x0, x1 in zip(edges[::2], edges[1::2]):
+        drawing.rect("metal2", (x0, strip[0], x1, strip[1]))
+        drawing.cuts("via2", (x0, strip[0], x1, strip[1]), 0.19, 0.29, 0.06)
+    for centre in xs:
+        drawing.cuts("via2", (centre - 1.05, bar[1], centre + 1.05, bar[3]), 0.19, 0.29, 0.06)
+
+    # Carry the emitter current on Metal3 to the riser
+    # The devices feed the bar along its length, so that span counts a third, as the buses do.
+    if left:
+        drawing.rect("metal3", (lower[0], strip[0], middle[2], strip[1]))
+        drawing.rect("metal3", (middle[2], strip[0], bar[2], strip[1]), ("e" + tag, "-x"), share=0.333,
+                     over="Metal1", stacked=["metal2"])
+    else:
+        drawing.rect("metal3", (bar[0], strip[0], bar[2], strip[1]), ("e" + tag, "x"), share=0.333,
+                     over="Metal1", stacked=["metal2"])
+        drawing.rect("metal3", (bar[2], strip[0], middle[0], strip[1]), ("e" + tag, "x"), over="Metal1",
+                     stacked=["metal2"])
+
+    # Rise to TopMetal2 with every cut that the riser holds
+    drawing.rect("metal3", lower)
+    for metal in ("metal4", "metal5"):
+        drawing.rect(metal, middle)
+    for metal in ("topmetal1", "topmetal2"):
+        drawing.rect(metal, upper)
+    overlap = (max(lower[0], middle[0]), max(lower[1], middle[1]), min(lower[2], middle[2]), min(lower[3], middle[3]))
+    drawing.cuts("via3", overlap, *VIAS[2][1:])
+    drawing.cuts("via4", middle, *VIAS[3][1:])
+    overlap = (max(middle[0], upper[0]), max(middle[1], upper[1]), min(middle[2], upper[2]), min(middle[3], upper[3]))
+    drawing.cuts("topvia1", overlap, *VIAS[4][1:])
+    drawing.cuts("topvia2", upper, *VIAS[5][1:])
+
+    # Ground the necks from Metal5 over the row, clear of the riser
+    # A shielded row's Metal5 splits along the gap between its necks, because it is wider than 30 um both ways.
+    start = middle[2] + 0.6 if left else bar[0]
+    end = bar[2] if left else min(bar[2], middle[0] - 0.6)
+    if shielded:
+        centre = (bar[0] + bar[2]) / 2
+        drawing.rect("metal5", (start, ARRAY_TOP - 1, centre - 0.5, HEIGHT - 0.5))
+        drawing.rect("metal5", (centre + 0.5, ARRAY_TOP - 1, end, HEIGHT - 0.5))
+        drawing.rect("metal5", (base_x, ROW_Y - 3.0, bar[0] + 0.5, HEIGHT - 0.5))
+        return []
+    drawing.rect("metal5", (start, ARRAY_TOP - 1, end, base[0] - 1.0))
+    drawing.rect("metal5", (start, ROW_Y - 2.63, end, HEIGHT - 0.5))
+
+    # Ground the Metal5 over the row and over the base riser through stacks onto the Metal1 ground
+    drawing.stack((start, collector[1] + 0.5, end, HEIGHT - 0.7), "metal1", "metal5")
+    drawing.rect("metal5", (base_x, ROW_Y - 3.0, base_x + STACK, HEIGHT - 0.5))
+    drawing.stack((base_x + 0.5, ROW_Y - 2.5, base_x + STACK - 0.5, HEIGHT - 0.7), "metal1", "metal5")
+    return [(base[0] - 1.0, ROW_Y - 2.63)]
 
 
 def coupling_cap(drawing, x, top_from, bottom_to, strap=STRAP):
@@ -534,11 +638,37 @@ def load(drawing, centre, width, length, node_x, landing=None):
     return footprint, strap
 
 
+def band_load(drawing, centre, plate, sheet_top):
+    """C3's de-Q rppd in the band under the output capacitor: its top head stacked to TopMetal2 and joined from below
+    to the capacitor's top plate (MIM from plate, y), its bottom head on TopMetal1 down onto AGC3's sheet. Returns the
+    box of its heads and body."""
+    width, length = RC3
+    y = C3_LOAD_TOP - length - 3.43
+    bottom, top = resistor(drawing, centre - width / 2, y, width, length, "topmetal1", "topmetal2")
+    drawing.rect("topmetal2", (top[0], top[1], top[2], plate + 2.0))
+    drawing.rect("topmetal1", (bottom[0], sheet_top - 1.0, bottom[2], bottom[3]))
+    return bottom[0], y - 3.43, bottom[2], top[3]
+
+
+def emitter_strap(drawing, name, legs, landing):
+    """A row's emitter return: TopMetal2 legs (box, axis), each tagged as a microstrip over the band's Metal1, and a
+    ground landing at the far end, given from TopMetal2 down as (metal, box), with every cut that each pair of
+    neighbouring layers holds where they overlap."""
+    for box, axis in legs:
+        drawing.rect("topmetal2", box, (name, axis), over="Metal1")
+    for metal, box in landing:
+        drawing.rect(metal, box)
+    for (upper, above), (lower, below) in zip(landing, landing[1:]):
+        cut = VIAS[METALS.index(lower)]
+        overlap = (max(above[0], below[0]), max(above[1], below[1]), min(above[2], below[2]), min(above[3], below[3]))
+        drawing.cuts(cut[0], overlap, *cut[1:])
+
+
 # Sense units, top row first: S and s Rsense (s turned over), H half-LSB piece, D dummy, 1 to 9 the Rref chain in series order
 SENSE_ROWS = ["HHHs12HH3",
               "H65HDHS4H",
               "7HHS89HHH"]
-SENSE_ORIGIN = (28.0, 82.0)
+SENSE_ORIGIN = (28.0, 82.0 + BAND)
 UNIT = (4.0, 3.6)
 UNIT_PITCH = (6.0, 11.0)
 
@@ -612,7 +742,10 @@ def build():
     b1 = cin + CIN[0] + 3.0
     first = b1 + STACK + 1.7 + RING + LEAD
     c1 = first + 7 * 8.2 + RING + 1.7
-    q1 = stage(d, "1", first, 8.2, 8, b1, c1, 8.0, 6.0, shielded=False)
+    riser1 = ((b1 + STACK + 0.6, ROW_Y - 3.0, first - 1.4, HEIGHT - 1.0),
+              (b1 + STACK + 0.6, ROW_Y - 3.0, first - 0.8, HEIGHT - 1.0),
+              (b1 + STACK + TM2_SPACE, ROW_Y - 3.0, first - 0.8, HEIGHT - 1.0))
+    q1 = stage(d, "1", first, 8.2, 8, b1, c1, 8.0, 6.0, shielded=False, riser=riser1)
     cc2 = c1 + 16.3 + SLACK
     b2 = cc2 + 27.4 + 2.9
     first = b2 + STACK + 1.7 + RING
@@ -622,9 +755,12 @@ def build():
     b3 = cc3 + 27.4 + 2.9
     first = b3 + STACK + 1.7 + RING
     c3 = first + 2 * 11.85 + RING + 1.7
-    # Stage three's collector drop ends on the top head of C3's load, which hangs under the stack
-    top_head = ROW_Y - 10 + RC3[1] + 1.23
-    q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0, collector_stack=C3_STACK, drop_to=top_head)
+    # Stage three's emitters rise between the row and the collector stack, which keeps TopMetal2's space above
+    edge = first + 2 * 11.85 + RING
+    riser3 = ((edge + 1.1, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5),
+              (edge + 1.1, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5),
+              (edge + TM1_SPACE, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5))
+    q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0, collector_stack=C3_STACK, drop_to=None, riser=riser3)
     cout = c3 + C3_STACK[0] + 1.6
     print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + COUT[0]:g}")
     if cout + COUT[0] > WIDTH - COLUMN - 2.0:
@@ -649,64 +785,95 @@ def build():
 
     # Hang the arrays under the row, the stage-one necks side by side over stage one
     # Stages two and three carry the necks of their base and collector arrays side by side, split by the TopMetal1 space.
-    necks = {"gb1": (q1[0], q1[0] + NECK), "gc1": (q1[1] - NECK, q1[1])}
+    necks = {"gb1": (riser1[2][2] + TM1_SPACE, q1[0] + NECK), "gc1": (q1[1] - NECK, q1[1])}
     for tag, row in (("2", q2), ("3", q3)):
         middle = (row[0] + row[1]) / 2
         necks["gb" + tag] = (row[0], middle - 0.82)
         necks["gc" + tag] = (middle + 0.82, row[1])
     crossings = {"gb1": q1[2], "gc1": q1[2], "gb2": q2[2], "gc2": q2[2], "gb3": q3[2], "gc3": q3[2]}
     sheets = {}
-    for name, x, cols, rows, pin, length in ARRAYS:
-        sheets[name] = cap_array(d, name, x, cols, rows, necks[name], pin, crossings[name], length)
+    for name, x, cols, rows, pin, length, drop in ARRAYS:
+        sheets[name] = cap_array(d, name, x, cols, rows, necks[name], pin, crossings[name], length, ARRAY_TOP - drop)
     for left, right in zip(ARRAYS, ARRAYS[1:]):
         join_arrays(d, left, right)
 
     # Place the de-Q loads beside their nodes, each dropping onto its own array's sheet
-    # C3's load hangs from the collector's drop under its stack, so that the output capacitor sits right at the stack.
     rc1, strap1 = load(d, c1 + STACK + 2.9, *RC1, c1 + 5)
     rb2, _ = load(d, cc2 + 27.4, *RB2, b2 + 5)
     rc2, strap2 = load(d, c2 + STACK + 2.9, *RC2, c2 + 5)
     rb3, _ = load(d, cc3 + 27.4, *RB3, b3 + 5)
-    rc3, _ = load(d, c3 + C3_STACK[0] / 2, *RC3, c3 + C3_STACK[0] / 2)
+
+    # Hang C3's load in the band from the output capacitor's top plate onto AGC3's sheet
+    # Its drop crosses under stage three's emitter strap, which runs along the band's bottom.
+    rc3 = band_load(d, cout + C3_LOAD, top - COUT[1], sheets["gc3"][3])
 
     # Ground each RF port from its pins to its stage under its own path
     # RFIN's column also carries the supply's ground pin, below the lower ground pin.
-    # The supply pin keeps the TopMetal1 space from AGB1's sheet (TM1.b).
+    # The supply pin keeps its size and the TopMetal1 space from stage one's emitter landing below it (TM1.b).
     vss_pin = (ARRAY_TOP + 1.3, rfin[0] - 9)
     ground_column(d, (0, COLUMN), rfin, vss_pin)
     ground_column(d, (WIDTH - COLUMN, WIDTH), rfout)
-    strip_top = ARRAY_TOP + 1
-    plate = (cin - 0.6, cin + CIN[0] + 0.6)
-    port_plane(d, (0, q1[0]), [(COLUMN, plate[0]), (plate[1], b1 + STACK)],
-               [(COLUMN, ARRAY_TOP - 1, b1 + STACK, strip_top)])
-    plate = (cout - 0.6, cout + COUT[0] + 0.6)
-    port_plane(d, (q3[1], WIDTH), [(plate[1], WIDTH - COLUMN)],
-               [(q3[1], ARRAY_TOP - 1, plate[0] - 0.5, strip_top),
-                (plate[1] + 0.5, ARRAY_TOP - 1, WIDTH - COLUMN, HEIGHT - 0.5)],
-               holes=[rc3], clear=[q3[3]])
 
-    # Raise the output plane to Metal3 under the output capacitor
+    # Lay the input plane from the band's top, clear of AGB1's tiles, so that it stays under 30 um tall up to the gap
+    # beside the input capacitor (Slt.c); the band's Metal1 runs on under stage one's riser to the row
+    plate = (cin - 0.6, cin + CIN[0] + 0.6)
+    port_plane(d, (0, q1[0]), [(COLUMN, plate[0]), (plate[1], b1 + STACK)], [], bottom=INPUT_PLANE)
+    d.rect("metal1", (q1[0], INPUT_PLANE, riser1[1][2] + 0.6, ARRAY_TOP - 0.5))
+
+    # Lay the output plane down to AGC3's top tiles, with Metal1 to Metal3 under the output capacitor
     # This loads RFOUT with about 8 fF more and takes a third off the capacitor's share of vssout. RFIN keeps
     # Metal1 alone, because capacitance there costs S11.
-    d.stack((plate[0], ARRAY_TOP - 1, plate[1], HEIGHT - 0.5), "metal1", "metal3")
+    # The stack reaches 4.5 um below the capacitor, past the band of the plane that its return fills.
+    plate = (cout - 0.6, cout + COUT[0] + 0.6)
+    under = top - COUT[1] - 4.5
+    port_plane(d, (q3[1], WIDTH), [(plate[1], WIDTH - COLUMN)],
+               [(q3[1], BAND_BOTTOM, plate[0] - 0.5, BAND_BOTTOM + 2),
+                (plate[1] + 0.6, BAND_BOTTOM, WIDTH - COLUMN, HEIGHT - 0.5)], holes=[rc3])
+    d.stack((plate[0], under, plate[1], HEIGHT - 0.5), "metal1", "metal3")
+
+    # Ground the lowered necks over the band from Metal5, joined to their arrays' sheets and to the rows
+    d.rect("metal5", (necks["gb1"][0] - 1.0, BAND_BOTTOM, sheets["gb1"][2], ARRAY_TOP - 0.5))
+    d.rect("metal5", ((q3[0] + q3[1]) / 2 + 0.5, BAND_BOTTOM, q3[1] + 0.45, ARRAY_TOP - 0.5))
 
     # Join RFIN's column to AGB1's Metal5 sheet down the array's left edge, so that every row of AGB1 carries DC
     d.rect("metal5", (0, sheets["gb1"][1], COLUMN, vss_pin[1]))
 
+    # Return stage one's emitters from the riser in its base lead, down and along the band to RFIN's column
+    lead = riser1[2]
+    run = (E1_END, E1_RUN[0], lead[2], E1_RUN[1])
+    # The landing reaches the column's Metal5, which carries the supply pin's stack, so it adds no cuts of its own there.
+    pad = (1.0, run[1], run[0], run[3])
+    emitter_strap(d, "e1", [((lead[0], run[3], lead[2], lead[1]), "-y"), (run, "-x")],
+                  [("topmetal2", pad), ("topmetal1", pad), ("metal5", (0.0, run[1], run[0], run[3]))])
+
+    # Return stage three's emitters from the riser beside its collector stack, down beside AGC3's neck, along the
+    # band's bottom under C3's load and up to a landing beside RFOUT's column
+    rise = riser3[2]
+    run = (rise[0], E3_RUN[0], E3_TURN, E3_RUN[1])
+    up = (E3_TURN - E3_UP, run[3], E3_TURN, E3_LAND)
+    # The landing's upper layers reach over RFOUT's column, and its lower ones stop clear of the column's own cuts.
+    pad = (up[0], up[3], WIDTH - 0.5, ARRAY_TOP - 1.5)
+    foot = (up[0], up[3], plate[1] - 0.5, under)
+    emitter_strap(d, "e3", [((rise[0], run[3], rise[2], rise[1]), "-y"), (run, "x"), (up, "y")],
+                  [(metal, pad) for metal in ("topmetal2", "topmetal1", "metal5", "metal4")]
+                  + [(metal, foot) for metal in ("metal3", "metal2", "metal1")])
+
     # Tag each port's ground along the runs of its signal, from its pins to its stage's row
-    # The return under a capacitor reaches past the plane into the top tiles of the array below, which the plane joins.
-    # At DC the current spreads over the plane and every row of that array.
-    band = (ARRAY_TOP - 1, HEIGHT - 0.5)
-    tiles = (ARRAY_TOP - PITCH + 0.5, HEIGHT - 0.5)
-    spread = {name: band[1] - band[0] + sheets[name][3] - sheets[name][1] for name in ("gb1", "gc3")}
+    # The return under a capacitor reaches below the capacitor's plate by its height over the plane.
+    # At DC the current spreads over the plane and every row of the array below it.
+    band = (INPUT_PLANE, HEIGHT - 0.5)
+    spread = {"gb1": band[1] - band[0] + sheets["gb1"][3] - sheets["gb1"][1],
+              "gc3": HEIGHT - 0.5 - BAND_BOTTOM + sheets["gc3"][3] - sheets["gc3"][1]}
     middle = cin_y + CIN[1] / 2
     tag_runs(d, "vssin", "x", [
         (0, cin - 0.6, "metal4", (sum(rfin) / 2, rfin[1] - rfin[0], "metal5"), band),
-        (cin - 0.6, cin + CIN[0] / 2, "metal1", (middle, CIN[1] + 1.2, "metal5"), tiles),
-        (cin + CIN[0] / 2, cin + CIN[0] + 0.6, "metal1", (middle, CIN[1], "topmetal1"), tiles),
+        (cin - 0.6, cin + CIN[0] / 2, "metal1", (middle, CIN[1] + 1.2, "metal5"), band),
+        (cin + CIN[0] / 2, cin + CIN[0] + 0.6, "metal1", (middle, CIN[1], "topmetal1"), band),
         (cin + CIN[0] + 0.6, b1, "metal1", (sum(FEED) / 2, FEED[1] - FEED[0], "topmetal2"), band),
         (b1, b1 + STACK, "metal1", (ROW_Y - 7.5, 8.0, "metal2"), band)], METALS[:4], spread["gb1"])
     middle = top - COUT[1] / 2
+    band = (BAND_BOTTOM, HEIGHT - 0.5)
+    tiles = (under, HEIGHT - 0.5)
     tag_runs(d, "vssout", "-x", [
         (c3, c3 + C3_STACK[0], "metal1", ((link[1] + link[3]) / 2, C3_STACK[1], "metal2"), band),
         (c3 + C3_STACK[0], plate[0], "metal1", ((link[1] + link[3]) / 2, link[3] - link[1], "topmetal2"), band),
@@ -761,13 +928,16 @@ def build():
     # returns meet only through their capacitors. The branches keep 5 um apart (TM2.bR).
     d.rect("topmetal2", (24, 0, 30, 24.3))
     split = 11.8
-    # Stop each strip at the middle of its landing, because TopMetal2 wider than 30 um both ways needs slits (Slt.c).
+    # Stop each strip at the middle of its landing and rise from there on 20 um, because TopMetal2 wider than 30 um
+    # both ways needs slits (Slt.c).
     for name, strip, landing in [("gc3", (0, split), (306, 356)), ("gc2", (split + 5, 24.3), (196, 246))]:
         tag = "feed" + name[2]
         centre = (landing[0] + landing[1]) / 2
+        edge = sheets[name][1] + 0.5
         d.rect("topmetal2", (30, strip[0], centre, strip[1]), (tag, "x"))
-        d.rect("topmetal2", (landing[0], strip[1], landing[1], sheets[name][1] + 11.6), (tag, "y"))
-        d.cuts("topvia2", (landing[0], sheets[name][1] + 0.5, landing[1], sheets[name][1] + 11.6), 0.9, 1.06, 0.5)
+        d.rect("topmetal2", (centre - 10, strip[1], centre + 10, edge), (tag, "y"))
+        d.rect("topmetal2", (landing[0], edge, landing[1], edge + 11.1), (tag, "y"))
+        d.cuts("topvia2", (landing[0], edge, landing[1], edge + 11.1), 0.9, 1.06, 0.5)
     return d
 
 
