@@ -231,8 +231,9 @@ RC2 = (1.0, 2.13)
 RB3 = (1.0, 1.04)
 RC3 = (3.0, 1.47)
 
-# Half height of an emitter bar that carries its row's current to a riser, 1 um from the base and collector buses
-BAR = 2.5
+# Span (y from ROW_Y) of an emitter bar that carries its row's current to a riser: 1 um from the base bus and 2.5 um
+# from the collector bus, because each um nearer the collector bus adds 1.4 fF to stage three's collector
+BAR = (-2.5, 1.0)
 
 # TopMetal1 and TopMetal2 space (TM1.b, TM2.b)
 TM1_SPACE = 1.65
@@ -241,7 +242,7 @@ TM2_SPACE = 2.0
 # Emitter straps on TopMetal2 over the band's Metal1 (um): stage one's run along the band (y span) and the x where
 # it lands beside RFIN's column; stage three's run along the band's bottom (y span), the x of its turn up beside
 # RFOUT's column, the width of that up leg and the y where it lands
-E1_RUN = (BAND_BOTTOM + 3.0, BAND_BOTTOM + 19.0)
+E1_RUN = (BAND_BOTTOM + 3.0, BAND_BOTTOM + 21.0)
 E1_END = 20.0
 E3_RUN = (BAND_BOTTOM + 2.0, BAND_BOTTOM + 7.0)
 E3_TURN = 350.0
@@ -555,11 +556,11 @@ def emitter_bar(drawing, tag, xs, bar, base, collector, base_x, shielded, riser)
     Returns the spans (y) where the necks above run over the row's Metal1 ground."""
     lower, middle, upper = riser
     left = middle[2] < bar[2]
-    strip = (ROW_Y - BAR, ROW_Y + BAR)
+    strip = (ROW_Y + BAR[0], ROW_Y + BAR[1])
 
-    # Widen the emitters' Metal2 between the devices, clear of the strip drops
+    # Widen the emitters' Metal2 between the devices, 0.7 um from the strip drops
     drawing.rect("metal2", bar)
-    edges = [bar[0]] + [x for centre in xs for x in (centre - 1.2, centre + 1.2)] + [bar[2]]
+    edges = [bar[0]] + [x for centre in xs for x in (centre - 1.6, centre + 1.6)] + [bar[2]]
     for x0, x1 in zip(edges[::2], edges[1::2]):
         drawing.rect("metal2", (x0, strip[0], x1, strip[1]))
         drawing.cuts("via2", (x0, strip[0], x1, strip[1]), 0.19, 0.29, 0.06)
@@ -604,8 +605,11 @@ def emitter_bar(drawing, tag, xs, bar, base, collector, base_x, shielded, riser)
     drawing.rect("metal5", (start, ARRAY_TOP - 1, end, base[0] - 1.0))
     drawing.rect("metal5", (start, ROW_Y - 2.63, end, HEIGHT - 0.5))
 
-    # Ground the Metal5 over the row and over the base riser through stacks onto the Metal1 ground
-    drawing.stack((start, collector[1] + 0.5, end, HEIGHT - 0.7), "metal1", "metal5")
+    # Join the Metal5 over the row to the Metal5 below the base bus beyond the bus's far end
+    # A stack onto the Metal1 above the collector bus would add 5 fF to the collector.
+    drawing.rect("metal5", (xs[-1] + 1.4, base[0] - 1.0, end, ROW_Y - 2.63))
+
+    # Ground the Metal5 over the base riser through a stack onto the Metal1 ground
     drawing.rect("metal5", (base_x, ROW_Y - 3.0, base_x + STACK, HEIGHT - 0.5))
     drawing.stack((base_x + 0.5, ROW_Y - 2.5, base_x + STACK - 0.5, HEIGHT - 0.7), "metal1", "metal5")
     return [(base[0] - 1.0, ROW_Y - 2.63)]
@@ -755,11 +759,11 @@ def build():
     b3 = cc3 + 27.4 + 2.9
     first = b3 + STACK + 1.7 + RING
     c3 = first + 2 * 11.85 + RING + 1.7
-    # Stage three's emitters rise between the row and the collector stack, which keeps TopMetal2's space above
+    # Stage three's emitters rise between the row and the collector stack, 5 um below the stack to keep its
+    # capacitance down
     edge = first + 2 * 11.85 + RING
-    riser3 = ((edge + 1.1, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5),
-              (edge + 1.1, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5),
-              (edge + TM1_SPACE, ROW_Y - 13.0, c3 + C3_STACK[0] + 0.2, ROW_Y + 1.5))
+    riser3 = tuple((left, ROW_Y - 15.0, c3 + C3_STACK[0] + 0.2, ROW_Y - 0.5)
+                   for left in (edge + 1.1, edge + 1.1, edge + TM1_SPACE))
     q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0, collector_stack=C3_STACK, drop_to=None, riser=riser3)
     cout = c3 + C3_STACK[0] + 1.6
     print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + COUT[0]:g}")
