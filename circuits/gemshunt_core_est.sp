@@ -26,18 +26,25 @@ xq3_3 c3d b3d e3 vss3 npn13G2 Nx=1
 * Wiring estimates below are taken from the drawn core's lumps (60 GHz) and extraction at typ
 
 * emitter returns to each stage's own ground: at 60 GHz 5 pH adds wT x Le, about 6 ohm, to Q1's input
-le1 e1 e1r 28p
-rle1 e1r vss1 0.037
+* Stages one and three return through TopMetal2 straps whose 60 GHz resistance is three to five times their DC
+* resistance, so each keeps its DC resistance in series and carries the excess in a resistor shunted by an
+* inductor, as the lumps do (28.3 pH, 0.32 ohm at DC and 1.05 ohm at 60 GHz; 37.7 pH, 0.27 and 1.35 ohm).
+rle1 e1 e1r 0.315
+le1 e1r e1x 27.9p
+rle1x e1x vss1 0.759
+lle1x e1x vss1 10.1p
 le2 e2 e2r 2.2p
 rle2 e2r vss2 0.066
-le3 e3 e3r 38p
-rle3 e3r vss3 0.066
+rle3 e3 e3r 0.266
+le3 e3r e3x 37.1p
+rle3x e3x vss3 1.123
+lle3x e3x vss3 14.9p
 
 * stage grounds: the planes between the stages, and each RF port's ground pins over the plane under its path
 * The VSS pin stands on RFIN's ground column, and the supply current of every stage crosses vss and vssin,
 * so they keep their DC resistance.
-ls12 vss1 s12r 7.3p
-rs12 s12r vss2 0.71
+ls12 vss1 s12r 7.6p
+rs12 s12r vss2 0.75
 ls23 vss2 s23r 7.5p
 rs23 s23r vss3 0.77
 lvss VSS vssr 1.2p
@@ -60,13 +67,13 @@ rwb3 b3d b3w 0.45
 lwb3 b3w B3 8.2p
 rwc3 c3d c3w 0.31
 lwc3 c3w C3 3.2p
-cwb1 B1 vss1 63f
+cwb1 B1 vss1 67f
 cwc1 C1 vss1 60f
-cwb2 B2 vss2 39f
+cwb2 B2 vss2 38f
 cwc2 C2 vss2 33f
-cwb3 B3 vss3 40f
-cwc3 C3 vss3 32f
-cwin RFIN VSSIN 21f
+cwb3 B3 vss3 41f
+cwc3 C3 vss3 33f
+cwin RFIN VSSIN 18f
 cwout RFOUT VSSOUT 29f
 
 * coupling capacitors: near-shorts, 2.7 ohm at 60 GHz against nodes of 50 ohm or more
@@ -120,19 +127,19 @@ xrh14 vrefd_top VREFD VSS rppd w=4u l=3.6u
 
 * sense path: Rsense to its array, and a current-free Kelvin tap to the comparator
 rws rsb AGC1 0.003
-rtap rsb SENSE 0.73
+rtap rsb SENSE 0.97
 
 * VCC feed metal into the AGC2 and AGC3 plates, behind their necks, so that the two collector grounds
 * meet only through their capacitors
-rfeed2 VCC agc2f 0.28
-lfeed2 agc2f agc2p 160p
+rfeed2 VCC agc2f 0.30
+lfeed2 agc2f agc2p 172p
 rfeed3 VCC agc3f 0.29
 lfeed3 agc3f agc3p 260p
 
 * AC grounds: one cap_cmim array for each inductor behind its lumped R_GND and inductance, on its stage's ground
 * No array is shared, so no inductor's return current flows through another stage's ground.
-lgb1 AGB1 agb1l 3.1p
-rgb1 agb1l agb1p 0.19
+lgb1 AGB1 agb1l 4.4p
+rgb1 agb1l agb1p 0.30
 xagb1 agb1p vss1 cap_cmim w=25u l=25u m=24
 lgc1 AGC1 agc1l 4.2p
 rgc1 agc1l agc1p 0.29
@@ -146,7 +153,7 @@ xagb3 agb3p vss3 cap_cmim w=25u l=25u m=28
 lgc2 AGC2 agc2l 4.6p
 rgc2 agc2l agc2p 0.45
 xagc2 agc2p vss2 cap_cmim w=25u l=24u m=28
-lgc3 AGC3 agc3l 4.6p
-rgc3 agc3l agc3p 0.45
+lgc3 AGC3 agc3l 6.3p
+rgc3 agc3l agc3p 0.62
 xagc3 agc3p vss3 cap_cmim w=25u l=25u m=28
 .ends gemshunt_core_est

@@ -543,6 +543,25 @@ def test_share_scales_inductance_over_a_sheet(tmp_path):
     assert figures_of(third, "gc3").r_dc == pytest.approx(figures_of(full, "gc3").r_dc / 3, rel=1e-6)
 
 
+def test_bent_emitter_strap_over_a_sheet_adds_its_legs(tmp_path):
+    print("lumps: a TopMetal2 strap down, along and back up over Metal1, and a Metal3 bar fed along its length")
+    # TopMetal2 over Metal1 is 9.77 um apart. Legs 6.25 x 28, 5 x 26.75 and 6 x 11 (u = 0.640, 0.512, 0.614):
+    # L' = mu0/(2 pi) ln(8/u + u/4) = 5.0778e-7, 5.5151e-7 and 5.1578e-7 H/m, 34.64 pH together. The Metal3 bar,
+    # 3.5 x 30.9 um at 1.57 um (u = 2.229), has L' = 2.7988e-7 H/m and counts a third: 2.883 pH.
+    shapes = [strap("TopMetal2", 0, 5, 6.25, 33, "lump e3 -y", plane="over Metal1"),
+              strap("TopMetal2", 0, 0, 26.75, 5, "lump e3 x", plane="over Metal1"),
+              strap("TopMetal2", 20.75, 5, 26.75, 16, "lump e3 y", plane="over Metal1"),
+              strap("Metal3", -40, 50, -9.1, 53.5, "lump e3 x", "share 0.3333333333", "over Metal1", stacked="with Metal2")]
+    found = figures_of(write_gds(tmp_path / "bent.gds", shapes), "e3")
+    print(f"L {found.inductance * 1e12:.3f} pH, R_dc {found.r_dc * 1e3:.2f} mohm, R_60 {found.r_60 * 1e3:.1f} mohm")
+    assert found.inductance * 1e12 == pytest.approx(34.64 + 2.883, rel=2e-3)
+    # DC: 11.663 squares of TopMetal2 at 11 mohm and 8.829 / 3 squares of Metal2 and Metal3 in parallel at 44 mohm
+    assert found.r_dc * 1e3 == pytest.approx(11.663 * 11 + 8.829 / 3 * 44, rel=2e-3)
+    # 60 GHz: the tagged Metal3 alone, the stacked Metal2 left out
+    bar = 8.829 / 3 * lumps.sheet_resistance("Metal3", 60e9)
+    assert found.r_60 == pytest.approx(11.663 * lumps.sheet_resistance("TopMetal2", 60e9) + bar, rel=2e-3)
+
+
 def test_a_sheet_return_has_no_mutual():
     over = lumps.Piece("e1", "TopMetal1", "x", 1, 0, 0, 100e-6, 10e-6, 1.0, "Metal5")
     free = lumps.Piece("e2", "TopMetal1", "x", 1, 0, 20e-6, 100e-6, 30e-6)

@@ -126,8 +126,8 @@ apart. A testbench returns each RF port to its own ground pins and ties VSS to t
 
 The signal from one stage to the next leaves the collector stack (C1 at x = 117.1 um) on TopMetal2,
 crosses the coupling capacitor and reaches the base stack (B2 at x = 176.8 um) on its bottom plate's
-Metal5 strap, at y = 410 to 436 um. A ground plane lies under that path and carries its return. It
-is drawn on Metal1 from the arrays' top (y = 401 um) to the core's edge (y = 436.5 um) and from one
+Metal5 strap, at y = 437 to 463 um. A ground plane lies under that path and carries its return. It
+is drawn on Metal1 from the arrays' top (y = 428 um) to the core's edge (y = 463.5 um) and from one
 row's ground to the next, joined to both rows and to the top tiles of the two arrays. Metal1 to
 Metal4 run together along the arrays' top and under the TopMetal2 feed, while only Metal1 lies under
 the coupling capacitor, because a higher metal under its Metal5 bottom plate would load the base. The
@@ -178,16 +178,19 @@ output path runs from C3's stack (6 um long, 8 um high) on TopMetal2 over the ou
 a 25 um cap_cmim but stand tall across their paths, because a capacitor's share of the loop grows
 with its length over its width.
 
-The planes are Metal1 from the arrays' top to the core's edge, joined to the top tiles of AGB1 and
-AGC3, with Metal1 to Metal4 in the pin columns and along the arrays' top. Only Metal1 lies under the
-input capacitor, because capacitance on RFIN costs S11 (4 fF more moved S11 at typ by 0.5 dB in
-`sparam` on the extracted core). Metal1 to Metal3 lie under the output capacitor: this loads RFOUT
-with about 8 fF more, and cuts the capacitor's share of `vssout` from 0.75 to 0.49 pH. Each plane is wider than 30 um
-both ways, so a 1 um gap in its Metal1 runs beside the capacitor above the arrays' top strip
+The planes are Metal1 from the band under their stages (Emitter returns) to the core's edge, with
+Metal1 to Metal4 in the pin columns. The output plane reaches down to AGC3's top tiles, with Metal1
+to Metal4 along them, and the input plane stops 2 um above AGB1's, so that its Metal1 stays under
+30 um tall up to the gap beside the input capacitor (Slt.c). Only Metal1 lies under the input
+capacitor, because capacitance on RFIN costs S11 (4 fF more moved S11 at typ by 0.5 dB in `sparam`
+on the extracted core). Metal1 to Metal3 lie under the output capacitor and 4.5 um below it: this
+loads RFOUT with about 8 fF more, and cuts the capacitor's share of `vssout` from 0.75 to 0.49 pH.
+Each plane is wider than 30 um both ways, so a 1 um gap in its Metal1 runs beside the capacitor
 (Slt.c), and never under the capacitor or under a tagged run. On the output the gap lies between the
-capacitor and the pin column, and the hole of C3's load breaks the rest. The output plane keeps 1 um
-from C3's de-Q load, which hangs from the collector's Metal2 drop under C3's stack onto AGC3's
-sheet, and 0.5 um from the drop.
+capacitor and the pin column, and the hole of C3's load breaks the rest. C3's de-Q load stands in
+the band under the output capacitor: its top head is stacked to TopMetal2 and joined to the
+capacitor's top plate from below, and its bottom head drops on TopMetal1 onto AGC3's sheet, under
+stage three's emitter strap. The output plane keeps 1 um from it.
 
 Each run of each port path is tagged on the plane under it, as under the interstage paths:
 
@@ -204,17 +207,58 @@ Each run of each port path is tagged on the plane under it, as under the interst
 | `vssout` | output capacitor, second half, 10.1 um | the bottom plate, Metal5, 34.2 um wide | Metal3 |
 | `vssout` | RFOUT strap, 7.5 um | Metal5, 8 um wide | Metal4 |
 
-A capacitor's band reaches past the plane into the top tiles of the array below, which the plane
-joins, so those two pieces are drawn down to their full band and fill the 1 um gap between two tiles
-there. At DC each piece carries its current over the plane and every row of the array below it
-(249.7 um for `vssin`, 412.7 um for `vssout`), and a Metal5 strip down AGB1's left edge joins RFIN's
-column to every row of AGB1.
+Each capacitor's band lies within its plane. At DC each piece carries its current over the plane and
+every row of the array below it (275.7 um for `vssin`, 439.7 um for `vssout`), and a Metal5 strip
+down AGB1's left edge joins RFIN's column to every row of AGB1.
 
 The VSS pin is a TopMetal1 pin on RFIN's column below the lower ground pin, with every TopVia1 and
 Via4 cut that its area holds. The supply current of all three stages therefore returns through
 `vssin` and `vss`. `vss` is the pin's stack across the column, a plain strap with no return drawn,
 and it ends on VSSIN. Once the integrator joins VSS, VSSIN and VSSOUT, `vss` carries no current, and
 stage one's ground reaches the joined pins through `vssin` alone.
+
+## Emitter returns
+
+Stage one's emitters return through 28 pH and stage three's through 38 pH of drawn metal (`e1`,
+`e3`), while stage two's return straight down the Metal5 under its row (`e2`, 2.2 pH). AGB1 and
+AGC3 hang one tile pitch (27 um) lower than the other arrays, which leaves a band of that height
+under stage one's and stage three's rows, and each emitter return runs there on TopMetal2 over the
+plane's Metal1, so its loop is a microstrip whose return the plane carries.
+
+Each row's emitters sit on a bar of their own, on Metal2 and Metal3 from 2.5 um below the row's
+centre to 1 um above it (Metal2 narrows to 1.55 um across each device), 1 um from the base bus and
+2.5 um from the collector bus. The bar
+carries the emitter current to a riser at the row's end, with every Via3 to TopVia2 cut that the
+riser holds, and touches neither the rings nor the ground. The rings keep their contacts on the row's
+Metal1 ground, and the Metal5 over the row, which grounds the necks above, stays on the stage ground
+without a cut to the bar. Stage one's riser stands in its base lead, between B1's stack and the
+first device, and AGB1's neck is 26 um wide to clear it. Stage three's stands between the last
+device and the collector stack, 5 um below the stack.
+
+| Lump | Path |
+|---|---|
+| `e1` | the bar to the riser in B1's lead, a leg down across the base bus to the band, and a leg along the band to a landing on RFIN's column, joined to the column's Metal5 |
+| `e3` | the bar to the riser beside C3's stack, a leg down beside AGC3's neck, a leg along the band's bottom under C3's load, and a leg up to a landing beside RFOUT's column, stacked to Metal1 and joined to the column's Metal4 |
+
+Each strap therefore lands on its stage's ground next to the column that its port's ground pins
+stand on, and no emitter current crosses `s12`, `s23` or an access lump to reach its landing. The
+plane under the strap carries the strap's return back to the row, so the lump ends on the stage's
+ground node. The
+bar is tagged on Metal3 with Metal2 in property 5, over Metal1 and with a third of its span, because
+the devices feed it along its length. Each TopMetal2 leg is tagged over Metal1, and microstrip pieces
+have no mutual inductance in the script.
+
+What the lumps leave out of these two:
+
+- The emitters and the ground are one drawn net, so the extraction holds no capacitance between the
+  emitter metal and the ground: the bar under the Metal5, the riser and the strap over the plane, by
+  estimate about 9 fF on `e1` and 6 fF on `e3` where it counts at the emitter. At 60 GHz this makes
+  each return act about 4% larger than its lump.
+- Stage one's leg crosses over the base bus for 8 um, and stage three's leg runs 1.7 um beside AGC3's
+  neck for 37 um. Both stand between the strap and the plane or beside it, which lowers the strap's
+  inductance there a little, and the bus adds 0.3 fF between B1 and the emitters.
+- Metal2 narrows to 1.55 um across each device, so the bar's DC resistance is up to about 15% above
+  the script's, which counts Metal2 as wide as Metal3.
 
 ## Metal data
 
@@ -281,9 +325,9 @@ Inductance:
    pair carrying it back. The upper bound takes each subtracted M at the largest spacing the
    drawing allows and each added M at the smallest. The lower bound does the opposite.
 
-For example, Q3's emitter return drawn as one TopMetal2 strap 30 um long and 10 um wide is 3
-squares: 33 mohm at DC, 265 mohm at 60 GHz and 12.8 pH. Ten TopVia2 in parallel at its end add
-110 mohm, more than the strap at DC.
+For example, a TopMetal2 strap 30 um long and 10 um wide with no return drawn is 3 squares: 33 mohm
+at DC, 265 mohm at 60 GHz and 12.8 pH. Ten TopVia2 in parallel at its end add 110 mohm, more than
+the strap at DC.
 
 ## Bounds of the array lumps
 
@@ -297,12 +341,15 @@ hand resistance. The pieces are those that `layout/core.py` prints.
 
 | Array | Pieces (w x l in um, share) | Squares | Hand L (pH) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
-| AGB1 | sheet 80.2 x 215.2, 1/3; neck 30 x 9.9, 30 x 15.13 over Metal5; 30 x 9.87 over Metal1 | 2.06 | 3.90 | 190 | 2.7 to 4.3 | 150 to 240 |
-| AGC1 | sheet 53.2 x 323.2, 1/3; neck as AGB1's | 3.19 | 5.11 | 294 | 3.6 to 5.6 | 235 to 370 |
+| AGB1 | sheet 80.2 x 215.2, 1/3; neck 26 x 36.9, 26 x 15.13 over Metal5; 26 x 9.87 over Metal1 | 3.28 | 5.46 | 302 | 3.8 to 6.0 | 240 to 380 |
+| AGC1 | sheet 53.2 x 323.2, 1/3; neck 30 x 9.9, 30 x 15.13 over Metal5; 30 x 9.87 over Metal1 | 3.19 | 5.11 | 294 | 3.6 to 5.6 | 235 to 370 |
 | AGB2 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 4.1 x 1.7 | 5.12 | 5.47 | 472 | 3.8 to 6.0 | 380 to 590 |
 | AGB3 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 33.2; root 11 x 1.7 | 4.86 | 5.19 | 449 | 3.6 to 5.7 | 360 to 560 |
 | AGC2 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 34.9 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
-| AGC3 | as AGC2 | 4.82 | 5.15 | 445 | 3.6 to 5.7 | 355 to 560 |
+| AGC3 | sheet 53.2 x 377.2, 1/3; neck 14.18 x 61.9 | 6.73 | 7.19 | 621 | 5.0 to 7.9 | 495 to 780 |
+
+AGB1's and AGC3's necks cross the band under their stages over Metal5, 27 um more than the others,
+and AGB1's is 26 um wide to clear stage one's emitter riser.
 
 The bench also drives each array's pin on the unpowered core at 60 GHz and prints the whole
 impedance that the inductor's return sees (`agb1_r_60g_mohm`, `agb1_x_60g_ohm`), which adds the
@@ -318,23 +365,24 @@ Metal4) and adds the via fields that the current crosses from one piece's metal 
 
 For `s12` and `s23` the bottom plate strap is taken over Metal1 at its own gap, although its base
 load holds the plane beside it, and the via fields join the feed's Metal4 piece to Metal1 once on
-the way in and once on the way out (1,225 vias a layer under the first feed, 1,155 under the
+the way in and once on the way out (1,120 vias a layer under the first feed, 1,155 under the
 second). The script couples the runs end to end, which the sum of halves leaves out, and comes out
-0.6% (`s12`) and 2.0% (`s23`) above the hand figure. The rows `lump_s12_*` and `lump_s23_*` hold the
+5.8% (`s12`) and 2.0% (`s23`) above the hand figure, `s12` more because C1's and B2's longer loads
+narrow its plane under the feed and the bottom plate strap. The rows `lump_s12_*` and `lump_s23_*` hold the
 figures between 0.8 and 1.3 times the hand inductance and 0.8 and 1.25 times the hand resistance.
 
 | Run | Conductor (w x l in um) | Gap (um) | Half loop, `s12` / `s23` (pH) | Plane piece (w in um), `s12` / `s23` |
 |---|---|---|---|---|
 | collector stack | Metal2, 6 or 4 x 11 | 0.54 | 0.49 / 0.67 | Metal1, 7.99 / 5.99 |
-| feed | TopMetal2, 8 x 16.8 | 6.68 over Metal4 | 3.26 | Metal4, 16.81 / 15.94 |
+| feed | TopMetal2, 8 x 16.8 | 6.68 over Metal4 | 3.26 | Metal4, 15.32 / 15.94 |
 | capacitor, first half | TopMetal1, 25 x 14.1 | 4.97 | 1.16 | Metal1, 26.93 |
 | capacitor, second half | Metal5, 26.2 x 12.5 | 3.63 | 0.78 | Metal1, 26.93 |
-| bottom plate strap | Metal5, 5.5 x 5.3 | 3.63 | 0.92 | Metal1, 4.75 / 4.62 |
+| bottom plate strap | Metal5, 5.5 x 5.3 | 3.63 | 0.92 | Metal1, 3.83 / 4.62 |
 | base stack | Metal2, 4 x 10 | 0.54 | 0.61 | Metal1, 5.99 |
 
 | Lump | Hand L (pH) | Plane squares | Via fields (mohm) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
-| `s12` | 7.21 | 5.15 of Metal1, 1.00 of Metal4 | 44 | 752 | 5.8 to 9.4 | 600 to 940 |
+| `s12` | 7.21 | 5.42 of Metal1, 1.10 of Metal4 | 48 | 797 | 5.8 to 9.4 | 635 to 1000 |
 | `s23` | 7.40 | 5.64 of Metal1, 1.05 of Metal4 | 47 | 818 | 5.9 to 9.6 | 655 to 1020 |
 
 The port paths are short against their planes' heights and widths. The sum of long-line halves
@@ -343,9 +391,9 @@ plane the same share of each loop as its conductor, although the plane's band is
 lower the plane's share, so the hand figure is an upper one, and the script comes out 0.62 (`vssin`)
 and 0.70 (`vssout`) of it. The rows hold the inductance between 0.55 and 1.05 times the hand figure,
 and the resistance between 0.8 and 1.25 times the hand resistance. In the hand resistance the via
-fields of the pin column join the Metal4 strap run to the next run (888 vias a layer on the input,
-1,036 on the output with the strip beside the output capacitor), and on the output those under the
-capacitor join its Metal3 runs to the Metal1 runs (3,108 vias a layer).
+fields of the pin column above the band join the Metal4 strap run to the next run (888 vias a layer
+on the input, 1,036 on the output with the strip beside the output capacitor), and on the output
+those under the capacitor join its Metal3 runs to the Metal1 runs (3,318 vias a layer).
 
 | Run | Conductor (w x l in um) | Gap (um) | Half loop (pH) | Plane piece (w in um) |
 |---|---|---|---|---|
@@ -367,7 +415,7 @@ that resistance.
 | Lump | Hand L (pH) | Plane squares | Via fields (mohm) | Hand R (mohm) | L row (pH) | R row (mohm) |
 |---|---|---|---|---|---|---|
 | `vssin` | 2.80 | 1.75 of Metal1, 0.74 of Metal4 | 30 | 311 | 1.54 to 2.0 | 250 to 390 |
-| `vssout` | 1.39 | 0.65 of Metal1, 0.55 of Metal3, 0.75 of Metal4 | 15 | 222 | 0.77 to 1.0 | 175 to 280 |
+| `vssout` | 1.39 | 0.65 of Metal1, 0.55 of Metal3, 0.75 of Metal4 | 14 | 221 | 0.77 to 1.0 | 175 to 280 |
 | `vss` | 1.15 | 0.62 of TopMetal1 | | 57 | 0.92 to 1.50 | 46 to 71 |
 
 The plan holds `vssout` at most 1 pH and `vssin` and `vss` at most 2 pH, and the rows
@@ -403,15 +451,16 @@ arrays' top and 15.43 um of Metal1 above, which is all that it keeps beside the 
 
 `vssin` carries its DC current the same way over the 44 um from RFIN's column to the far side of B1's
 stack, over the input plane and the eight rows of AGB1, which the Metal5 strip down AGB1's left edge
-joins to the column. The lower bound takes AGB1's rows as continuous Metal1 to Metal5 over the
-41.6 um of its sheet under the path, in parallel with the plane's 2 um of Metal1 to Metal4 along the
-arrays' top and 33.5 um of Metal1 above. The upper bound takes AGB1's Metal5 sheet, each row of tiles
-as its own strip (3.41 squares), and the plane with only the 29.9 um of Metal1 above its gaps.
+joins to the column. AGB1's rows reach stage one's row through the Metal5 under AGB1's neck and the
+bridges to AGC1, and the plane stops 2 um above AGB1's tiles. The lower bound takes AGB1's rows as
+continuous Metal1 to Metal5 over the 41.6 um of its sheet under the path, in parallel with the
+plane's 60.5 um of Metal1. The upper bound takes AGB1's Metal5 sheet, each row of tiles as its own
+strip (3.41 squares), and the plane with only the 29.9 um of Metal1 above its gap.
 
 | Lump | Lower bound (mohm) | Upper bound (mohm) | DC row (mohm) |
 |---|---|---|---|
 | `vss` | six metals over 0.62 squares, 5.62 | TopMetal1 and Metal5 over 0.62 squares, 9.24 | 5.34 to 9.24 |
-| `vssin` | 3.55 of AGB1's rows with 113 of the plane, 3.45 | 17.1 of Metal5 with 9.90 of tiles and 123 of the plane, 5.96 | 3.27 to 5.96 |
+| `vssin` | 3.54 of AGB1's rows with 80.0 of the plane, 3.39 | 17.0 of Metal5 with 9.90 of tiles and 162 of the plane, 6.02 | 3.22 to 6.02 |
 | `s12` | 3.95 of the rows with 122 of the plane, 3.82 | 21.8 of Metal5 with 11.5 of tiles and 149 of the plane, 7.17 | 3.63 to 7.17 |
 | `s23` | 3.38 of the rows with 122 of the plane, 3.29 | 18.7 of Metal5 with 10.2 of tiles and 149 of the plane, 6.30 | 3.13 to 6.30 |
 
@@ -420,3 +469,43 @@ The VSS pin's own cuts are in no lump: 66 TopVia1 and 300 Via4 cuts, about 63 mo
 specification's wiring. Once the integrator joins the ground pins, RFIN's and RFOUT's pins share the
 current. The lumps also hold no DC resistance inside the arrays, because every plate of a stage's
 arrays is on that stage's ground node.
+
+## Bounds of the emitter returns
+
+`e1` and `e3` are bounded piece by piece as microstrips over the band's Metal1, with the formula
+above and each piece's width and gap (9.77 um from TopMetal2 to Metal1, 1.57 um from the bar's
+Metal3). The bar counts a third of its span, as the script does. The script gives microstrip pieces no
+mutual inductance, so it reproduces the hand figure. The rows `lump_e1_l` and `lump_e3_l` hold the
+inductance within 10% of the circuit views' 28 and 38 pH, a window that the hand figures lie in and
+that is well under a factor of 2 wide.
+
+| Lump | Piece | Metal, w x l (um) | Gap (um) | Share | L (pH) | Squares |
+|---|---|---|---|---|---|---|
+| `e1` | bar over the devices | Metal3 with Metal2, 3.5 x 61.8 | 1.57 | 1/3 | 5.77 | 5.89 |
+| `e1` | leg down from the riser | TopMetal2, 8.05 x 26.0 | 9.77 | 1 | 11.93 | 3.23 |
+| `e1` | leg along the band | TopMetal2, 18.0 x 34.05 | 9.77 | 1 | 10.62 | 1.89 |
+| `e3` | bar over the devices | Metal3 with Metal2, 3.5 x 30.9 | 1.57 | 1/3 | 2.88 | 2.94 |
+| `e3` | bar to the riser | Metal3 with Metal2, 3.5 x 0.65 | 1.57 | 1 | 0.18 | 0.19 |
+| `e3` | leg down beside AGC3's neck | TopMetal2, 6.25 x 28.0 | 9.77 | 1 | 14.22 | 4.48 |
+| `e3` | leg along the band's bottom | TopMetal2, 5.0 x 26.75 | 9.77 | 1 | 14.75 | 5.35 |
+| `e3` | leg up to the landing | TopMetal2, 6.0 x 11.0 | 9.77 | 1 | 5.67 | 1.83 |
+
+| Lump | Hand L (pH) | R at DC (mohm) | R at 60 GHz (mohm) | L row (pH) | DC row (mohm) |
+|---|---|---|---|---|---|
+| `e1` | 28.3 | 315 (259 of the bar) | 1,046 (593 of the bar) | 25.2 to 30.8 | |
+| `e3` | 37.7 | 266 (138 of the bar) | 1,346 (315 of the bar) | 34.2 to 41.8 | 252 to 405 |
+
+The DC figures take the bar's Metal2 and Metal3 in parallel (44 mohm/sq) and the legs on TopMetal2
+(11 mohm/sq); at 60 GHz the bar's Metal3 carries the current alone (100.8 mohm/sq) and TopMetal2 is
+88.4 mohm/sq. `e3` carries Q3's 6.6 mA, so its DC resistance has a row, held as the other DC rows
+are: the lower bound is the figure above, and the upper bound gives the bar's Metal2 no share
+(3.13 squares of Metal3, 275 mohm, with the legs' 128 mohm, 404 mohm).
+
+The via fields are in no lump. Through 540 Via3, 600 Via4, 153 TopVia1 and 28 TopVia2 cuts, stage
+one's riser adds 85 mohm, and its landing's 81 TopVia2 and 440 TopVia1 cuts add 19 mohm. Stage
+three's riser (420 Via3, 420 Via4, 96 TopVia1 and 21 TopVia2 cuts) adds 118 mohm and its landing down
+to Metal4 (24 TopVia2, 135 TopVia1 and 504 Via4 cuts) 80 mohm. The Via2 fields under the bars add
+about 14 mohm (`e1`) and 26 mohm (`e3`). With the vias, `e1` comes to about 0.43 ohm and `e3` to
+about 0.49 ohm at DC. In the `power` bench at typ on the extracted core, raising `e3` from the
+circuit view's 0.066 ohm to the drawn 0.266 ohm lowers the supply current by 70 uA, about 1% of
+Q3's current, because Q3's own emitter resistance degenerates it, and 0.49 ohm lowers it by 148 uA.
