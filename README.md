@@ -67,7 +67,7 @@ array's impedance, and on the drawn core the shared arrays of the first plan rea
 0.32 in the band. The two collector arrays of stages two and three are both on VCC, so the supply
 reaches each on its plates, away from the inductor's return, and they meet only through their
 capacitors. Each array is a TopMetal1 sheet over its grounded Metal5 bottom plates, reached through
-a neck from its pin; the necks and sheets come to 3.1 to 4.7 pH and 0.19 to 0.47 ohm at 60 GHz, which
+a neck from its pin; the necks and sheets come to 4.2 to 6.3 pH and 0.29 to 0.62 ohm at 60 GHz, which
 the inductors absorb.
 
 ## Layout
@@ -76,7 +76,7 @@ the inductors absorb.
 feed resistors, the six arrays, and Rsense, Rref and the half-LSB piece in one common-centroid block)
 with gdstk from the kit's npn13G2 cell and sized cap_cmim and rppd devices. The transistor rows run
 along the top edge beside their inductor pins, and the arrays hang below. The core measures
-358 x 437 um.
+358 x 464 um.
 
 The ground is one drawn net, VSS, and is laid out as three stage grounds. Each stage's emitters,
 substrate ring and two arrays share one stretch of the Metal1 to Metal5 ground, and a ground plane
@@ -85,10 +85,16 @@ signal, so that the interstage current returns beside its own path. RFIN and RFO
 two ground pins on the core's edge (ground-signal-ground), on a column of Metal1 to Metal4 that a
 ground plane under the port's own path joins to its stage's row, so that the port's return runs
 beside its signal. The input and output capacitors keep a 25 um capacitor's area but stand tall
-across their paths (23 x 27.2 and 19 x 33 um), stage three's collector stack ends right at the output
-capacitor, and C3's de-Q load hangs from the collector's drop under that stack onto AGC3's sheet. The
-VSS pin is a TopMetal1 pin on RFIN's column below its lower ground pin, so the supply current returns
-through stage one's ground and the input plane.
+across their paths (23 x 27.2 and 19 x 33 um), and stage three's collector stack ends right at the
+output capacitor. The VSS pin is a TopMetal1 pin on RFIN's column below its lower ground pin, so the
+supply current returns through stage one's ground and the input plane.
+
+Stage one's and stage three's emitters return through 28 and 38 pH of drawn strap, as the circuit
+views ask. AGB1 and AGC3 hang one tile pitch lower than the other arrays, which leaves a band of
+Metal1 under those two rows. Each row's emitters sit on a bar of their own that carries them to a
+riser at the row's end, joined to no other metal, and a TopMetal2 strap runs from the riser over the
+band to a landing on the stage's ground beside its port's ground column. C3's de-Q load stands in the
+band under the output capacitor, hung from the capacitor's top plate onto AGC3's sheet.
 
 ![The drawn core](doc/layout.png)
 
@@ -102,21 +108,26 @@ stage nodes are joined by sheet lumps (s12, s23) whose return runs on the signal
 plane, the two pairs of RF ground pins reach stages one and three along the planes under their
 ports' paths (vssin, vssout), and the VSS pin reaches RFIN's ground pins across their column (vss).
 The ground pins beside RFIN and RFOUT become the core's ports VSSIN and VSSOUT in that netlist.
-Every bench simulates it as the core, and returns each RF port to its own ground pins. LVS compares
-the drawing with a view of devices only (`circuits/gemshunt_core.sp`); the view with estimated
-wiring (`circuits/gemshunt_core_est.sp`) carries the same devices and is what `stab_schematic`
-simulates.
+Every bench simulates it as the core, with every ground pin on the ports' reference (stab also
+prints a copy with each port on its own ground pins). LVS compares the drawing with a view of devices
+only (`circuits/gemshunt_core.sp`); the view with estimated wiring (`circuits/gemshunt_core_est.sp`)
+carries the same devices and is what `stab_schematic` simulates.
 `doc/lumps.md` gives the method and the hand bounds that the lumps rows hold.
 
-The port grounds bring vssin, vssout and vss to 1.75, 0.98 and 1.15 pH, against 24.1, 12.8 and
-19.7 pH before (`signoff sim signoff/gemshunt.toml lumps`). On the extracted core with its lumps at
-typ, with C3's load at 2 x 0.8 um and the inductors as tuned before, S21 at 60 GHz is 22.2 dB, S11
-in the band at most -7.2 dB, NF 4.69 dB and k at least 14.9, and with every ground pin joined the
-amplifier tolerates 1.66 pH of common inductance (`signoff sim signoff/gemshunt.toml BENCH --corner
-typ` for sparam, noise and stab). The input match moved, because RFIN's ground pins no longer add
-22 pH to the input loop and the plane under the input path adds 5.5 fF to RFIN and 6.6 fF to B1. In
-the same stab run the ground loop of AGB3 reads 0.111 in the band, above the project row's 0.1
-(0.078 on the core before the redraw), because stage one's ground now sits close to the input port's.
+The port grounds keep vssin, vssout and vss at 1.75, 0.98 and 1.15 pH, and the emitter returns
+come to 28.3 pH (0.32 ohm at DC, 1.05 ohm at 60 GHz) in stage one and 37.7 pH (0.27 and 1.35 ohm) in
+stage three (`signoff sim signoff/gemshunt.toml lumps`). Their via fields add about 0.1 and 0.2 ohm at
+DC, which no lump holds. On the extracted core with its lumps at typ, S21 at 60 GHz is 19.8 dB and
+within 1.35 dB of that across the band, S11 at most -8.9 dB, S22 at most -12.0 dB, NF 4.73 dB and k
+at least 36, and with every ground pin joined the amplifier tolerates at least 4 pH of common
+inductance, the top of the bisection. At fast_cold S21 is 25.1 dB, S11 at most -8.6 dB, S22 at most
+-12.2 dB, k at least 22.6 and the tolerance 3.59 pH. The ground loops read at most 0.043 in the band
+and 0.20 at any frequency (`signoff sim signoff/gemshunt.toml BENCH --corner CORNER` for sparam,
+noise and stab). The inductors were tuned on a stand-in of this drawing that gave S11 -10.0 dB and
+S22 -13.2 dB at typ. The drawn core departs from it because the band adds 27 um to AGB1's and AGC3's
+necks (4.4 and 6.3 pH against 3.1 and 4.6 pH), the straps' 60 GHz resistance is far above the circuit
+view's 0.04 and 0.07 ohm, and the bars and risers add wiring capacitance to B1 and C3. With those
+three put back on the same netlist, sparam at typ gives S21 20.1 dB, S11 -9.5 dB and S22 -13.3 dB.
 
 ![npn13G2 fT, NFmin and MSG against current density](doc/device_tables.png)
 
