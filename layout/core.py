@@ -426,17 +426,16 @@ def ground_column(drawing, span, signal, supply=None):
     drawing.pin("topmetal1", (x0, supply[0], x0 + 2, supply[1]) if x0 == 0 else (x1 - 2, supply[0], x1, supply[1]), GROUND)
 
 
-def port_plane(drawing, span, gaps, strips, holes=(), clear=(), slits=(), bottom=BAND_BOTTOM):
+def port_plane(drawing, span, gaps, strips, holes=(), clear=(), bottom=BAND_BOTTOM):
     """A ground plane under an RF port's path: Metal1 from bottom to the top edge over span (x), with Metal1 to Metal4
     over each box in strips.
 
-    Metal1 is split by PLANE_GAP along each of gaps (x), beside the port's capacitor and never under it, and along each
-    box in slits, because the plane is wider than 30 um both ways (Slt.c). It keeps 1 um from the holes of loads and
-    0.5 um from the clear boxes of the collector's drop."""
+    Metal1 is split by PLANE_GAP along each of gaps (x), beside the port's capacitor and never under it, because the
+    plane is wider than 30 um both ways (Slt.c). It keeps 1 um from the holes of loads and 0.5 um from the clear boxes
+    of the collector's drop."""
     cuts = [gdstk.rectangle((snap(x0 - 1), snap(y0 - 1)), (snap(x1 + 1), snap(y1 + 1))) for x0, y0, x1, y1 in holes]
     cuts += [gdstk.rectangle((snap(x0 - 0.5), snap(y0 - 0.5)), (snap(x1 + 0.5), snap(y1 + 0.5))) for x0, y0, x1, y1 in clear]
     cuts += [gdstk.rectangle((snap(x0), PLANE_GAP[0]), (snap(x1), PLANE_GAP[1])) for x0, x1 in gaps]
-    cuts += [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in slits]
     body = gdstk.rectangle((snap(span[0]), snap(bottom)), (snap(span[1]), HEIGHT - 0.5))
     drawing.top.add(*gdstk.boolean(body, cuts, "not", layer=LAYERS["metal1"][0], datatype=LAYERS["metal1"][1]))
     for box in strips:
@@ -662,8 +661,8 @@ def emitter_strap(drawing, name, legs, landing):
         drawing.rect("topmetal2", box, (name, axis), over="Metal1")
     for metal, box in landing:
         drawing.rect(metal, box)
-    for (upper, above), (lower, below) in zip(landing, landing[1:]):
-        cut = VIAS[METALS.index(lower)]
+    for (_, above), (metal, below) in zip(landing, landing[1:]):
+        cut = VIAS[METALS.index(metal)]
         overlap = (max(above[0], below[0]), max(above[1], below[1]), min(above[2], below[2]), min(above[3], below[3]))
         drawing.cuts(cut[0], overlap, *cut[1:])
 
@@ -762,8 +761,7 @@ def build():
     # Stage three's emitters rise between the row and the collector stack, 5 um below the stack to keep its
     # capacitance down
     edge = first + 2 * 11.85 + RING
-    riser3 = tuple((left, ROW_Y - 15.0, c3 + C3_STACK[0] + 0.2, ROW_Y - 0.5)
-                   for left in (edge + 1.1, edge + 1.1, edge + TM1_SPACE))
+    riser3 = tuple((x0, ROW_Y - 15.0, c3 + C3_STACK[0] + 0.2, ROW_Y - 0.5) for x0 in (edge + 1.1, edge + 1.1, edge + TM1_SPACE))
     q3 = stage(d, "3", first, 11.85, 3, b3, c3, 4.0, 4.0, collector_stack=C3_STACK, drop_to=None, riser=riser3)
     cout = c3 + C3_STACK[0] + 1.6
     print(f"  row: B1 {b1:g} C1 {c1:g} B2 {b2:g} C2 {c2:g} B3 {b3:g} C3 {c3:g}, cout ends {cout + COUT[0]:g}")
