@@ -13,7 +13,8 @@ import inductor_window as window  # noqa: E402
 import kit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "window"
-TOP = (ROOT / "circuits" / "gemshunt.sp").read_text()
+# A top netlist with LB1 at 57 pH, kept apart from the live circuit so that retuning it moves no answer here
+TOP = (ROOT / "tests" / "cases" / "window" / "gemshunt_top.sp").read_text()
 CORNERS = list(window.CORNERS)
 
 
