@@ -40,11 +40,10 @@ samples at typ, so it is not judged on the nominal sample here.
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on 2026-12-21 at commit 8636a32, with
-the drawn core's extraction, its wiring lumps and its ground split by stage, each RF port returned
-to its own ground pins; the bias mirror, DAC and comparator are schematics. Every row is met at
-every crossing but ground_tolerance, which is pending at the locked corners too, so the make target
-ends with a miss.
+Every figure below comes from one run of `make crossings` on 2026-12-21 at commit ced83a6, with the
+drawn core's extraction, its wiring lumps and its ground split by stage, every ground pin (VSS, VSSIN
+and VSSOUT) joined on the ports' reference as an integrator ties them; the inductors, bias mirror,
+DAC and comparator are schematics. Every row is met at every crossing.
 
 | Row | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -52,40 +51,40 @@ ends with a miss.
 | bias_feed_vb23 | >= 50 mV | 261 mV | 222 mV | 128 mV | 329 mV |
 | comp_delay_rise | <= 100 ns | 29.9 ns | 32.6 ns | 34.4 ns | 28.1 ns |
 | comp_delay_fall | <= 100 ns | 68.6 ns | 70.1 ns | 76.6 ns | 57.9 ns |
-| startup | <= 1000 ns | 469 ns | 457 ns | 491 ns | 441 ns |
-| ic1_trim | <= 8% | 0.26% | 1.56% | 0.21% | 0.63% |
+| startup | <= 1000 ns | 469 ns | 456 ns | 491 ns | 440 ns |
+| ic1_trim | <= 8% | 0.19% | 1.73% | 0.60% | 0.24% |
 | trim_monotonic | 0 falling steps | 0 | 0 | 0 | 0 |
-| sar_trim | <= 8% | 0.26% | 1.56% | 0.21% | 0.63% |
-| s21_60g | >= 12 dB | 20.91 dB | 25.25 dB | 15.08 dB | 31.45 dB |
-| s21_flatness | <= 3 dB | 1.28 dB | 1.73 dB | 1.42 dB | 1.65 dB |
-| s11_band | <= -6 dB | -9.82 dB | -10.86 dB | -10.89 dB | -9.34 dB |
-| nf_60g | <= 7.0 dB | 4.54 dB | 4.69 dB | 6.92 dB | 2.98 dB |
-| k_min | > 1 | 11.07 | 9.70 | 30.9 | 1.87 |
-| delta_max | < 1 | 0.9915 | 0.9921 | 0.9924 | 0.9912 |
-| ring_down | <= -40 dB | -79.6 dB | -79.0 dB | -78.5 dB | -78.4 dB |
-| ground_tolerance | >= 1 pH | 0 pH | 0 pH | 0 pH | 0 pH |
+| sar_trim | <= 8% | 0.19% | 1.73% | 0.60% | 1.77% |
+| s21_60g | >= 12 dB | 18.45 dB | 21.52 dB | 13.72 dB | 26.14 dB |
+| s21_flatness | <= 3 dB | 1.28 dB | 1.44 dB | 1.32 dB | 1.36 dB |
+| s11_band | <= -6 dB | -8.63 dB | -10.03 dB | -10.10 dB | -8.41 dB |
+| s22_band | <= -6 dB | -11.34 dB | -12.50 dB | -12.55 dB | -11.54 dB |
+| nf_60g | <= 7.0 dB | 4.55 dB | 4.74 dB | 6.83 dB | 3.05 dB |
+| k_min | > 1 | 31.7 | 36.1 | 74.8 | 16.5 |
+| delta_max | < 1 | 0.9916 | 0.9921 | 0.9924 | 0.9912 |
+| ring_down | <= -40 dB | -72.3 dB | -71.2 dB | -70.2 dB | -72.5 dB |
+| ground_tolerance | >= 1 pH | >= 4 pH | >= 4 pH | >= 4 pH | 3.33 pH |
 
-The stab bench also prints the ground loops, which the crossings' configuration holds to no row:
-abs(T) in the band of 0.074 at slow_cold_high, 0.089 at fast_hot_low, 0.063 at ss_bcs and 0.097 at
-ff_wcs, and at most 0.46 at any frequency. The coupling tolerances at ff_wcs
-are 0.0020 (LC3 to LB1), 0.00095 (LC3 to LB2) and 0.0014 (LC2 to LB1), the least of every corner
-and crossing.
+A ground tolerance of 4 pH is the top of the bisection's range, so those crossings stay stable
+beyond it. The stab bench also prints the ground loops, which the crossings' configuration holds to
+no row: abs(T) in the band of at most 0.047 at every crossing, and at most 0.18 at any frequency. The
+coupling tolerances between the outside inductors are least at ff_wcs: 0.012 (LC3 to LB1), 0.055
+(LC3 to LB2) and 0.049 (LC2 to LB1). With each port on its own ground pins (a probed die), k is at
+least 13.9, at ff_wcs.
 
 ## What the crossings show
 
-Two crossings are harder than any locked corner on RF rows. ss_bcs (slow bipolars with fast
-passives, hot, low supply) has the least gain and the most noise: 15.1 dB of S21, 0.8 dB under
-slow_hot, and 6.92 dB of NF, only 0.08 dB inside the row, against 6.71 dB at slow_hot. The fast
-capacitors detune the input tank away from the noise match while the slow bipolars give the least
-gain. The ground planes under the interstage paths first raised it to 7.08 dB, and the interstage
-tanks were retuned for their capacitance (see the design failures). ff_wcs (fast bipolars with slow
-passives, cold, high supply) has the least stability margin, k of 1.87 at 48 GHz against 3.91 at
-fast_cold, the worst S11 (-9.34 dB) and the least coupling tolerance. The NF margin at ss_bcs is
-the thinnest figure of the design.
+ss_bcs (slow bipolars with fast passives, hot, low supply) has the least gain and the most noise:
+13.72 dB of S21, 0.94 dB under slow_hot, and 6.83 dB of NF, 0.17 dB inside the row, against 6.62 dB
+at slow_hot. ff_wcs (fast bipolars with slow passives, cold, high supply) has the most gain (26.14
+dB), the least stability margin (k of 16.5 at 56 GHz, a ground tolerance of 3.33 pH), the worst S11
+(-8.41 dB) and the least coupling tolerance. The gain from ss_bcs to ff_wcs spans 12.4 dB, inside
+the 12.5 to 28 dB window that the ground tolerance needs. The NF margin at ss_bcs stays the thinnest
+figure of the design.
 
-With every ground pin joined (the ground tolerance's wiring), k with no common inductance is
--0.25 at slow_cold_high, -0.40 at fast_hot_low, 0.69 at ss_bcs and -0.77 at ff_wcs, at 49 to
-51 GHz.
+Before the port grounds were drawn into their stages and the output was matched, the amplifier with
+every ground pin joined had k of -0.25 at slow_cold_high, -0.40 at fast_hot_low, 0.69 at ss_bcs and
+-0.77 at ff_wcs, at 49 to 51 GHz (the design failures).
 
 Before the VB23 feed was reworked (see the design failures), ss_bcs left the feed only 28 mV of
 headroom at the nominal sample. The bias rows now keep at least 125 mV at every crossing.
