@@ -95,14 +95,64 @@ and the codes are back at 16 and 17. A resistor-grid solve of the drawn ground n
 outside the project, put the arrays' tops about 1 mV above the pin, because the arrays' own height
 is in no lump at DC.
 
-**The amplifier is unstable with all its ground pins joined (every corner, extracted).** With VSS,
-VSSIN and VSSOUT on one node and both ports on that node, k is below 1 at 49 to 50 GHz at every
-corner with no common inductance at all (least k -0.30 at typ, -0.72 at fast_cold, `stab`). The
-output current then shares the input pins' return through vssout, s23, s12 and vssin, and the
-amplifier tolerated only 0.17 pH of common inductance at fast_cold even on an ideal ground. With
-every ground lump scaled to a tenth, k is still 0.75 at fast_cold. The row ground_tolerance stays
-pending at 0 pH. The levers are the output port's tuning and loading, stage-three degeneration and
-less gain at 50 to 52 GHz, which the next step of the plan brings.
+**The rows held only with each port on its own ground pins (every corner, extracted).** Every bench
+returned RFIN to VSSIN and RFOUT to VSSOUT, a probed die with separate probe grounds. An integrator's
+ground plane joins VSS, VSSIN and VSSOUT, and on that node k was below 1 at 49 to 51 GHz at every
+corner with no common inductance (least k -0.30 at typ, -0.72 at fast_cold and -0.77 at ff_wcs,
+`stab`). Stage three's return current then split between vssout (12.8 pH) and the path through s23,
+s12 and vssin (24.1 pH) in parallel with vss (19.7 pH), so the drop across stage one's access landed
+in its input loop. Every RF bench now joins the three pins and returns both ports to that node. The
+port grounds were drawn into their stages (vssin 1.75 pH, vssout 0.98 pH, vss 1.15 pH, with the VSS
+pin on RFIN's ground column), the output was matched, and the gain was placed with emitter returns
+in stages one and three (the entries below). k is now at least 16.5 with the pins joined, at ff_wcs,
+and the amplifier tolerates at least 3.3 pH of common ground inductance.
+
+**The stage-two and stage-three ground loops rose in the band on the joined pins (typ, extracted).**
+With the pins joined on the circuit of the split ground, the loops of AGB2 to AGC3 read abs(T) of
+0.133 in the band at typ and 0.228 at fast_cold, over the 0.1 row. With the port grounds drawn but
+the circuit not yet retuned, AGB3 still read 0.111 at typ, and 0.098 with vssin put back at 24 pH.
+The retuned first interstage and the matched output brought every loop to at most 0.047 in the
+band at every corner.
+
+**The port grounds cost 3.3 dB of S11 (typ, extracted).** With the port grounds drawn into their
+stages and the circuit unchanged, S11 rose from -10.5 to -7.2 dB at typ and to -6.7 dB at
+fast_cold. Part of the old input match was the 22 pH of ground in stage one's input loop, which
+gave the input a real part, and the plane under the input path added 5 to 7 fF on RFIN and B1.
+Stage one's emitters now return through 28 pH of drawn strap, which gives the input a real part
+(about wT x Le) without noise, and LB1 was retuned.
+
+**Matching the output alone put ff_wcs over the gain cap (a stand-in of the redrawn core,
+extracted).** With LC3 at 80 to 88 pH and a C3 de-Q of 80 to 200 ohm, S22 fell to -19 to -6 dB as
+the load rose, but S21 at ff_wcs was 31.9 to 33.8 dB against the 28 dB that the ground tolerance
+needs there.
+
+**Stage-three emitter inductance alone moved the input match (stand-in, ff_wcs).** 10, 20 and 35 pH
+in stage three's emitters narrowed the spread from ss_bcs to ff_wcs to 15.3, 14.4 and 13.4 dB, but
+S11 at ff_wcs rose to -6.6 to -7.5 dB. No change of stage three, its de-Q loads or its inductors
+moved k at ff_wcs with 1.3 pH of common inductance off 0.92 to 0.94: the mode came from stage one's
+input going reactive below the band, through the Miller feedback of an inductive C1/B2 node.
+
+**The named levers alone could not meet the noise budget (stand-in, ss_bcs).** With stage one's
+return at 3 pH, loading the first interstage enough for the ground tolerance cost NF: xrb2 at 152
+ohm gave k 0.94 at 1.3 pH at ff_wcs and NF 6.91 dB at ss_bcs, and at about 126 ohm k 1.38 and NF
+7.09 dB. A search of 22 steps over the interstage values found no point with NF at most 6.9 dB and
+k above 1 at 1.3 pH. The 28 pH emitter return in stage one holds the input resistive below the band
+without noise, which allows a lighter de-Q (xrc1 390 ohm, xrb2 270 ohm) and a first interstage
+tuned higher (LC1 76 pH, LB2 108 pH), where the NF comes back from. Without that return the final
+tuning reads k of -14.8 at ff_wcs.
+
+**A resistor in LB2's return looked like free noise margin (stand-in, ss_bcs).** A series rppd at
+the AGB2 pin read 0.4 dB better NF, but the pin was then no AC ground (ground_loop_band 0.28), and
+part of the gain came from the neck's 0.2 pF sitting on the pin node. Moved to LB2's hot end, 20 ohm
+cost 0.7 dB of NF and 2 dB of gain. It was dropped.
+
+**The drawn emitter returns cost 1 dB of S11 against the stand-in (typ, extracted).** Drawn as
+TopMetal2 straps over a band of Metal1 under the rows of stages one and three, the returns came to
+28.3 and 37.7 pH as designed, but S11 at typ read -8.9 dB against the stand-in's -10.0 dB, and
+-8.0 dB at ff_wcs. The band lowered AGB1 and AGC3 by one tile pitch, which lengthened their necks
+(4.4 and 6.3 pH against 3.1 and 4.6 pH), the emitter bars and risers added about 4 fF to B1 and
+0.8 fF to C3, and the straps' 60 GHz resistance (1.05 and 1.35 ohm) is well above the stand-in's.
+LB1 went from 57 to 55 pH, which brought S11 to -8.4 dB at ff_wcs for 0.01 dB of NF at slow_hot.
 
 ## Bias and trim
 
@@ -212,3 +262,18 @@ transistors at -2 dBm, and ngspice stopped with 'timestep too small' on the last
 transient (at reltol=1e-4). A crash is no catch, so signoff did not count the fault as caught.
 A failed transistor transient in the model bench is now repeated once, 10 ps longer; the faulted
 bench then runs at all four corners and fails model_compression at each.
+
+**The model's tanh limit put the 1 dB point 1.3 to 1.9 dB deep on the retuned amplifier (stand-in,
+every corner).** Once the output was matched, compression was shared between stage three's output
+swing and the stages ahead of B3, and the gain fell more gradually than one tanh fitted 0.3 dB into
+compression allows. The model gave -17.7 dBm at typ, and the transistors driven there compressed
+1.33 to 1.91 dB, outside model_compression at three of four corners. The limit is now Rapp's, with
+its current limit and the sharpness of its knee fitted from two levels (about 0.2 and 0.6 dB into
+compression), and the transistors compress 1.09 to 1.24 dB at the model's 1 dB point.
+
+**The planted LC3 fault no longer failed model_compression (stand-in, every corner).** With the C3
+de-Q load in place, LC3 on AGB3 leaves Q3 fed from the supply through that load, so the fault costs
+only about 1 dB of gain and moves the 1 dB point 9 to 11 dB lower, in a compression curve of the
+same shape, which a faithful model follows (1.00 to 1.08 dB at its 1 dB point). The fault is now
+held by the project row ip1db_floor (the model's input P1dB at least -28 dBm at every corner), which
+it misses at fast_cold (-32.9 dBm against -22.6 dBm without the fault).
