@@ -38,11 +38,11 @@ clipping stage would.
 
 Before the output was matched, the amplifier compressed at -26.9 dBm at typ and -33.8 dBm at
 fast_cold (output P1dB -4.9 and -4.2 dBm) on the drawn core of the split ground. Three changes moved
-it by 7.8 dB at typ:
+it by 7.8 dB at typ, at 3.2 dB less gain:
 
 | Change | Effect |
 |---|---|
-| 38 pH in stage three's emitters | about 3 dB less gain at every corner, taken out in stage three, which raises the swing that it takes at B3 (about 0.22 V peak at the 1 dB point against 0.12 V) |
+| 38 pH in stage three's emitters | the gain that the matched output adds, taken out in stage three itself, which raises the swing that it takes at B3 (about 0.22 V peak at the 1 dB point on the stand-in, against 0.12 V before) |
 | 28 pH in stage one's emitters with a lighter first interstage | the input match without the extra de-Q loading, at about the same gain ahead of B3 |
 | LC3 94 pH with the 150 ohm C3 de-Q | output swing into a node near 40 ohm instead of the 25 ohm of LC3 at 41 pH in parallel with the load |
 
