@@ -41,8 +41,8 @@ XMPD23 PG23 PG23 VCC VCC sg13_lv_pmos w=320u l=0.25u ng=32 $ same finger and len
 + as=96p ad=96p ps=640.6u pd=640.6u
 
 * Feed VB1
-XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=2690u l=2u ng=266 $ 1.65 mA, code 15.5 gives Ic1 = 2.7 mA at typ
-+ as=807p ad=807p ps=5380.6u pd=5380.6u
+XMPF1 VB1 PG VCC VCC sg13_lv_pmos w=2831.6u l=2u ng=280 $ 1.76 mA, code 15.5 gives Ic1 = 2.7 mA at typ (0.3% over)
++ as=849.48p ad=849.48p ps=5663.8u pd=5663.8u
 
 * Feed D23's collector
 XMPF23 CD23 PG23 VCC VCC sg13_lv_pmos w=12200u l=0.25u ng=1220 $ with XMPU23, 2.2 mA per emitter in Q2 and Q3 at typ; short for a low saturation voltage

@@ -46,7 +46,7 @@ xrf3 AGB3 VB23 VSS rppd w=1u l=6u  $ 5/3 units for 3 emitters
 
 * stage-one sense: Rsense 3 units in parallel, Rref 9 in series, half-LSB piece 14 in parallel
 * Every unit is one rppd shape placed common-centroid, so only their ratio sets the trim target
-* (27 x Iref = 2.7 mA); the half-LSB piece lifts the comparator threshold by 0.51 LSB so the search rounds.
+* (27 x Iref = 2.7 mA); the half-LSB piece lifts the comparator threshold by 0.8%, 0.45 of the DAC's step, so the search rounds.
 xrs1 VCC AGC1 VSS rppd w=4u l=3.6u  $ 83.3 ohm, 225 mV at target
 xrs2 VCC AGC1 VSS rppd w=4u l=3.6u
 xrs3 VCC AGC1 VSS rppd w=4u l=3.6u

@@ -15,16 +15,16 @@ XMPI4 TRIMB4 TRIM4 VCC VCC sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6
 XMNI4 TRIMB4 TRIM4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * Mirror NBIAS into binary legs
-XMM0 X0 NBIAS VSS VSS sg13_lv_nmos w=4.3u l=2u ng=1 $ 0.215 of MREF, one 21.5 uA unit
-+ as=1.29p ad=1.29p ps=9.2u pd=9.2u
-XMM1 X1 NBIAS VSS VSS sg13_lv_nmos w=8.6u l=2u ng=2 $ 2 units
-+ as=2.58p ad=2.58p ps=17.8u pd=17.8u
-XMM2 X2 NBIAS VSS VSS sg13_lv_nmos w=17.2u l=2u ng=4 $ 4 units
-+ as=5.16p ad=5.16p ps=35.0u pd=35.0u
-XMM3 X3 NBIAS VSS VSS sg13_lv_nmos w=34.4u l=2u ng=8 $ 8 units
-+ as=10.32p ad=10.32p ps=69.4u pd=69.4u
-XMM4 X4 NBIAS VSS VSS sg13_lv_nmos w=68.8u l=2u ng=16 $ 16 units
-+ as=20.64p ad=20.64p ps=138.2u pd=138.2u
+XMM0 X0 NBIAS VSS VSS sg13_lv_nmos w=4.9u l=2u ng=1 $ 0.245 of MREF, one 24.5 uA unit: 31 units span 54.6% of the Ic1 target at typ, +/-25% at every corner
++ as=1.47p ad=1.47p ps=10.4u pd=10.4u
+XMM1 X1 NBIAS VSS VSS sg13_lv_nmos w=9.8u l=2u ng=2 $ 2 units
++ as=2.94p ad=2.94p ps=20.2u pd=20.2u
+XMM2 X2 NBIAS VSS VSS sg13_lv_nmos w=19.6u l=2u ng=4 $ 4 units
++ as=5.88p ad=5.88p ps=39.8u pd=39.8u
+XMM3 X3 NBIAS VSS VSS sg13_lv_nmos w=39.2u l=2u ng=8 $ 8 units
++ as=11.76p ad=11.76p ps=79u pd=79u
+XMM4 X4 NBIAS VSS VSS sg13_lv_nmos w=78.4u l=2u ng=16 $ 16 units
++ as=23.52p ad=23.52p ps=157.4u pd=157.4u
 
 * Steer each leg to IDAC while its bit is low, else to VCC
 * The two switches of a leg are alike, so the X node settles back to the same

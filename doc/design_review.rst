@@ -12,7 +12,8 @@ the integrator's ground (33 to 38) joined every ground pin on copies of the bias
 decks, and a review of the revised plan for the output stage (39 to 43) worked its cases on a
 stand-in of the redrawn core and on an estimate built from the drawing. Their findings are fixed in
 the plan, and where a later step of the plan builds the fix, the last column names that step and the
-run that will cover it. Figures named "extracted" come from the drawn core's
+run that will cover it. A fault found on the built macro after these reviews (44) is listed
+last, with its fix and run. Figures named "extracted" come from the drawn core's
 extraction with its wiring lumps, "schematic" from the schematic core with its estimated wiring.
 
 .. list-table:: Findings of the first review
@@ -90,7 +91,7 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
    * - 9
      - A search stuck at its reset code passes the sar row on the nominal sample.
      - moderate
-     - Reset code 00000 (-25%). The sar figure is taken after the rising edge of trim_done, so a run
+     - Reset code 00000 (-27% at typ). The sar figure is taken after the rising edge of trim_done, so a run
        without that edge gives no value, and the code is printed beside the DC bench's.
      - ``sar`` at every corner
    * - 10
@@ -489,3 +490,18 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
      - ``make datasheet`` (its integration section, from each corner's Touchstone file) and
        ``tests/test_datasheet.py``
 
+
+.. list-table:: Found on the built macro
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 44
+     - The DAC spanned -25.9% to +21.2% of target at typ; no row held the range's ends.
+     - minor
+     - Unit 24.5 uA, VB1 feed 1.76 mA: -27.3% to +27.3%.
+     - ``trim`` (rows trim_span_low and trim_span_high at typ)

@@ -15,9 +15,10 @@ module trim_logic_tb;
     // early finds the wrong code.
     localparam real SETTLE_TIME = 170.0;
 
-    // Stage one spans -25% to +25% of target over the 32 codes
+    // Stage one spans -27.3% to +27.3% of target over the 32 codes, as the
+    // trim bench measures it at typ on the nominal sample
     localparam real TARGET_MA = 2.7;
-    localparam real LSB       = 0.5 / 31.0;
+    localparam real LSB       = 0.546 / 31.0;
 
     localparam int SAMPLES = 12;
 
@@ -68,7 +69,8 @@ module trim_logic_tb;
     endfunction
 
     // Place the comparator threshold half an LSB above the target, as the
-    // half-LSB piece under Rref does, plus the comparator's own offset
+    // half-LSB piece under Rref does (0.45 LSB of the DAC at typ), plus the
+    // comparator's own offset
     function automatic real threshold_for(input real target_ma);
         return target_ma * (1.0 + LSB / 2.0) + comp_offset_lsb * LSB * TARGET_MA;
     endfunction

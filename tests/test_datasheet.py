@@ -358,3 +358,24 @@ def test_a_network_that_is_not_finite_fails():
 def test_no_load_range_without_touchstone_files():
     with pytest.raises(DatasheetError):
         datasheet.load_gains([])
+
+
+def span_values(code0, code31):
+    place = {name: {"corner": name, "sample": None, "statistic": None, "text": name} for name in CORNERS}
+    return {"trim_code0": [(place[corner], value) for corner, value in code0.items()],
+            "trim_code31": [(place[corner], value) for corner, value in code31.items()]}
+
+
+def test_trim_span_is_read_at_every_corner():
+    print("datasheet: reading the DAC's span at each corner")
+    low, high = datasheet.trim_span(span_values({"typ": -27.3, "slow": -28.2, "fast": -26.4},
+                                                {"typ": 27.3, "slow": 25.3, "fast": 29.4}), CORNERS)
+    assert low == {"typ": -27.3, "slow": -28.2, "fast": -26.4}
+    assert high == {"typ": 27.3, "slow": 25.3, "fast": 29.4}
+
+
+def test_a_trim_span_missing_a_corner_fails():
+    print("datasheet: a span without its fast corner")
+    with pytest.raises(DatasheetError, match="trim_code31 at fast"):
+        datasheet.trim_span(span_values({"typ": -27.3, "slow": -28.2, "fast": -26.4},
+                                        {"typ": 27.3, "slow": 25.3}), CORNERS)

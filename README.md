@@ -310,12 +310,12 @@ and its three planted faults 5 min 33 s, and 16 min 20 s at commit 5e2cfd0 with 
 | VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its TopMetal1 pin below RFIN's lower ground pin carries the supply return |
 | VSSIN, VSSOUT | ground | the two VSS pins on either side of RFIN (VSSIN) and of RFOUT (VSSOUT), each drawn into its own stage's ground; they carry the ports' returns and are the VSS net in the layout |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
-| TRIM4..TRIM0 | input | trim code, CMOS levels; code 0 gives -25% and code 31 +25% of the stage-one target |
+| TRIM4..TRIM0 | input | trim code, CMOS levels; at 1.2 V and 27 C code 0 gives -27.3% and code 31 +27.3% of the stage-one target at typ, and -26.4% or less and +25.3% or more at every corner (rows trim_span_low and trim_span_high hold -25% and +25% at typ) |
 | COMP | output | high while stage one's current is below target (Ic1 x Rsense < Iref x Rref) |
 
 The stage-one target is 27 x Iref = 2.7 mA, fixed by the ratio of Rref to Rsense, which are built
-from one rppd unit. A half-LSB piece under Rref lifts the comparator threshold by half an LSB, so the
-MSB-first search rounds instead of truncating.
+from one rppd unit. A half-LSB piece under Rref lifts the comparator threshold by 0.8% of target, 0.45 of
+the DAC's 1.76% step at typ, so the MSB-first search rounds instead of truncating.
 
 The trim logic (`rtl/trim_logic.sv`, with the search in `rtl/trim_search.sv`) sits beside the
 macro:
@@ -338,7 +338,7 @@ falls, and after every reset with the clock stopped, as in the field. The tester
 the datasheet, and `doc/logic.md` gives the select, the timing and the logic's testbench. The `sar`
 bench plays the whole procedure on transistors at every corner: search, read trim_code, drive it on
 trim_static through the tester's 50 ohm drivers, release trim_start, and hold stage one's current
-across the hand-over (project row sar_handover, a quarter of an LSB).
+across the hand-over (project row sar_handover, 0.4%, under a quarter of an LSB).
 
 ## Verilog-A model
 

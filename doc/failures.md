@@ -277,3 +277,15 @@ only about 1 dB of gain and moves the 1 dB point 9 to 11 dB lower, in a compress
 same shape, which a faithful model follows (1.00 to 1.08 dB at its 1 dB point). The fault is now
 held by the project row ip1db_floor (the model's input P1dB at least -28 dBm at every corner), which
 it misses at fast_cold (-32.9 dBm against -22.6 dBm without the fault).
+
+**The trim DAC spanned -25.9% to +21.2% of the stage-one target at typ, not +/-25% (drawn core,
+nominal sample).** Every bit had its binary weight and the current rose at every code, but the 31
+units of 21.5 uA moved stage one by 47% of target in all, and the middle of the range sat 2.3% low,
+so the VB1 feed's sizing (code 15.5 at target) no longer held on the drawn core. No row held the ends of the range (trim_monotonic checks only each
+step), so the project rows trim_span_low and trim_span_high now hold code 0 at -25% or below and code
+31 at +25% or above at typ, and trim_code0 and trim_code31 print them at every corner. The first
+attempt mended it: the DAC's mirror legs 14% wider (one unit 24.5 uA, 25.0 uA measured) and the VB1
+feed 5.3% wider (1.76 mA), for -27.3% to +27.3% at typ and at least -26.4% to +25.3% at every
+corner. The larger step (1.76% against 1.52%) costs the rounding search part of its margin: the
+worst trimmed sample moved from 6.15% to 6.59% (slow_cold, sample 5, limit 8%), and the half-LSB
+piece under Rref, drawn in the core, now lifts the threshold by 0.45 of a step.

@@ -51,7 +51,7 @@ Each bit takes 4 clock cycles (WAIT_CYCLES), because the bias loop and the compa
 
 The code stays on trim_code after trim_start falls. A search that loses trim_start runs to its end
 with trim_done low. A new rising edge of trim_start restarts the search from the MSB, also in the
-middle of a search. Reset clears the code to 00000 (-25% of target). A reset with trim_start held
+middle of a search. Reset clears the code to 00000 (-27% of target at typ). A reset with trim_start held
 high starts a new search when rst_n is released, because the synchroniser sees trim_start rise.
 
 ## Tester procedure
@@ -71,8 +71,9 @@ simulation or a missing figure line makes the bench exit with an error.
 ### Self-checking testbench
 
 `tb/trim_logic_tb.sv` wraps the logic in a behavioural model of the analog side. Stage one's current
-spans -25% to +25% of 2.7 mA over the 32 codes, with an offset and a gain error. The comparator
-switches half an LSB above the target, as the half-LSB piece under Rref places it, plus an offset
+spans -27.3% to +27.3% of 2.7 mA over the 32 codes, as the trim bench measures it at typ on the
+nominal sample, with an offset and a gain error. The comparator switches half an LSB above the
+target, as the half-LSB piece under Rref places it (0.45 LSB at typ), plus an offset
 of its own, and gives the wrong decision for 170 ns after every change of trim. The model reads
 trim, not trim_code, so a wrong select also upsets the search. The expected code is the largest code
 whose current lies below the threshold, found by a plain scan. In the middle of every clock cycle
@@ -122,7 +123,7 @@ the DAC code after the hand-over differs from the code the search left, or if a 
 rail after the search. It prints `ic1_err_pct` (row sar_trim) and `ic1_step_pct`, the largest
 departure of stage one's current from 500 ns after trim_start falls to the end of the run, against
 the current held by the search in the 200 ns before, in % of target (row sar_handover, at most
-0.4%, a quarter of one LSB).
+0.4%, under a quarter of one LSB of 1.76%).
 
 `signoff sim signoff/gemshunt.toml sar --corner typ`, on the drawn core's extraction with its
 wiring lumps and the schematics of the undrawn blocks, nominal sample:
@@ -131,12 +132,12 @@ wiring lumps and the schematics of the undrawn blocks, nominal sample:
 |---|---|
 | code | 16 |
 | trim_done after trim_start rises | 2.25 us (at 3.752 us) |
-| ic1_err_pct | 0.48% |
+| ic1_err_pct | 1.16% |
 | ic1_step_pct | 0% |
 | trim_done falls after trim_start | 251 ns |
 
 In a copy of that deck whose tester register drives bit 0 inverted (code 17 on trim_static), with
-the code checks left out, ic1_step_pct reads 1.56%. In the clean-clone `.ci/run` at commit c605200,
+the code checks left out, ic1_step_pct reads 1.76%. In the clean-clone `.ci/run` at commit c605200,
 the sar bench gave 0% for ic1_step_pct at all four corners, and at most 2.55% for ic1_err_pct
 (fast_cold); the logic bench gave the same 0 failures of 9783 checks and 0 unknown outputs.
 
