@@ -473,7 +473,7 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
      - Both returns are TopMetal2 straps over a band of Metal1, 28.3 pH with 0.32 ohm at DC and
        37.7 pH with 0.27 ohm, and the estimated view carries the same DC and 60 GHz resistance.
      - The ``lumps`` rows lump_e1_l, lump_e3_l and lump_e3_r_dc; ``trim`` (row ic1_trim, 20 samples,
-       four corners): worst 6.15% at slow_cold
+       four corners, clean-clone CI at d6bf3f1): worst 6.59% at slow_cold, with the DAC of row 44
    * - 42
      - The drawn vssout of 0.979 pH left 0.02 pH of its 1 pH row while the stage-three strap and the
        larger C3 de-Q were still to be drawn beside its column.

@@ -137,9 +137,9 @@ wiring lumps and the schematics of the undrawn blocks, nominal sample:
 | trim_done falls after trim_start | 251 ns |
 
 In a copy of that deck whose tester register drives bit 0 inverted (code 17 on trim_static), with
-the code checks left out, ic1_step_pct reads 1.76%. In the clean-clone `.ci/run` at commit c605200,
-the sar bench gave 0% for ic1_step_pct at all four corners, and at most 2.55% for ic1_err_pct
-(fast_cold); the logic bench gave the same 0 failures of 9783 checks and 0 unknown outputs.
+the code checks and the check that the DAC bits keep their rails left out, ic1_step_pct reads 1.76%. In the clean-clone `.ci/run` at commit d6bf3f1,
+the sar bench gave at most 0.0001% for ic1_step_pct at all four corners, and at most 2.30% for
+ic1_err_pct (fast_cold); the logic bench gave the same 0 failures of 9783 checks and 0 unknown outputs.
 
 ## Planted fault
 
