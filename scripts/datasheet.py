@@ -397,6 +397,19 @@ def summarise(config, values, status, report, pending, run):
 
 # Integration rules
 
+def row_by_corner(values, name, corners, what):
+    """One value of a row at each corner, with no samples; a second value or a missing corner fails."""
+    by_corner = {}
+    for place, value in values.get(name, []):
+        if place["corner"] is None or place["sample"] is not None or place["corner"] in by_corner:
+            raise DatasheetError(f"{what}: a second value or a sample at {place['text']}")
+        by_corner[place["corner"]] = value
+    missing = [corner for corner in corners if corner not in by_corner]
+    if missing:
+        raise DatasheetError(f"the run has no {what} at {', '.join(missing)}")
+    return {corner: by_corner[corner] for corner in corners}
+
+
 def figure_by_corner(config, values, figure, corners):
     """The row that prints a figure and its value at each corner; signoff writes only rows' figures to
     values.csv, so a figure that no row prints, or a corner without its value, fails."""
@@ -405,15 +418,7 @@ def figure_by_corner(config, values, figure, corners):
         raise DatasheetError(f"{len(found)} rows of the configuration print {figure}, and the run's values "
                              f"hold only the figures of rows")
     row = found[0]
-    by_corner = {}
-    for place, value in values.get(row["name"], []):
-        if place["corner"] is None or place["sample"] is not None or place["corner"] in by_corner:
-            raise DatasheetError(f"{figure} (row {row['name']}): a second value or a sample at {place['text']}")
-        by_corner[place["corner"]] = value
-    missing = [corner for corner in corners if corner not in by_corner]
-    if missing:
-        raise DatasheetError(f"the run has no {figure} (row {row['name']}) at {', '.join(missing)}")
-    return row, {corner: by_corner[corner] for corner in corners}
+    return row, row_by_corner(values, row["name"], corners, f"{figure} (row {row['name']})")
 
 
 def integration(config, values, lines, corners):
@@ -739,18 +744,7 @@ def load_gains(touchstone, vswr=LOAD_VSWR, frequency=LOAD_FREQUENCY):
 
 def trim_span(values, corners):
     """Stage one at code 0 and code 31 at every corner, from the rows that print the DAC's span."""
-    span = {}
-    for name in ("trim_code0", "trim_code31"):
-        found = {}
-        for place, value in values.get(name, []):
-            if place["corner"] is None or place["sample"] is not None or place["corner"] in found:
-                raise DatasheetError(f"{name}: a second value or a sample at {place['text']}")
-            found[place["corner"]] = value
-        missing = [corner for corner in corners if corner not in found]
-        if missing:
-            raise DatasheetError(f"the run has no {name} at {', '.join(missing)}")
-        span[name] = found
-    return span["trim_code0"], span["trim_code31"]
+    return tuple(row_by_corner(values, name, corners, name) for name in ("trim_code0", "trim_code31"))
 
 
 def trim_series(values, corners):
