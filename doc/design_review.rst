@@ -302,10 +302,10 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
      - Project row ground_tolerance at least 1 pH at every corner, budget 2 pH. S22 and k are
        budgeted at k_min's frequency as well as in the band, and loading or less gain at 50 to
        52 GHz is the lever for 2 pH.
-     - ``stab`` (row ground_tolerance, every corner, extracted, with every ground pin joined): at
-       least 3.59 pH at the four corners in the sign-off run of 2026-12-21. Until the port grounds
-       were drawn into their stages and the output was matched, it read 0 pH at every corner and
-       stood in the pending list
+     - ``stab`` (row ground_tolerance, every corner, extracted, with every ground pin joined and VCC
+       fed through 0.5 nH and 0.2 ohm): at least 3.67 pH (fast_cold) in the clean-clone sign-off
+       run of 7a01952; with VCC held at the ports' reference, 2.25 pH at fast_cold in a run by hand
+       that no row holds
    * - 26
      - ff_wcs, not fast_cold, is the worst case. It has 31.5 dB and k_min 2.08 (fast_cold 30.7 dB
        and 3.78), and tolerates about 0.14 pH against 0.19 pH at fast_cold. With the trial levers it
@@ -416,7 +416,7 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
      - serious
      - Limits of 1, 2 and 2 pH on vssout, vssin and vss, and the tolerance bisection on the extracted
        lumps as their joint check, budgeted at 1.3 pH at ff_wcs.
-     - ``stab`` (row ground_tolerance) at every corner and at ff_wcs: at least 3.59 pH at the
+     - ``stab`` (row ground_tolerance) at every corner and at ff_wcs: at least 3.67 pH at the
        corners (fast_cold) and 3.33 pH at ff_wcs
    * - 37
      - Degeneration moves both matches at ff_wcs. With the pins joined and 0, 6 and 10 ohm of
@@ -505,3 +505,8 @@ extraction with its wiring lumps, "schematic" from the schematic core with its e
      - minor
      - Unit 24.5 uA, VB1 feed 1.76 mA: -27.3% to +27.3%.
      - ``trim`` (rows trim_span_low and trim_span_high at typ)
+   * - 45
+     - Datasheet and README described the core before the output match (22.8 dB, 0 pH joined).
+     - minor
+     - Rewritten from the sign-off run; the tolerance states its VCC feed.
+     - ``make datasheet`` and ``tests/test_datasheet.py``

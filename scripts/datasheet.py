@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -80,6 +81,23 @@ COUPLINGS = {
     "stab.coupling_lc3_lb2": ("LC3", "LB2"),
     "stab.coupling_lc2_lb1": ("LC2", "LB1"),
 }
+# The stab bench's supply feed of the copy whose ground it lifts: a source on the ports' reference,
+# then a series inductance and resistance into VCC
+FEED_LINES = {
+    "source": re.compile(r"(?m)^vsupply_l\s+(\S+)\s+0\s"),
+    "inductance": re.compile(r"(?m)^lbond_l\s+(\S+)\s+(\S+)\s+(\S+)\s*$"),
+    "resistance": re.compile(r"(?m)^rbond_l\s+(\S+)\s+VCC_L\s+(\S+)\s*$"),
+}
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# A run by hand with VCC held at the ports' reference, which no row holds: the fast_cold stab deck of
+# the clean-clone sign-off run of commit 7a01952, with lbond_l set to 0 and rbond_l to 1 mohm
+HELD_SUPPLY = ("With VCC decoupled on chip to the ports' reference instead, VCC is held to that reference and "
+               "not to the macro's ground pins, so the common inductance also lies between VCC and the stages' "
+               "grounds, and the tolerance is lower: at fast_cold, 3 pH of common inductance fails "
+               "(least k 0.26, at 105 GHz), 2 pH holds k at 1.18, and the bisection ends at 2.25 pH. That "
+               "figure comes from a run by hand of the fast_cold stab deck of the sign-off run of commit "
+               "7a01952, with the feed's 0.5 nH set to 0 and its 0.2 ohm to 1 mohm; no row holds it, and "
+               "the other corners were not run with that feed.")
 # The probed die, each port on its own ground pins, printed beside the rows
 OWN_PINS_K = "stab.k_min_own_pins"
 OWN_PINS_DELTA = "stab.delta_max_own_pins"
@@ -437,6 +455,67 @@ def integration(config, values, lines, corners):
             "own_pins": {"rows": (own_k_row["name"], own_delta_row["name"]), "k": own_k, "delta": own_delta}}
 
 
+def spice_value(text, what):
+    """A SPICE number with its scale suffix; anything else fails."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not found:
+        raise DatasheetError(f"{what}: {text!r} is not a SPICE number")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+def supply_feed(run, corners):
+    """The series inductance and resistance through which the stab bench feeds VCC of the copy whose
+    ground it lifts, read from the run's deck at every corner; a missing line or a feed that differs
+    between corners fails."""
+    feeds = {}
+    for corner in corners:
+        path = need(Path(run) / "spec" / "stab" / corner / "run.sp", f"the stab deck at {corner}")
+        deck = path.read_text()
+        found = {name: pattern.findall(deck) for name, pattern in FEED_LINES.items()}
+        if any(len(lines) != 1 for lines in found.values()):
+            raise DatasheetError(f"{path}: the lifted copy's supply feed is not one source, one lbond_l and "
+                                 f"one rbond_l ({ {name: len(lines) for name, lines in found.items()} })")
+        (source,), ((start, end, inductance),), ((middle, resistance),) = found.values()
+        if (start, end) != (source, middle):
+            raise DatasheetError(f"{path}: lbond_l does not run from the supply's source to rbond_l")
+        feeds[corner] = (spice_value(inductance, f"{path} lbond_l"), spice_value(resistance, f"{path} rbond_l"))
+    if len(set(feeds.values())) != 1:
+        raise DatasheetError(f"the stab bench's supply feed differs between corners: {feeds}")
+    inductance, resistance = feeds[corners[0]]
+    return {"inductance": inductance, "resistance": resistance}
+
+
+def ground_search_top(run, corners, element="lground_l"):
+    """The top of the bisection's bracket for the common ground inductance, read from the run's stab
+    deck at every corner: a tolerance there means that nothing up to it was found unstable."""
+    tops = set()
+    for corner in corners:
+        path = need(Path(run) / "spec" / "stab" / corner / "run.sp", f"the stab deck at {corner}")
+        found, elements = [], None
+        for line in path.read_text().splitlines():
+            listed = re.match(r"\s*set bisect_(elements|high)\s*=\s*\((.*)\)\s*$", line)
+            if not listed:
+                continue
+            words = listed.group(2).split()
+            if listed.group(1) == "elements":
+                elements = words
+            elif elements and element in elements:
+                if len(words) != len(elements):
+                    raise DatasheetError(f"{path}: bisect_high has {len(words)} ends for {len(elements)} elements")
+                found.append(spice_value(words[elements.index(element)], f"{path} bisect_high"))
+                elements = None
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: {len(found)} brackets of {element}, not one")
+        tops.add(found[0])
+    if len(tops) != 1:
+        raise DatasheetError(f"the ground bisection's bracket differs between corners: {sorted(tops)}")
+    return tops.pop()
+
+
+def feed_text(feed):
+    return f"{number(feed['inductance'] * 1e9)} nH and {number(feed['resistance'])} ohm"
+
+
 def load_markdown(loads, source, run):
     lines = [f"| Corner | S21 into 50 ohm | abs(S22) | Least, VSWR {LOAD_VSWR:g} | Greatest, VSWR {LOAD_VSWR:g} |",
              "|---|---|---|---|---|"]
@@ -465,10 +544,17 @@ def integration_markdown(figures, source, run, loads, load_source):
     row, tolerance = figures["row"], figures["tolerance"]
     unit = row.get("unit", "")
     header = " | ".join(f"Coupling, {first} to {second}" for first, second in COUPLINGS.values())
-    lines = [f"| Corner | Ground tolerance | Least k just past it, at | {header} |",
+    feed = feed_text(figures["feed"])
+    lines = [f"| Corner | Ground tolerance, VCC fed through {feed} | Least k just past it, at | {header} |",
              "|---|---|---|" + "---|" * len(COUPLINGS)]
+    if unit != "pH":
+        raise DatasheetError(f"row {row['name']} gives the ground tolerance in {unit!r}, not in pH")
+    top = figures["ground_top"] * 1e12
     for corner, value in tolerance.items():
-        cells = [corner, f"{number(value)} {unit}", f"{number(figures['mode'][corner])} {figures['mode_unit']}"]
+        if math.isclose(value, top, rel_tol=1e-6):
+            cells = [corner, f"{number(value)} {unit} or more, the top of the search", "none found unstable"]
+        else:
+            cells = [corner, f"{number(value)} {unit}", f"{number(figures['mode'][corner])} {figures['mode_unit']}"]
         cells += [number(found[corner]) for found in figures["couplings"].values()]
         lines.append("| " + " | ".join(cells) + " |")
     table = "\n".join(lines)
@@ -484,6 +570,14 @@ def integration_markdown(figures, source, run, loads, load_source):
     own_table = ["| Corner | Least k | Largest abs(delta) |", "|---|---|---|"]
     own_table += [f"| {corner} | {number(own['k'][corner])} | {number(own['delta'][corner])} |" for corner in tolerance]
     own_table = "\n".join(own_table)
+    own_least = min(own["k"], key=own["k"].get)
+    own_most = max(own["delta"], key=own["delta"].get)
+    if own["k"][own_least] > 1 and own["delta"][own_most] < 1:
+        own_verdict = (f"In that connection too, k stays above 1 (least {number(own['k'][own_least])}, {own_least}) and "
+                       f"abs(delta) below 1 at every corner.")
+    else:
+        own_verdict = (f"In that connection k falls to {number(own['k'][own_least])} ({own_least}) and abs(delta) "
+                       f"reaches {number(own['delta'][own_most])} ({own_most}), so a probed die can oscillate.")
     ground = kit.GROUND
     return f"""Join every {ground} pin to your ground plane: the bottom {ground} pin, which carries the supply's
 return, and the two {ground} pins on either side of each RF pin (VSSIN and VSSOUT in the pin table).
@@ -508,14 +602,19 @@ coupling from stage three's or stage two's collector inductor back to an earlier
 a loop in the same way. The stab bench finds each tolerance by bisection: the largest common
 inductance between every {ground} pin, joined, and the ports' reference, and the largest coupling
 coefficient of each pair, for which Rollett k stays above 1 and |delta| below 1 from 1 to 200 GHz.
-Just past the ground tolerance, k is least at the frequency in the third column. Figures from the
-{source}, from {run}:
+Just past the ground tolerance, where the search found the amplifier unstable, k is least at the
+frequency in the third column. The bench feeds VCC from a supply on the ports' reference through
+{feed} in series, as a bond wire does, so that at these frequencies VCC is held by the macro's own
+decoupling to its ground pins. The tolerances hold with that feed. Figures from the {source}, from
+{run}:
 
 {table}
 
-Keep the common inductance between the {ground} pins and the ports' reference under {least}, the least
-of the corners ({least_corner}). Row `{row['name']}` asks for {limit_text(row)} at every corner, and is
-{status} in this run.
+With VCC fed that way, keep the common inductance between the {ground} pins and the ports' reference
+under {least}, the least of the corners ({least_corner}). Row `{row['name']}` asks for {limit_text(row)}
+at every corner, and is {status} in this run.
+
+{textwrap.fill(HELD_SUPPLY, 100)}
 
 Place LC3 away from LB1 and LB2, and LC2 away from LB1, so that each pair's coupling coefficient stays
 under the least of its column:
@@ -529,7 +628,7 @@ pin carries the supply's return. The stab bench prints that case beside the rows
 
 {own_table}
 
-Figures from a probed die hold for that connection only, and never stand in for the rows above.
+{own_verdict} Figures from a probed die hold for that connection only, and never stand in for the rows above.
 
 The run holds its own corners only. `make crossings` prints the same figures at the crossings of the
 specification's ranges.
@@ -801,7 +900,7 @@ its drop across Rsense with the reference's drop across a matched Rref, and a su
 search in the trim logic finds the code. The tester then stores the code and drives it on the
 logic's static trim pins, which hold it without a clock.
 
-Every figure here comes from {run} ({c['verdict']}).
+Every figure here comes from {run} ({c['verdict']}), but for the tolerance with VCC decoupled to the ports' reference, whose run is named where it stands.
 In that run the drawn core is simulated as its extraction with the wiring resistance and inductance
 lumped from its geometry, while the inductors, bias mirror, DAC and comparator, which are not drawn,
 are schematics. Every RF bench joins all of the macro's ground pins on one node and returns both
@@ -970,6 +1069,9 @@ def build_datasheet(run, doc, build):
             raise DatasheetError(f"the run has no outputs of bench {bench}")
     say("reading the ground and coupling tolerances")
     figures = integration(config, values, lines, corners)
+    figures["feed"] = supply_feed(run, corners)
+    figures["ground_top"] = ground_search_top(run, corners)
+    say(f"the stab bench feeds VCC through {feed_text(figures['feed'])}")
     startup = {line["row"]["name"]: line for line in lines}.get("startup")
     if not (startup and startup["worst"]):
         raise DatasheetError("the run has no start-up figure")

@@ -161,18 +161,77 @@ def test_integration_figures_at_every_corner(tmp_path):
     assert figures["own_pins"]["delta"] == {"typ": 0.99, "slow": 0.985, "fast": 0.995}
 
 
+def test_the_supply_feed_is_read_from_the_stab_deck():
+    print("datasheet: the lifted copy's VCC feed of the case's stab decks")
+    feed = datasheet.supply_feed(CASES / "run", CORNERS)
+    assert feed == {"inductance": pytest.approx(0.5e-9), "resistance": pytest.approx(0.2)}
+    assert datasheet.feed_text(feed) == "0.5 nH and 0.2 ohm"
+
+
+def feed_case(tmp_path, corner, old, new):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    deck = run / "spec" / "stab" / corner / "run.sp"
+    text = deck.read_text()
+    assert old in text
+    deck.write_text(text.replace(old, new))
+    return run
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("slow", "lbond_l vsrc_l vbond_l 0.5n\n", "", "not one source"),
+    ("fast", "rbond_l vbond_l VCC_L 0.2", "rbond_l vbond_l VCC_L 0.1", "differs between corners"),
+    ("typ", "lbond_l vsrc_l vbond_l 0.5n", "lbond_l vsrc_l vbond_l half", "not a SPICE number"),
+    ("typ", "lbond_l vsrc_l vbond_l", "lbond_l vother vbond_l", "does not run from the supply"),
+])
+def test_a_supply_feed_that_cannot_be_read_fails(tmp_path, corner, old, new, message):
+    run = feed_case(tmp_path, corner, old, new)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.supply_feed(run, CORNERS)
+
+
+def test_the_top_of_the_ground_search_is_read_from_the_stab_deck(tmp_path):
+    print("datasheet: the top of the case's ground bisection")
+    assert datasheet.ground_search_top(CASES / "run", CORNERS) == pytest.approx(2.5e-12)
+    run = feed_case(tmp_path, "fast", "( 2.5e-12 0.3 )", "( 3e-12 0.3 )")
+    with pytest.raises(DatasheetError, match="bracket differs between corners"):
+        datasheet.ground_search_top(run, CORNERS)
+    run = feed_case(tmp_path / "short", "slow", "( 2.5e-12 0.3 )", "( 2.5e-12 )")
+    with pytest.raises(DatasheetError, match="1 ends for 2 elements"):
+        datasheet.ground_search_top(run, CORNERS)
+    run = feed_case(tmp_path / "none", "typ", "lground_l k_lc3_lb1", "k_lc3_lb1")
+    with pytest.raises(DatasheetError, match="0 brackets of lground_l"):
+        datasheet.ground_search_top(run, CORNERS)
+
+
+def test_a_missing_stab_deck_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    (run / "spec" / "stab" / "fast" / "run.sp").unlink()
+    with pytest.raises(DatasheetError, match="the stab deck at fast"):
+        datasheet.supply_feed(run, CORNERS)
+
+
 def test_integration_section_gives_the_rules_and_their_source(tmp_path):
     figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
+    figures["feed"] = datasheet.supply_feed(CASES / "run", CORNERS)
+    figures["ground_top"] = datasheet.ground_search_top(CASES / "run", CORNERS)
     loads = datasheet.load_gains([("typ", CASES / "load_unilateral.s2p", None)])
     text = datasheet.integration_markdown(figures, "extracted core with wiring lumps, whole circuit", "the case's run",
                                           loads, "extracted core with wiring lumps, whole circuit")
     assert "\n| fast | 0.25 pH | 51 GHz | 0.002 | 0.004 | 0.02 |\n" in text
+    assert "\n| slow | 2.5 pH or more, the top of the search | none found unstable | " in text
     assert "\n| RFIN | a 50 ohm source returned to the ground plane |\n" in text
     assert "\n| VSSIN, VSSOUT | the ground plane |\n" in text
     assert "own ground pins" not in text.split("A probed die")[0]
     assert "\n| fast | 3.75 | 0.995 |\n" in text and "\n| slow | 15.5 | 0.985 |\n" in text
     prose = " ".join(text.split())
+    assert "In that connection too, k stays above 1 (least 3.75, fast) and abs(delta) below 1 at every corner." in prose
     assert "under 0.25 pH, the least of the corners (fast)" in prose
+    assert "| Corner | Ground tolerance, VCC fed through 0.5 nH and 0.2 ohm | Least k just past it, at |" in text
+    assert "from a supply on the ports' reference through 0.5 nH and 0.2 ohm in series" in prose
+    assert "With VCC fed that way, keep the common inductance" in prose
+    assert "at fast_cold, 3 pH of common inductance fails" in prose
     assert "\n- LC3 and LB1: 0.002 (fast)\n- LC3 and LB2: 0.004 (fast)\n- LC2 and LB1: 0.02 (fast)\n" in text
     assert "and is pending (the output port's levers are not built yet) in this run" in prose
     assert "Figures from the extracted core with wiring lumps, whole circuit, from the case's run" in prose
@@ -379,3 +438,15 @@ def test_a_trim_span_missing_a_corner_fails():
     with pytest.raises(DatasheetError, match="trim_code31 at fast"):
         datasheet.trim_span(span_values({"typ": -27.3, "slow": -28.2, "fast": -26.4},
                                         {"typ": 27.3, "slow": 25.3}), CORNERS)
+
+
+def test_a_probed_die_that_can_oscillate_is_said_so(tmp_path):
+    figures = datasheet.integration(CONFIG, values(), summary(tmp_path), CORNERS)
+    figures["feed"] = datasheet.supply_feed(CASES / "run", CORNERS)
+    figures["ground_top"] = datasheet.ground_search_top(CASES / "run", CORNERS)
+    figures["own_pins"]["k"] = dict(figures["own_pins"]["k"], slow=0.5)
+    loads = datasheet.load_gains([("typ", CASES / "load_unilateral.s2p", None)])
+    text = datasheet.integration_markdown(figures, "the case's source", "the case's run", loads, "the case's source")
+    prose = " ".join(text.split())
+    assert "In that connection k falls to 0.5 (slow) and abs(delta) reaches 0.995 (fast), so a probed die can oscillate." in prose
+    assert "In that connection too" not in prose

@@ -117,59 +117,59 @@ carries the same devices and is what `stab_schematic` simulates.
 The port grounds keep vssin, vssout and vss at 1.75, 0.98 and 1.15 pH, and the emitter returns
 come to 28.3 pH (0.32 ohm at DC, 1.05 ohm at 60 GHz) in stage one and 37.7 pH (0.27 and 1.35 ohm) in
 stage three (`signoff sim signoff/gemshunt.toml lumps`). Their via fields add about 0.1 and 0.2 ohm at
-DC, which no lump holds. On the extracted core with its lumps at typ, S21 at 60 GHz is 19.8 dB and
-within 1.35 dB of that across the band, S11 at most -8.9 dB, S22 at most -12.0 dB, NF 4.73 dB and k
-at least 36, and with every ground pin joined the amplifier tolerates at least 4 pH of common
-inductance, the top of the bisection. At fast_cold S21 is 25.1 dB, S11 at most -8.6 dB, S22 at most
--12.2 dB, k at least 22.6 and the tolerance 3.59 pH. The ground loops read at most 0.043 in the band
-and 0.20 at any frequency (`signoff sim signoff/gemshunt.toml BENCH --corner CORNER` for sparam,
-noise and stab). The inductors were tuned on a stand-in of this drawing that gave S11 -10.0 dB and
-S22 -13.2 dB at typ. The drawn core departs from it because the band adds 27 um to AGB1's and AGC3's
-necks (4.4 and 6.3 pH against 3.1 and 4.6 pH), the straps' 60 GHz resistance is far above the circuit
-view's 0.04 and 0.07 ohm, and the bars and risers add wiring capacitance to B1 and C3. With those
-three put back on the same netlist, sparam at typ gives S21 20.1 dB, S11 -9.5 dB and S22 -13.3 dB.
+DC, which no lump holds. Results gives the amplifier's figures on this drawing. The inductors were
+tuned on a stand-in of it that gave S11 -10.0 dB and S22 -13.2 dB at typ, a better match than the
+drawn core's (Results). The drawn core departs from the stand-in because the band adds 27 um to AGB1's and
+AGC3's necks (4.4 and 6.3 pH against 3.1 and 4.6 pH), the straps' 60 GHz resistance is far above the
+circuit view's 0.04 and 0.07 ohm, and the bars and risers add wiring capacitance to B1 and C3. With
+those three put back on the same netlist, sparam at typ gave S21 20.1 dB, S11 -9.5 dB and S22 -13.3 dB,
+in a run before the trim DAC was resized.
 
 ![npn13G2 fT, NFmin and MSG against current density](doc/device_tables.png)
 
 ## Results
 
 Every figure in this section comes from the `signoff run signoff/gemshunt.toml` of one clean-clone
-`.ci/run` on 2026-12-21 (commit 4798992). The drawn core is simulated as its extraction with the
-wiring lumps and the ground split by stage, with each RF port returned to its own ground pins,
-while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics (so the
-sign-off table calls these rows "met on the schematic"). The schematic stability rows run on the
-schematic core with its estimated wiring, split the same way. The model rows compare the Verilog-A
-model with those transistors. "Typical" is the typ corner (tt, 1.2 V, 27 C); "worst" is the worst
-of the four corners, and of the 20 mismatch samples where the row has them.
+`.ci/run` on 2026-12-21 (commit 7a01952, the run of 14:07 UTC from which the datasheet is generated),
+but where another run is named. The drawn core is simulated as its extraction with the wiring lumps
+and the ground split by stage, with every ground pin (VSS, VSSIN and VSSOUT) joined on the ports'
+reference, while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics
+(so the sign-off table calls these rows "met on the schematic"). The schematic stability rows run on
+the schematic core with its estimated wiring, with the pins joined the same way. The model rows
+compare the Verilog-A model with those transistors. "Typical" is the typ corner (tt, 1.2 V, 27 C);
+"worst" is the worst of the four corners, and of the 20 mismatch samples where the row has them.
 
 | Row | Limit | Typical | Worst | Met |
 |---|---|---|---|---|
-| S21 at 60 GHz after trim | >= 12 dB | 22.82 dB | 15.85 dB (slow_hot) | yes |
-| S21 departure, 57 to 64 GHz | <= 3 dB | 1.58 dB | 1.58 dB (typ) | yes |
-| S11, 57 to 64 GHz | <= -6 dB | -10.49 dB | -9.75 dB (fast_cold) | yes |
-| NF at 60 GHz (.noise) | <= 7.0 dB | 4.70 dB | 6.71 dB (slow_hot) | yes |
-| Rollett k, 1 to 200 GHz | > 1 | 11.1 | 3.91 (fast_cold) | yes |
+| S21 at 60 GHz after trim | >= 12 dB | 19.79 dB | 14.66 dB (slow_hot) | yes |
+| S21 departure, 57 to 64 GHz | <= 3 dB | 1.36 dB | 1.37 dB (slow_hot) | yes |
+| S11, 57 to 64 GHz | <= -6 dB | -9.34 dB | -8.59 dB (slow_cold) | yes |
+| S22, 57 to 64 GHz (project row) | <= -6 dB | -11.96 dB | -11.31 dB (slow_cold) | yes |
+| NF at 60 GHz (.noise) | <= 7.0 dB | 4.74 dB | 6.62 dB (slow_hot) | yes |
+| Rollett k, 1 to 200 GHz | > 1 | 35.9 | 22.4 (fast_cold) | yes |
 | abs(delta), 1 to 200 GHz | < 1 | 0.992 | 0.992 (fast_cold) | yes |
-| Rollett k, schematic with estimated wiring | > 1 | 8.49 | 3.45 (fast_cold) | yes |
-| abs(delta), schematic with estimated wiring | < 1 | 0.985 | 0.986 (fast_cold) | yes |
-| Stage-one current after trim | <= 8% | 2.59% (worst of 20) | 4.90% (slow_cold, sample 3) | yes |
-| Stage-one current before trim | printed | 11.9% (worst of 20) | 14.8% (fast_cold, sample 4) | printed |
-| Stage-one current after the SAR transient | <= 8% | 0.04% | 1.87% (fast_cold) | yes |
-| Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | 0.00% | 0.00% | yes |
-| Supply power at 1.2 V, 27 C | <= 30 mW | 21.92 mW | typ only | yes |
-| Model against transistors, S21 at 60 GHz | <= 1.0 dB | 0.07 dB | 0.10 dB (fast_cold) | yes |
-| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | 0.22 dB | 0.31 dB (fast_cold) | yes |
-| Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | 1.12 dB | 1.18 dB (fast_cold) | yes |
-| Ground tolerance, common inductance of every ground pin (project row) | >= 1 pH | 0 pH | 0 pH (every corner) | no, pending |
-| NF, stretch | <= 5.5 dB | 4.70 dB | typ only | yes |
-| Input P1dB, stretch (from the model) | >= -22 dBm | -26.1 dBm (model) | typ only | no |
+| Rollett k, schematic with estimated wiring | > 1 | 39.9 | 24.7 (fast_cold) | yes |
+| abs(delta), schematic with estimated wiring | < 1 | 0.983 | 0.984 (fast_cold) | yes |
+| Ground tolerance, common inductance of every ground pin (project row) | >= 1 pH | 4 pH or more | 3.67 pH (fast_cold) | yes |
+| Stage-one current after trim | <= 8% | 3.06% (worst of 20) | 6.59% (slow_cold, sample 5) | yes |
+| Stage-one current before trim | printed | 15.3% (worst of 20) | 19.4% (slow_cold, sample 1) | printed |
+| Stage-one current after the SAR transient | <= 8% | 1.16% | 2.30% (fast_cold) | yes |
+| Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | under 0.0001% | under 0.0001% | yes |
+| Stage-one current at code 0 and code 31, 1.2 V and 27 C (project rows) | <= -25%, >= +25% | -27.27%, +27.31% | typ only | yes |
+| Supply power at 1.2 V, 27 C | <= 30 mW | 22.06 mW | typ only | yes |
+| Model against transistors, S21 at 60 GHz | <= 1.0 dB | 0.013 dB | 0.019 dB (fast_cold) | yes |
+| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | 0.038 dB | 0.043 dB (slow_hot) | yes |
+| Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | 1.20 dB | 1.24 dB (fast_cold) | yes |
+| Input P1dB of the model (project row) | >= -28 dBm | -18.4 dBm | -22.6 dBm (fast_cold) | yes |
+| NF, stretch | <= 5.5 dB | 4.74 dB | typ only | yes |
+| Input P1dB, stretch (from the model) | >= -22 dBm | -18.4 dBm (model) | typ only | yes |
 | Logic bench, failed checks | 0 | 0 of 9,783 checks | | yes |
 | Logic outputs unknown after reset | 0 | 0 | | yes |
 | Routing violations after the stock flow | 0 | 0 | | yes |
 | Setup and hold slack, slow corner | >= 0 | 8.81 ns, 0.389 ns | | yes |
 | Setup and hold slack, fast corner | >= 0 | 9.49 ns, 0.104 ns | | yes |
 | On-chip variation derate in the flow's timing | >= 5% | 5% | | yes |
-| Core area | reported | 156,446 um2 | | |
+| Core area | reported | 166,112 um2 | | |
 
 The abs(delta) row holds at 1 GHz, where the shunt inductors short both ports and abs(delta)
 approaches abs(S11 S22) of two nearly lossless shorts. The logic and flow rows have no corner of the
@@ -177,45 +177,54 @@ amplifier: the logic runs in Icarus, and the flow times the routed logic at the 
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 
 The same run holds the project's own rows at every corner: every inner RF node rings down by at
-least 78 dB after a 2 ps kick, the code sweep is monotonic in every sample, stage one reaches 90% of
-its current within 502 ns of the start of the supply ramp, the VB1 and VB23 feeds keep at least 79
+least 71 dB after a 2 ps kick, the code sweep is monotonic in every sample, stage one reaches 90% of
+its current within 524 ns of the start of the supply ramp, the VB1 and VB23 feeds keep at least 76
 and 101 mV over saturation in every sample, the comparator has 1.54 mV of offset at 3 sigma and
-decides within 77 ns, and the 25 wiring and ground lumps lie within their hand bounds. Each
+decides within 77 ns, and the 29 wiring and ground lumps lie within their hand bounds. Each
 stage-two and stage-three ground, driven against its own stage's ground node, has abs(T) of at most
-0.084 in the band (row ground_loop_band, at most 0.1) and 0.42 at any frequency (row ground_loop, at
-most 1). The four planted faults are caught: a trim leg wired to the wrong side of its switch (row
+0.047 in the band (row ground_loop_band, at most 0.1) and 0.20 at any frequency (row ground_loop, at
+most 1). The planted faults are caught: a trim leg wired to the wrong side of its switch (row
 trim_monotonic), stage three's collector inductor returned to the base array (row
-model_compression, through the refitted model), the comparator's sense inverted in the trim logic
-(row logic_bench), and a half-LSB unit drawn as a dummy (LVS). The crossings of the specification's
-ranges are in `doc/corners.md`: every row holds there too but ground_tolerance, with NF at ss_bcs
-(6.92 dB) the thinnest margin and k at ff_wcs (1.87) the least.
+model_compression, through the refitted model) and the comparator's sense inverted in the trim logic
+(row logic_bench) in the amplifier's run, and a half-LSB unit drawn as a dummy (LVS) in the core's.
+The crossings of the specification's ranges are in `doc/corners.md` (`make crossings` at commit
+a39ec08): every row holds there, with NF at ss_bcs (6.83 dB) the thinnest margin, and k (16.5) and
+the ground tolerance (3.33 pH) least at ff_wcs.
 
 ### Ground and coupling tolerance
 
 The stab bench also finds, by bisection on its merged decade and linear sweeps, the largest common
 inductance between the ports' reference and every ground pin (VSS, VSSIN and VSSOUT joined) for
 which k > 1 and abs(delta) < 1 from 1 to 200 GHz, and the largest coupling coefficient between the
-outside inductors LC3 and LB1, LC3 and LB2, and LC2 and LB1 in the specification's wiring:
+outside inductors LC3 and LB1, LC3 and LB2, and LC2 and LB1 for the same. The bench feeds VCC from
+a supply on the ports' reference through 0.5 nH and 0.2 ohm in series, as a bond wire does, so that
+at these frequencies VCC is held by the macro's own decoupling to its ground pins, and the
+tolerances below hold with that feed. The search for the ground tolerance stops at 4 pH.
 
-| Corner | Ground tolerance | Least k at zero lift, at | LC3 to LB1 | LC3 to LB2 | LC2 to LB1 |
+| Corner | Ground tolerance, VCC through 0.5 nH and 0.2 ohm | Least k just past it | LC3 to LB1 | LC3 to LB2 | LC2 to LB1 |
 |---|---|---|---|---|---|
-| typ | 0 pH | 50.1 GHz | 0.0062 | 0.019 | 0.026 |
-| slow_cold | 0 pH | 50.1 GHz | 0.0085 | 0.025 | 0.030 |
-| slow_hot | 0 pH | 51 GHz | 0.014 | 0.059 | 0.076 |
-| fast_cold | 0 pH | 50 GHz | 0.0023 | 0.0035 | 0.0048 |
+| typ | 4 pH or more | none found unstable (k 1.18 at 4 pH, 200 GHz) | 0.026 | 0.125 | 0.110 |
+| slow_cold | 4 pH or more | none found unstable (k 1.18 at 4 pH, 200 GHz) | 0.032 | 0.133 | 0.125 |
+| slow_hot | 4 pH or more | none found unstable (k 1.21 at 4 pH, 200 GHz) | 0.046 | 0.219 | 0.206 |
+| fast_cold | 3.67 pH | 0.99 at 3.69 pH, 69 GHz | 0.014 | 0.071 | 0.059 |
 
-With its ground pins joined, the amplifier is unstable on the split drawn ground even with no
-common inductance: the output current then returns partly through the input pins' ground, and the
-circuit tolerated only 0.17 pH at fast_cold on the ideal ground of the earlier benches. The row
-ground_tolerance stands in `signoff/pending` until the output port's tuning and loading, stage-three
-degeneration and less gain at 50 to 52 GHz are built. In the specification's wiring (each port on
-its own ground pins), every row is met. The couplings bound where the integrator may place the
-inductors; coupling within a stage (LC1 with LB1) is harmless.
+With VCC decoupled on chip to the ports' reference instead, VCC is held to that reference and not to
+the macro's ground pins, so the common inductance also lies between VCC and the stages' grounds, and
+the tolerance is lower: 3 pH of common inductance fails at fast_cold. A copy of that run's fast_cold
+stab deck, with the feed's 0.5 nH set to 0 and its 0.2 ohm to 1 mohm and run by hand with ngspice,
+gave k 1.18 at 2 pH and 0.26 at 3 pH (at 105 GHz), and a tolerance of 2.25 pH; the other corners
+were not run with that feed, and no row holds it. The same bench's own feed gives k 1.29 at 3 pH and
+1.09 at 3.5 pH at fast_cold.
 
-Across the band the noise figure rises to 7.06 dB at 64 GHz at slow_hot (the datasheet's NF curve);
-the specification holds NF at 60 GHz, where it is 6.71 dB. The stretch row on input P1dB is not met.
-Stage three limits the output near -4.4 dBm at typ, and the remedies (four times stage three's current, or
-6 dB less gain) break the power row or the gain row at slow_hot (`doc/compression.md`).
+Every row of the specification is met with every ground pin joined (the Results table). With each
+port on its own ground pins instead (a probed die), the stab bench prints k and abs(delta) beside
+the rows: least k 28.8 at typ and 18.3 at fast_cold, and abs(delta) at most 0.9921, so the stability
+rows' limits hold in that wiring too; the other RF benches are not run in it. The couplings bound
+where the integrator may place the inductors; coupling within a stage (LC1 with LB1) is harmless.
+
+Across the band the noise figure rises to 6.82 dB at 64 GHz at slow_hot (the datasheet's NF curve);
+the specification holds NF at 60 GHz, where it is 6.62 dB. The stretch row on input P1dB is met from
+the model; stage three's output swing still sets the compression (`doc/compression.md`).
 
 ![S21 and S11 at every corner](doc/sparam_corners.png)
 
@@ -295,18 +304,18 @@ SIGNOFF PASS is signed off. Each configuration also plants its faults in a copy 
 requires a passing row to fail: the half-LSB unit drawn as a dummy in the core's, and the swapped
 trim leg, stage three's collector inductor on the wrong array and the comparator's sense inverted
 in the logic in the amplifier's. Rows not met and parts not built stand in `signoff/pending`, which
-`make test` prints before the runs. It holds one row, ground_tolerance (0 pH at every corner, see
-Results), so the core's run ends in SIGNOFF PASS and the amplifier's in SIGNOFF OPEN with that row
-alone open (59 of its 60 items pass). On a clean clone with an empty HOME, the whole `.ci/run`
-(Python set-up, the logic's benches, the drawing, extraction and lumps, unit tests and both sign-off
-runs) took 16 min 34 s on 8 cores at commit 4798992, of which the amplifier's benches took 8 min 19 s
-and its three planted faults 5 min 33 s, and 16 min 20 s at commit 5e2cfd0 with identical figures.
+`make test` prints before the runs. The list is empty, and both runs end in SIGNOFF PASS: the core's
+with its five checks passed, and the amplifier's with 68 of 68 items of its spec check and 3 of 3
+planted faults. On a clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's benches,
+the drawing, extraction and lumps, unit tests and both sign-off runs) took 9 min 5 s on 8 cores at
+commit 7a01952, of which the amplifier's benches took 4 min 51 s and its three planted faults 2 min
+41 s.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is not matched to 50 ohm (its S22 is in the datasheet's Touchstone files) |
+| RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is matched to 50 ohm, with S22 from 57 to 64 GHz of at most -11.96 dB at typ and -11.31 dB at the worst corner (slow_cold; project row s22_band, at most -6 dB) |
 | VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its TopMetal1 pin below RFIN's lower ground pin carries the supply return |
 | VSSIN, VSSOUT | ground | the two VSS pins on either side of RFIN (VSSIN) and of RFOUT (VSSOUT), each drawn into its own stage's ground; they carry the ports' returns and are the VSS net in the layout |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
@@ -348,11 +357,11 @@ output current (a current limit and the sharpness of its knee), and a white nois
 input. The bench `model` fits it at each corner from transistor runs of the same corner
 (S-parameters, noise, and one-tone transients at two levels of compression), runs the model in
 ngspice, and checks its input P1dB on the transistors (`doc/model.md`). In the sign-off run of
-2026-12-21 on the split ground, with the tanh limit that the model had then, the model's input
-P1dB is -26.1 dBm at typ and -33.1 dBm at fast_cold (output P1dB -4.4 and -3.6 dBm), and
-transistors driven at the model's P1dB compress by 1.1 to 1.2 dB. Before the ground split, the
-transistor sweep of `scripts/p1db.py` on the drawn core gave -26.9 and -33.8 dBm, 0.6 to 0.7 dB
-under the model of that circuit; it has not been rerun.
+commit 7a01952 the model's S21 is within 0.019 dB of the transistors' at 60 GHz and 0.043 dB from
+57 to 64 GHz, its input P1dB is -18.4 dBm at typ and -22.6 dBm at fast_cold (output P1dB 0.4 and
+1.5 dBm), and transistors driven at the model's input P1dB compress by 1.08 to 1.24 dB over the
+corners. The transistor sweep of `scripts/p1db.py` on the drawn core at commit 40defcd, before the
+trim DAC was resized, gave -19.1 and -23.4 dBm (`doc/compression.md`), 0.7 to 0.8 dB under the model.
 
 ## Files
 

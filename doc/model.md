@@ -77,37 +77,34 @@ model_compression (the transistors compress by 0.5 to 1.5 dB at the model's inpu
 
 ## Agreement with the transistors
 
-The retuned core has not been redrawn yet. The figures below come from its stand-in, a netlist in
-the form of the drawn core's lumped extraction that carries the retuned circuit, run with the
-bench of commit 157a199 through `signoff sim` at each corner, with the sign-off configuration's
-core netlist pointed at the stand-in. They must be rerun on the redrawn core's extraction
-(`signoff sim -j 3 signoff/gemshunt.toml model --corner typ,slow_cold,slow_hot`, then `--corner
-fast_cold`). The model's S21 and NF are the model's own ngspice figures.
+The figures below come from the `model` bench of the sign-off run in the clean-clone `.ci/run` of
+commit 7a01952 (2026-12-21), fitted to the drawn core's extraction with its wiring lumps at each
+corner. The model's S21 and NF are the model's own ngspice figures, and its NF equals the
+transistors' within 0.0001 dB at every corner.
 
 | Corner | S21 transistors (dB) | Error at 60 GHz (dB) | Error 57-64 GHz (dB) | NF (dB) | Fit levels, drops | p | i_sat (mA) |
 |---|---|---|---|---|---|---|---|
-| typ | 20.20 | 0.01 | 0.03 | 4.60 | -25.2 dBm 0.20 dB, -21.2 dBm 0.56 dB | 1.20 | 17.7 |
-| slow_cold | 18.57 | 0.01 | 0.03 | 4.48 | -23.6 dBm 0.24 dB, -20.2 dBm 0.61 dB | 1.29 | 14.5 |
-| slow_hot | 15.07 | 0.01 | 0.03 | 6.45 | -21.9 dBm 0.21 dB, -17.6 dBm 0.61 dB | 1.15 | 14.9 |
-| fast_cold | 25.51 | 0.02 | 0.02 | 3.03 | -30.5 dBm 0.14 dB, -25.2 dBm 0.58 dB | 1.24 | 19.9 |
+| typ | 19.79 | 0.013 | 0.038 | 4.74 | -24.8 dBm 0.20 dB, -20.8 dBm 0.56 dB | 1.19 | 18.0 |
+| slow_cold | 18.12 | 0.013 | 0.039 | 4.60 | -23.1 dBm 0.25 dB, -19.9 dBm 0.59 dB | 1.26 | 14.9 |
+| slow_hot | 14.66 | 0.009 | 0.043 | 6.62 | -21.5 dBm 0.21 dB, -17.3 dBm 0.60 dB | 1.15 | 15.0 |
+| fast_cold | 25.11 | 0.019 | 0.029 | 3.13 | -30.1 dBm 0.14 dB, -24.9 dBm 0.57 dB | 1.22 | 20.3 |
 
-The transistors' own 1 dB point comes from the bench's transistor transient (the deck of
-`scripts/p1db.py`, 1 ns, the last 20 cycles, the configuration's reltol of 1e-4) on the same
-stand-in, at levels 0.25 dB apart around it, interpolated linearly:
+The model's 1 dB points from the same run, and the transistors' compression when driven at the
+model's input P1dB (row model_compression):
 
-| Corner | Model IP1dB (dBm) | Transistor IP1dB (dBm) | Model OP1dB (dBm) | Transistor OP1dB (dBm) | Transistor compression at the model's IP1dB (dB) |
-|---|---|---|---|---|---|
-| typ | -18.8 | -19.3 | 0.4 | -0.2 | 1.22 |
-| slow_cold | -18.2 | -18.7 | -0.7 | -1.2 | 1.19 |
-| slow_hot | -15.4 | -15.8 | -1.4 | -1.7 | 1.10 |
-| fast_cold | -23.0 | -23.6 | 1.5 | 0.9 | 1.25 |
+| Corner | Model IP1dB (dBm) | Model OP1dB (dBm) | Transistor compression at the model's IP1dB (dB) |
+|---|---|---|---|
+| typ | -18.4 | 0.4 | 1.20 |
+| slow_cold | -17.8 | -0.7 | 1.18 |
+| slow_hot | -15.1 | -1.4 | 1.08 |
+| fast_cold | -22.6 | 1.5 | 1.24 |
 
-The model's input P1dB is 0.3 to 0.6 dB above the transistors'. The transistors' knee keeps
-sharpening past 0.6 dB of compression, where one p no longer follows it, so the model compresses
-a little late. With the earlier tanh limit, fitted at one level 0.16 dB into compression, the same
-stand-in gave -17.7 dBm at typ and 1.78 dB of transistor compression there. The stretch row of the
-specification (-22 dBm at typ, from the model) is met on the stand-in; `doc/compression.md` gives
-what limits the input P1dB.
+The transistors compress by more than 1 dB at the model's input P1dB at every corner, so the model
+compresses a little late: the transistors' knee keeps sharpening past 0.6 dB of compression, where
+one p no longer follows it. The transistors' own 1 dB point was measured with `scripts/p1db.py` on
+the drawn core at typ and fast_cold only, at commit 40defcd before the trim DAC was resized: -19.1
+and -23.4 dBm (`doc/compression.md`), 0.7 to 0.8 dB under the model. The stretch row of the
+specification (-22 dBm at typ, from the model) is met.
 
 ## Limits of the model
 
