@@ -480,14 +480,15 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
         if riser is None:
             for side in (-1, 1):
                 drawing.cuts("via1", (x + side * 2.9 - 0.25, ROW_Y - 0.785, x + side * 2.9 + 0.25, ROW_Y + 0.77), 0.19, 0.29, 0.06)
-        # Put single via rows on the thin base and collector strips, so their Metal2 stays 0.215 um from the emitter's.
+        # Put single via rows on the thin base and collector strips, so their Metal2 ends 0.24 um from the emitter's
+        # bar: both are wider than 0.39 um and face each other over 1.8 um (Mn.e).
         for dx in (-0.5, 0, 0.5):
             drawing.rect("via1", (x + dx - 0.095, ROW_Y - 1.235, x + dx + 0.095, ROW_Y - 1.045))
             drawing.rect("via1", (x + dx - 0.095, ROW_Y + 1.035, x + dx + 0.095, ROW_Y + 1.225))
 
         # Drop each strip onto its bus
-        drawing.rect("metal2", (x - 0.9, base[1] - 1.9, x + 0.9, ROW_Y - 1.0))
-        drawing.rect("metal2", (x - 0.9, ROW_Y + 1.0, x + 0.9, collector[0] + 1.9))
+        drawing.rect("metal2", (x - 0.9, base[1] - 1.9, x + 0.9, ROW_Y - 1.025))
+        drawing.rect("metal2", (x - 0.9, ROW_Y + 1.01, x + 0.9, collector[0] + 1.9))
         drawing.cuts("via2", (x - 0.9, base[1] - 1.9, x + 0.9, base[1]), 0.19, 0.29, 0.06)
         drawing.cuts("via2", (x - 0.9, collector[0], x + 0.9, collector[0] + 1.9), 0.19, 0.29, 0.06)
     bar = (first - 3.6, ROW_Y - 0.785, last + 3.6, ROW_Y + 0.77)
@@ -533,20 +534,22 @@ def stage(drawing, tag, first, pitch, count, base_x, collector_x, base_bus, coll
     drawing.rect("metal5", (bar[0], ROW_Y - 2.63, bar[2], bar[3]))
 
     # Ground the base riser from above on Metal5
-    # Keep a gap over the bar, bridged at points, so that no Metal5 region grows past 30 um both ways.
-    drawing.rect("metal5", (bar[0], ROW_Y + 1.0, bar[2], HEIGHT - 0.5))
+    # Keep a gap over the bar, bridged at points, so that no Metal5 region grows past 30 um both ways. The gap is
+    # 0.6 um, the space beside a sheet wider than 10 um over a run of more than 10 um (Mn.f).
+    over = bar[3] + 0.6
+    drawing.rect("metal5", (bar[0], over, bar[2], HEIGHT - 0.5))
     drawing.rect("metal5", (base_x, ROW_Y - 3.0, bar[0] + 0.5, HEIGHT - 0.5))
     for x in range(int(bar[0]) + 2, int(bar[2]) - 3, 20):
-        drawing.rect("metal5", (x, bar[3] - 0.2, x + 3, ROW_Y + 1.2))
+        drawing.rect("metal5", (x, bar[3] - 0.2, x + 3, over + 0.2))
     if shielded:
         drawing.rect("metal5", (bar[0], ARRAY_TOP - 1, bar[2], ROW_Y - 2.63), ("e" + tag, "-y"), over="Metal1")
         return first - RING, last + RING, [], drop
 
     # Keep Metal5 below the base bus for the necks; the emitters return on the Metal1 ground
     # The bar reaches that ground only through the via1 columns on the rings, 6 for each device.
-    # Close the gap over the bar, which the deck's wide-metal space (M5.f) refuses once the band over the bar stands alone.
+    # Close the gap over the bar: with no sheet under the base bus, this row's Metal5 is under 30 um tall.
     drawing.rect("metal5", (bar[0], ARRAY_TOP - 1, bar[2], base[0] - 1.0))
-    drawing.rect("metal5", (bar[0], bar[3], bar[2], ROW_Y + 1.0))
+    drawing.rect("metal5", (bar[0], bar[3], bar[2], over))
     return first - RING, last + RING, [(base[0] - 1.0, ROW_Y - 2.63)], drop
 
 

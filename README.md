@@ -296,7 +296,10 @@ the project's environment.
 The project needs the `signoff` command, the sign-off tool of this machine. Two configurations are
 signed off. `signoff/gemshunt_core.toml` (kind analog) holds the drawn core: zero DRC errors in the
 kit's KLayout deck, an LVS match with the view of devices only, its extraction, the sense-ratio row
-and a planted layout fault. `signoff/gemshunt.toml` (kind models) holds every row of the
+and a planted layout fault. The kit's deck runs the wide-metal space rules (M1.e, M1.f, Mn.e and
+Mn.f of the kit's layout rules, SG13G2 Layout Rules, sections 5.16 and 5.17) with KLayout's
+shielding; `tests/test_core_wide_space.py`, which `make test` runs, holds the drawn core to those
+four rules as they are worded, without shielding. `signoff/gemshunt.toml` (kind models) holds every row of the
 specification: it runs every bench at the four locked corners and the mismatch samples, with the
 drawn core simulated as its extraction with the wiring lumps, and holds each figure to the
 specification and to the project's own rows. The last line of each run is its verdict, and only

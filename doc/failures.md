@@ -289,3 +289,13 @@ feed 5.3% wider (1.76 mA), for -27.3% to +27.3% at typ and at least -26.4% to +2
 corner. The larger step (1.76% against 1.52%) costs the rounding search part of its margin: the
 worst trimmed sample moved from 6.15% to 6.59% (slow_cold, sample 5, limit 8%), and the half-LSB
 piece under Rref, drawn in the core, now lifts the threshold by 0.45 of a step.
+
+**The drawn core broke the wide-metal space rules Mn.e and Mn.f (drawn core).** Each transistor's
+base and collector drops on Metal2, 1.8 um wide, ended 0.215 and 0.23 um from the emitter bar's
+Metal2, 1.555 um wide: 26 spaces under Mn.e's 0.24 um. Stage two's Metal5 sheet over its collectors
+stood 0.23 um from the band over the bar between the bridges that join them: three spaces under
+Mn.e, one of which, over a run of more than 10 um beside a sheet 11.5 um tall, is also under Mn.f's
+0.6 um. The kit's KLayout deck, as signoff runs it, reported none of the 30, because it checks these
+rules with KLayout's shielding; the same check without shielding finds every one. The drops now end
+0.24 um from the bar, the sheet stands 0.6 um above the band on longer bridges, and
+`tests/test_core_wide_space.py` holds the drawn core to M1.e, M1.f, Mn.e and Mn.f without shielding.
