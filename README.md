@@ -130,7 +130,7 @@ in a run before the trim DAC was resized.
 ## Results
 
 Every figure in this section comes from the `signoff run signoff/gemshunt.toml` of one clean-clone
-`.ci/run` on 2026-12-21 (commit 7a01952, the run of 14:07 UTC from which the datasheet is generated),
+`.ci/run` on 2026-12-24 (commit d421e38, the run of 04:12 UTC from which the datasheet is generated),
 but where another run is named. The drawn core is simulated as its extraction with the wiring lumps
 and the ground split by stage, with every ground pin (VSS, VSSIN and VSSOUT) joined on the ports'
 reference, while the inductors, bias mirror, DAC and comparator, which stay undrawn, are schematics
@@ -141,12 +141,12 @@ compare the Verilog-A model with those transistors. "Typical" is the typ corner 
 
 | Row | Limit | Typical | Worst | Met |
 |---|---|---|---|---|
-| S21 at 60 GHz after trim | >= 12 dB | 19.79 dB | 14.66 dB (slow_hot) | yes |
-| S21 departure, 57 to 64 GHz | <= 3 dB | 1.36 dB | 1.37 dB (slow_hot) | yes |
-| S11, 57 to 64 GHz | <= -6 dB | -9.34 dB | -8.59 dB (slow_cold) | yes |
-| S22, 57 to 64 GHz (project row) | <= -6 dB | -11.96 dB | -11.31 dB (slow_cold) | yes |
+| S21 at 60 GHz after trim | >= 12 dB | 19.80 dB | 14.67 dB (slow_hot) | yes |
+| S21 departure, 57 to 64 GHz | <= 3 dB | 1.35 dB | 1.36 dB (slow_hot) | yes |
+| S11, 57 to 64 GHz | <= -6 dB | -9.36 dB | -8.60 dB (slow_cold) | yes |
+| S22, 57 to 64 GHz (project row) | <= -6 dB | -11.94 dB | -11.29 dB (slow_cold) | yes |
 | NF at 60 GHz (.noise) | <= 7.0 dB | 4.74 dB | 6.62 dB (slow_hot) | yes |
-| Rollett k, 1 to 200 GHz | > 1 | 35.9 | 22.4 (fast_cold) | yes |
+| Rollett k, 1 to 200 GHz | > 1 | 35.8 | 22.3 (fast_cold) | yes |
 | abs(delta), 1 to 200 GHz | < 1 | 0.992 | 0.992 (fast_cold) | yes |
 | Rollett k, schematic with estimated wiring | > 1 | 39.9 | 24.7 (fast_cold) | yes |
 | abs(delta), schematic with estimated wiring | < 1 | 0.983 | 0.984 (fast_cold) | yes |
@@ -157,8 +157,8 @@ compare the Verilog-A model with those transistors. "Typical" is the typ corner 
 | Stage-one current step at the hand-over to trim_static (project row) | <= 0.4% | under 0.0001% | under 0.0001% | yes |
 | Stage-one current at code 0 and code 31, 1.2 V and 27 C (project rows) | <= -25%, >= +25% | -27.27%, +27.31% | typ only | yes |
 | Supply power at 1.2 V, 27 C | <= 30 mW | 22.06 mW | typ only | yes |
-| Model against transistors, S21 at 60 GHz | <= 1.0 dB | 0.013 dB | 0.019 dB (fast_cold) | yes |
-| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | 0.038 dB | 0.043 dB (slow_hot) | yes |
+| Model against transistors, S21 at 60 GHz | <= 1.0 dB | 0.014 dB | 0.020 dB (fast_cold) | yes |
+| Model against transistors, 57 to 64 GHz (project row) | <= 1.0 dB | 0.037 dB | 0.042 dB (slow_hot) | yes |
 | Transistor compression at the model's input P1dB (project row) | 0.5 to 1.5 dB | 1.20 dB | 1.24 dB (fast_cold) | yes |
 | Input P1dB of the model (project row) | >= -28 dBm | -18.4 dBm | -22.6 dBm (fast_cold) | yes |
 | NF, stretch | <= 5.5 dB | 4.74 dB | typ only | yes |
@@ -222,7 +222,7 @@ the rows: least k 28.8 at typ and 18.3 at fast_cold, and abs(delta) at most 0.99
 rows' limits hold in that wiring too; the other RF benches are not run in it. The couplings bound
 where the integrator may place the inductors; coupling within a stage (LC1 with LB1) is harmless.
 
-Across the band the noise figure rises to 6.82 dB at 64 GHz at slow_hot (the datasheet's NF curve);
+Across the band the noise figure rises to 6.81 dB at 64 GHz at slow_hot (the datasheet's NF curve);
 the specification holds NF at 60 GHz, where it is 6.62 dB. The stretch row on input P1dB is met from
 the model; stage three's output swing still sets the compression (`doc/compression.md`).
 
@@ -310,15 +310,15 @@ in the logic in the amplifier's. Rows not met and parts not built stand in `sign
 `make test` prints before the runs. The list is empty, and both runs end in SIGNOFF PASS: the core's
 with its five checks passed, and the amplifier's with 68 of 68 items of its spec check and 3 of 3
 planted faults. On a clean clone with an empty HOME, the whole `.ci/run` (Python set-up, the logic's benches,
-the drawing, extraction and lumps, unit tests and both sign-off runs) took 9 min 5 s on 8 cores at
-commit 7a01952, of which the amplifier's benches took 4 min 51 s and its three planted faults 2 min
-41 s.
+the drawing, extraction and lumps, unit tests and both sign-off runs) took 6 min 15 s on 8 cores at
+commit d421e38, of which the amplifier's benches took 3 min 10 s and its three planted faults 1 min
+56 s.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is matched to 50 ohm, with S22 from 57 to 64 GHz of at most -11.96 dB at typ and -11.31 dB at the worst corner (slow_cold; project row s22_band, at most -6 dB) |
+| RFIN, RFOUT | RF | input from a 50 ohm source (S11 in the results) and output into a 50 ohm load, both AC-coupled; RFOUT is matched to 50 ohm, with S22 from 57 to 64 GHz of at most -11.94 dB at typ and -11.29 dB at the worst corner (slow_cold; project row s22_band, at most -6 dB) |
 | VCC, VSS | supply | 1.14 to 1.26 V on VCC; VSS is the RF and supply ground, and its TopMetal1 pin below RFIN's lower ground pin carries the supply return |
 | VSSIN, VSSOUT | ground | the two VSS pins on either side of RFIN (VSSIN) and of RFOUT (VSSOUT), each drawn into its own stage's ground; they carry the ports' returns and are the VSS net in the layout |
 | IREF | input | the tester sources 100 uA into this pin; it is the only reference |
@@ -360,7 +360,7 @@ output current (a current limit and the sharpness of its knee), and a white nois
 input. The bench `model` fits it at each corner from transistor runs of the same corner
 (S-parameters, noise, and one-tone transients at two levels of compression), runs the model in
 ngspice, and checks its input P1dB on the transistors (`doc/model.md`). In the sign-off run of
-commit 7a01952 the model's S21 is within 0.019 dB of the transistors' at 60 GHz and 0.043 dB from
+commit d421e38 the model's S21 is within 0.020 dB of the transistors' at 60 GHz and 0.042 dB from
 57 to 64 GHz, its input P1dB is -18.4 dBm at typ and -22.6 dBm at fast_cold (output P1dB 0.4 and
 1.5 dBm), and transistors driven at the model's input P1dB compress by 1.08 to 1.24 dB over the
 corners. The transistor sweep of `scripts/p1db.py` on the drawn core at commit 40defcd, before the

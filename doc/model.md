@@ -78,16 +78,16 @@ model_compression (the transistors compress by 0.5 to 1.5 dB at the model's inpu
 ## Agreement with the transistors
 
 The figures below come from the `model` bench of the sign-off run in the clean-clone `.ci/run` of
-commit 7a01952 (2026-12-21), fitted to the drawn core's extraction with its wiring lumps at each
+commit d421e38 (2026-12-24), fitted to the drawn core's extraction with its wiring lumps at each
 corner. The model's S21 and NF are the model's own ngspice figures, and its NF equals the
 transistors' within 0.0001 dB at every corner.
 
 | Corner | S21 transistors (dB) | Error at 60 GHz (dB) | Error 57-64 GHz (dB) | NF (dB) | Fit levels, drops | p | i_sat (mA) |
 |---|---|---|---|---|---|---|---|
-| typ | 19.79 | 0.013 | 0.038 | 4.74 | -24.8 dBm 0.20 dB, -20.8 dBm 0.56 dB | 1.19 | 18.0 |
-| slow_cold | 18.12 | 0.013 | 0.039 | 4.60 | -23.1 dBm 0.25 dB, -19.9 dBm 0.59 dB | 1.26 | 14.9 |
-| slow_hot | 14.66 | 0.009 | 0.043 | 6.62 | -21.5 dBm 0.21 dB, -17.3 dBm 0.60 dB | 1.15 | 15.0 |
-| fast_cold | 25.11 | 0.019 | 0.029 | 3.13 | -30.1 dBm 0.14 dB, -24.9 dBm 0.57 dB | 1.22 | 20.3 |
+| typ | 19.80 | 0.014 | 0.037 | 4.74 | -24.8 dBm 0.20 dB, -20.8 dBm 0.57 dB | 1.19 | 18.0 |
+| slow_cold | 18.12 | 0.013 | 0.038 | 4.60 | -23.1 dBm 0.25 dB, -19.9 dBm 0.59 dB | 1.26 | 14.9 |
+| slow_hot | 14.67 | 0.010 | 0.042 | 6.62 | -21.5 dBm 0.21 dB, -17.3 dBm 0.60 dB | 1.15 | 15.0 |
+| fast_cold | 25.12 | 0.020 | 0.028 | 3.13 | -30.1 dBm 0.14 dB, -24.9 dBm 0.57 dB | 1.22 | 20.3 |
 
 The model's 1 dB points from the same run, and the transistors' compression when driven at the
 model's input P1dB (row model_compression):
